@@ -1,0 +1,248 @@
+"""Drawing helpers shared by the JETSAM generators"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from jetsam import kit, template
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "Substrate": (40, 0),
+    "prBoundary": (189, 4),
+}
+
+# PCell shapes that are markers for the kit's own tools, not mask data of ours
+DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0)}
+
+CONT = 0.16
+VIA = 0.19
+VIA_SPACE = 0.22
+CONT_SPACE = 0.18
+METAL1_SPACE = 0.18
+METAL1_WIDE_SPACE = 0.22
+METAL2_SPACE = 0.21
+METAL_END = 0.05
+POLY_ENCLOSURE = 0.07
+ACTIV_ENCLOSURE = 0.07
+POLY_CONT_TO_ACTIV = 0.14
+
+
+class DrawError(ValueError):
+    pass
+
+
+def um(value):
+    """Micrometres to database units, refusing values off the 5 nm grid"""
+    units = value / template.DBU
+    snapped = round(units)
+    if abs(units - snapped) > 1e-6:
+        raise DrawError(f"{value} um is off the {template.DBU} um database grid")
+    if snapped % round(template.GRID / template.DBU):
+        raise DrawError(f"{value} um is off the {template.GRID} um manufacturing grid")
+    return snapped
+
+
+def snap(value):
+    """Round to the 5 nm manufacturing grid"""
+    return round(round(value / template.GRID) * template.GRID, 3)
+
+
+@dataclass
+class Device:
+    """A kit device placed in a cell, with its terminals in cell coordinates"""
+
+    name: str
+    activ: db.DBox
+    strips: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    heads: list = field(default_factory=list)
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+
+class Sketch:
+    """A cell under construction"""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.lib = kit.device_library()
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        left, right = sorted((x1, x2))
+        bottom, top = sorted((y1, y2))
+        if right - left <= 0 or top - bottom <= 0:
+            raise DrawError(f"empty {name} box at ({x1}, {y1}, {x2}, {y2})")
+        shape = db.Box(um(snap(left)), um(snap(bottom)), um(snap(right)), um(snap(top)))
+        self.cell.shapes(self.layer(name)).insert(shape)
+        return db.DBox(snap(left), snap(bottom), snap(right), snap(top))
+
+    def square(self, name, x, y, size):
+        half = size / 2
+        return self.box(name, x - half, y - half, x + half, y + half)
+
+    def label(self, name, text, x, y):
+        trans = db.Trans(um(snap(x)), um(snap(y)))
+        self.cell.shapes(self.layer(name + ".text")).insert(db.Text(text, trans))
+
+    def pin(self, name, text, x1, y1, x2, y2):
+        """A port: metal, pin shape and label"""
+        self.box(name, x1, y1, x2, y2)
+        self.box(name + ".pin", x1, y1, x2, y2)
+        self.label(name, text, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    # vias and contacts
+
+    def via1(self, x, y, horizontal=True):
+        """Via1 with Metal1 and Metal2 landing pads, end enclosure along the given direction"""
+        self.square("Via1", x, y, VIA)
+        self._pads(("Metal1", "Metal2"), x, y, VIA, horizontal)
+
+    def via2(self, x, y, horizontal=True):
+        self.square("Via2", x, y, VIA)
+        self._pads(("Metal2", "Metal3"), x, y, VIA, horizontal)
+
+    def _pads(self, layers, x, y, size, horizontal):
+        along = size / 2 + METAL_END
+        across = size / 2 + 0.01
+        for name in layers:
+            if horizontal:
+                self.box(name, x - along, y - across, x + along, y + across)
+            else:
+                self.box(name, x - across, y - along, x + across, y + along)
+
+    def poly_contact(self, x, y):
+        """Cont on GatPoly with its Metal1 pad"""
+        self.square("Cont", x, y, CONT)
+        half = CONT / 2 + POLY_ENCLOSURE
+        self.box("GatPoly", x - half, y - half, x + half, y + half)
+        self.box("Metal1", x - CONT / 2 - METAL_END, y - CONT / 2, x + CONT / 2 + METAL_END, y + CONT / 2)
+
+    # kit devices
+
+    def device(self, name, pcell, x, y, **params):
+        """Place a SG13_dev PCell flat at (x, y), its parameters given as strings"""
+        for key, value in params.items():
+            if not isinstance(value, str):
+                raise DrawError(f"{pcell} parameter {key} must be a string, not {value!r}")
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise DrawError(f"the kit has no PCell {pcell}")
+        found = self._terminals(name, variant, x, y)
+        trans = db.Trans(um(snap(x)), um(snap(y)))
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) in DROPPED:
+                continue
+            region = db.Region(variant.begin_shapes_rec(index))
+            if not region.is_empty():
+                self.cell.shapes(index).insert(region.transformed(trans))
+        self.layout.delete_cell(variant.cell_index())
+        return found
+
+    def _terminals(self, name, variant, x, y):
+        def boxes(layer):
+            index = self.layout.find_layer(*layer)
+            if index is None:
+                return []
+            region = db.Region(variant.begin_shapes_rec(index)).merged()
+            found = [shape.bbox().to_dtype(template.DBU).moved(x, y) for shape in region.each()]
+            return sorted(found, key=lambda b: (b.left, b.bottom))
+
+        activ = boxes(LAYERS["Activ"])
+        metal = boxes(LAYERS["Metal1"])
+        poly = boxes(LAYERS["GatPoly"])
+        if activ:
+            box = activ[0]
+            for other in activ[1:]:
+                box = box + other
+            strips = [m for m in metal if m.bottom >= box.bottom - 1e-6 and m.top <= box.top + 1e-6]
+            return Device(name, box, strips=strips, gates=poly)
+        region = poly[0]
+        for other in poly[1:]:
+            region = region + other
+        return Device(name, region, heads=metal)
+
+
+def outline(sketch, width, nwell_full=False, bias=True):
+    """Draw the template: rails, shadows, via stacks, taps, NWell band, bias track and boundary"""
+    height = template.HEIGHT
+    if abs(width / template.PITCH - round(width / template.PITCH)) > 1e-6:
+        raise DrawError(f"cell width {width} um is not a multiple of {template.PITCH} um")
+
+    # rails and their Metal3 shadows
+    for bottom, top in (template.VSS_RAIL, template.VDD_RAIL):
+        sketch.box("Metal1", 0, bottom, width, top)
+        sketch.box(template.SHADOW_LAYER, 0, bottom, width, top)
+
+    # via stacks joining each rail to its shadow
+    pad_w, pad_h = template.STACK_PAD
+    for bottom, top in (template.VSS_RAIL, template.VDD_RAIL):
+        middle = (bottom + top) / 2
+        for x in template.stack_positions(width):
+            sketch.box("Metal2", x - pad_w / 2, middle - pad_h / 2, x + pad_w / 2, middle + pad_h / 2)
+            for dy in template.STACK_VIA_OFFSETS:
+                sketch.square("Via1", x, middle + dy, VIA)
+                sketch.square("Via2", x, middle + dy, VIA)
+
+    # substrate tap strip under VSS
+    low, high = template.PTAP_ACTIV
+    inset = template.TAP_INSET
+    sketch.box("Activ", inset, low, width - inset, high)
+    sketch.box("pSD", 0, template.TAP_PSD[0], width, template.TAP_PSD[1])
+    _tap_contacts(sketch, width, (low + high) / 2)
+
+    # NWell tap strip under VDD
+    low, high = template.NTAP_ACTIV
+    sketch.box("Activ", inset, low, width - inset, high)
+    _tap_contacts(sketch, width, (low + high) / 2)
+
+    # NWell band
+    band_low, band_high = template.NWELL_BAND
+    if nwell_full:
+        sketch.box("NWell", 0, band_low, width, band_high)
+    else:
+        edge = template.NWELL_EDGE_WIDTH
+        top = low - 0.31
+        sketch.box("NWell", 0, top, width, band_high)
+        sketch.box("NWell", 0, band_low, edge, band_high)
+        sketch.box("NWell", width - edge, band_low, width, band_high)
+
+    # bias track
+    if bias:
+        sketch.box(template.BIAS_TRACK_LAYER, 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
+
+    sketch.box("prBoundary", 0, 0, width, height)
+
+
+def _tap_contacts(sketch, width, y):
+    x = template.TAP_CONT_OFFSET + template.PITCH
+    while x + CONT / 2 <= width - template.TAP_INSET - ACTIV_ENCLOSURE + 1e-9:
+        sketch.square("Cont", x, y, CONT)
+        x = round(x + template.TAP_CONT_PITCH, 3)
