@@ -146,16 +146,16 @@ class Sketch:
 
     # kit devices
 
-    def device(self, name, pcell, x, y, **params):
-        """Place a SG13_dev PCell flat at (x, y), its parameters given as strings"""
+    def device(self, name, pcell, x, y, rotate=0, **params):
+        """Place a SG13_dev PCell flat at (x, y), turned by rotate quarter turns, its parameters given as strings"""
         for key, value in params.items():
             if not isinstance(value, str):
                 raise DrawError(f"{pcell} parameter {key} must be a string, not {value!r}")
         variant = self.layout.create_cell(pcell, "SG13_dev", params)
         if variant is None:
             raise DrawError(f"the kit has no PCell {pcell}")
-        found = self._terminals(name, variant, x, y)
-        trans = db.Trans(um(snap(x)), um(snap(y)))
+        trans = db.Trans(rotate, False, um(snap(x)), um(snap(y)))
+        found = self._terminals(name, variant, trans)
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
             if (info.layer, info.datatype) in DROPPED:
@@ -166,13 +166,20 @@ class Sketch:
         self.layout.delete_cell(variant.cell_index())
         return found
 
-    def _terminals(self, name, variant, x, y):
+    def measure(self, pcell, **params):
+        """Activ box, or GatPoly box for a resistor, of a PCell placed at the origin"""
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        found = self._terminals("probe", variant, db.Trans())
+        self.layout.delete_cell(variant.cell_index())
+        return found.activ
+
+    def _terminals(self, name, variant, trans):
         def boxes(layer):
             index = self.layout.find_layer(*layer)
             if index is None:
                 return []
-            region = db.Region(variant.begin_shapes_rec(index)).merged()
-            found = [shape.bbox().to_dtype(template.DBU).moved(x, y) for shape in region.each()]
+            region = db.Region(variant.begin_shapes_rec(index)).merged().transformed(trans)
+            found = [shape.bbox().to_dtype(template.DBU) for shape in region.each()]
             return sorted(found, key=lambda b: (b.left, b.bottom))
 
         activ = boxes(LAYERS["Activ"])
@@ -182,7 +189,8 @@ class Sketch:
             box = activ[0]
             for other in activ[1:]:
                 box = box + other
-            strips = [m for m in metal if m.bottom >= box.bottom - 1e-6 and m.top <= box.top + 1e-6]
+            strips = [m for m in metal if m.bottom >= box.bottom - 1e-6 and m.top <= box.top + 1e-6
+                      and m.left >= box.left - 1e-6 and m.right <= box.right + 1e-6]
             return Device(name, box, strips=strips, gates=poly)
         region = poly[0]
         for other in poly[1:]:
