@@ -2,22 +2,49 @@
 
 import klayout.db as db
 
-from jetsam import template
-from jetsam.pcells import draw, jd_bias
+from jetsam import kit, template
+from jetsam.pcells import draw, jd_bias, jd_cml_latch
 
 LIBRARY = "JETSAM"
 
+# the last error of a PCell's produce, which KLayout itself only logs
+failures = []
 
-class Bias(db.PCellDeclarationHelper):
+
+class _Generator(db.PCellDeclarationHelper):
+    generator = None
+    names = ()
+
     def __init__(self):
         super().__init__()
-        self.param("rfilter", self.TypeString, "Filter resistor between IREF and VBN", default="4k")
+        for name, description, default in self.names:
+            self.param(name, self.TypeString, description, default=default)
+
+    def values(self):
+        return {name: getattr(self, name) for name, _, _ in self.names}
 
     def display_text_impl(self):
-        return f"jd_bias(rfilter={self.rfilter})"
+        listed = ", ".join(f'{name}="{value}"' for name, value in self.values().items())
+        return f"{type(self).__name__}({listed})"
 
     def produce_impl(self):
-        jd_bias.build(draw.Sketch(self.layout, self.cell), {"rfilter": self.rfilter})
+        try:
+            self.generator.build(draw.Sketch(self.layout, self.cell), self.values())
+        except Exception as error:
+            failures.append(f"{self.display_text_impl()}: {error}")
+            raise
+
+
+class Bias(_Generator):
+    generator = jd_bias
+    names = (("rfilter", "Filter resistor from IREF to VBN", "4k"),)
+
+
+class CmlLatch(_Generator):
+    generator = jd_cml_latch
+    names = (("itail", "Tail current", "200u"),
+             ("rload", "Load resistance", "1.5k"),
+             ("w", "Switching-pair width per device in um", "12.0"))
 
 
 class JetsamLibrary(db.Library):
@@ -25,13 +52,14 @@ class JetsamLibrary(db.Library):
         super().__init__()
         self.description = "jetsam-divider CML and Schmitt-trigger cells for IHP SG13G2"
         self.layout().dbu = template.DBU
-        self.layout().technology_name = "sg13g2"
+        self.layout().technology_name = kit.TECH
         self.layout().register_pcell("Bias", Bias())
+        self.layout().register_pcell("CmlLatch", CmlLatch())
         self.register(LIBRARY)
 
 
 def library():
     """Register JETSAM once and return it"""
-    draw.kit.device_library()
+    kit.device_library()
     found = db.Library.library_by_name(LIBRARY)
     return found if found is not None else JetsamLibrary()

@@ -41,6 +41,8 @@ METAL_END = 0.05
 POLY_ENCLOSURE = 0.07
 ACTIV_ENCLOSURE = 0.07
 POLY_CONT_TO_ACTIV = 0.14
+# half the short side of a lone Via1 landing, large enough for the Metal1 minimum area
+METAL1_PAD_ACROSS = 0.16
 
 
 class DrawError(ValueError):
@@ -120,22 +122,23 @@ class Sketch:
     # vias and contacts
 
     def via1(self, x, y, horizontal=True):
-        """Via1 with Metal1 and Metal2 landing pads, end enclosure along the given direction"""
+        """Via1 with a Metal1 pad long along x (or y) and a Metal2 pad long along y"""
         self.square("Via1", x, y, VIA)
-        self._pads(("Metal1", "Metal2"), x, y, VIA, horizontal)
+        self._pad("Metal1", x, y, horizontal, METAL1_PAD_ACROSS)
+        self._pad("Metal2", x, y, False, VIA / 2 + 0.01)
 
     def via2(self, x, y, horizontal=True):
+        """Via2 with a Metal2 pad long along y and a Metal3 pad long along x (or y)"""
         self.square("Via2", x, y, VIA)
-        self._pads(("Metal2", "Metal3"), x, y, VIA, horizontal)
+        self._pad("Metal2", x, y, False, VIA / 2 + 0.01)
+        self._pad("Metal3", x, y, horizontal, VIA / 2 + 0.01)
 
-    def _pads(self, layers, x, y, size, horizontal):
-        along = size / 2 + METAL_END
-        across = size / 2 + 0.01
-        for name in layers:
-            if horizontal:
-                self.box(name, x - along, y - across, x + along, y + across)
-            else:
-                self.box(name, x - across, y - along, x + across, y + along)
+    def _pad(self, name, x, y, horizontal, across):
+        along = VIA / 2 + METAL_END
+        if horizontal:
+            self.box(name, x - along, y - across, x + along, y + across)
+        else:
+            self.box(name, x - across, y - along, x + across, y + along)
 
     def poly_contact(self, x, y):
         """Cont on GatPoly with its Metal1 pad"""
@@ -254,3 +257,11 @@ def _tap_contacts(sketch, width, y):
     while x + CONT / 2 <= width - template.TAP_INSET - ACTIV_ENCLOSURE + 1e-9:
         sketch.square("Cont", x, y, CONT)
         x = round(x + template.TAP_CONT_PITCH, 3)
+
+
+def supplies(sketch, width):
+    """Make the rails and their shadows the VDD and VSS ports"""
+    for name, (bottom, top) in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
+        for layer in ("Metal1", template.SHADOW_LAYER):
+            sketch.box(layer + ".pin", 0, bottom, width, top)
+            sketch.label(layer, name, width / 2, (bottom + top) / 2)

@@ -39,6 +39,13 @@ def check(params):
             "wdiode": DIODE_WIDTH, "ldiode": DIODE_LENGTH, "wcap": 2.0, "lcap": 1.0}
 
 
+def netlist_values(sizes):
+    """Placeholders of the schematic netlist with their values"""
+    return {"w_diode": f"{sizes['wdiode']}u", "l_diode": f"{sizes['ldiode']}u",
+            "w_filter": f"{sizes['rwidth']}u", "l_filter": f"{sizes['rlength']}u",
+            "w_cap": f"{sizes['wcap']}u", "l_cap": f"{sizes['lcap']}u"}
+
+
 def build(sketch, params):
     sizes = check(params)
     width = 10 * template.PITCH
@@ -94,12 +101,6 @@ def build(sketch, params):
     sketch.label("Metal3", "VBN", width / 2, template.BIAS_TRACK_Y)
     sketch.box("Metal3.pin", 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
 
-    supplies(sketch, width)
+    draw.supplies(sketch, width)
     return sizes
 
-
-def supplies(sketch, width):
-    """Label the rails as VDD and VSS"""
-    for name, (bottom, top) in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
-        sketch.box("Metal1.pin", 0, bottom, width, top)
-        sketch.label("Metal1", name, width / 2, (bottom + top) / 2)

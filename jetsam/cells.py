@@ -1,0 +1,42 @@
+"""Cells of the library"""
+
+from dataclasses import dataclass, field
+
+from jetsam.pcells import jd_bias, jd_cml_latch
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pcell: str
+    generator: object
+    defaults: dict
+    ports: tuple
+    schematic: str = ""
+    notes: dict = field(default_factory=dict)
+
+    def sizes(self, params):
+        merged = dict(self.defaults)
+        merged.update({key: value for key, value in params.items() if value is not None})
+        return merged, self.generator.check(merged)
+
+
+CELLS = {
+    "jd_bias": Cell(
+        name="jd_bias",
+        pcell="Bias",
+        generator=jd_bias,
+        defaults={"rfilter": "4k"},
+        ports=(("IREF", "INOUT", "ANALOG"), ("VBN", "INOUT", "ANALOG"),
+               ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")),
+    ),
+    "jd_cml_latch_x1": Cell(
+        name="jd_cml_latch_x1",
+        pcell="CmlLatch",
+        generator=jd_cml_latch,
+        defaults={"itail": "200u", "rload": "1.5k", "w": "12.0"},
+        ports=(("D", "INPUT", "SIGNAL"), ("DN", "INPUT", "SIGNAL"), ("CK", "INPUT", "SIGNAL"),
+               ("CKN", "INPUT", "SIGNAL"), ("Q", "OUTPUT", "SIGNAL"), ("QN", "OUTPUT", "SIGNAL"),
+               ("VBN", "INPUT", "ANALOG"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")),
+    ),
+}
