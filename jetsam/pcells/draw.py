@@ -121,10 +121,10 @@ class Sketch:
 
     # vias and contacts
 
-    def via1(self, x, y, horizontal=True):
+    def via1(self, x, y, horizontal=True, across=METAL1_PAD_ACROSS):
         """Via1 with a Metal1 pad long along x (or y) and a Metal2 pad long along y"""
         self.square("Via1", x, y, VIA)
-        self._pad("Metal1", x, y, horizontal, METAL1_PAD_ACROSS)
+        self._pad("Metal1", x, y, horizontal, across)
         self._pad("Metal2", x, y, False, VIA / 2 + 0.01)
 
     def via2(self, x, y, horizontal=True):

@@ -19,6 +19,7 @@ SWING_MAX = 0.6
 
 # contact offset from a device's Activ edge, clear of its outer strip
 CONTACT_OFFSET = 0.30
+BAR_HALF = 0.15
 
 
 def check(params):
@@ -130,12 +131,19 @@ def build(sketch, params):
     qn_line = (d_bar[1] + 0.22, d_bar[1] + 0.52)
     load_y = qn_line[1] + 0.40
 
-    # pairs from the left: MH1, MD, contacts of D and DN, MDN, MH2
-    contact_h1 = template.pin_track_x(1)
-    x_h1 = draw.snap(contact_h1 + CONTACT_OFFSET)
-    x_d = draw.snap(x_h1 + pair_width + 0.50)
-    contact_d = track_at_or_above(x_d + pair_width + CONTACT_OFFSET)
-    contact_dn = round(contact_d + template.PITCH, 3)
+    # pairs from the left: MH1, MD, contacts of D and DN, MDN, MH2; move right until load R1 fits
+    l_load = sizes["l_load"]
+    head = 0.28
+    for first in range(1, 400):
+        contact_h1 = template.pin_track_x(first)
+        x_h1 = draw.snap(contact_h1 + CONTACT_OFFSET)
+        x_d = draw.snap(x_h1 + pair_width + 0.50)
+        contact_d = track_at_or_above(x_d + pair_width + CONTACT_OFFSET)
+        contact_dn = round(contact_d + template.PITCH, 3)
+        r1_right = draw.snap(contact_d - head)
+        r1_left = draw.snap(r1_right - l_load)
+        if r1_left - head - 0.15 - 0.18 >= template.NWELL_EDGE_WIDTH + 0.31:
+            break
     x_dn = draw.snap(contact_dn + CONTACT_OFFSET)
     x_h2 = draw.snap(x_dn + pair_width + 0.50)
     contact_h2 = track_at_or_above(x_h2 + pair_width + CONTACT_OFFSET)
@@ -154,15 +162,8 @@ def build(sketch, params):
     contact_tail = track_at_or_below(x_tail - CONTACT_OFFSET)
 
     # loads: R1 (Q) left of the D contact track, R2 (QN) right of the DN track
-    l_load = sizes["l_load"]
-    head = 0.28
-    r1_right = draw.snap(contact_d - head)
-    r1_left = draw.snap(r1_right - l_load)
     r2_left = draw.snap(contact_dn + template.PITCH * 2 + head)
     r2_right = draw.snap(r2_left + l_load)
-    if r1_left - head - 0.15 - 0.18 < template.NWELL_EDGE_WIDTH + 0.31:
-        shift = template.snap_width(template.NWELL_EDGE_WIDTH + 0.31 - (r1_left - head - 0.33))
-        raise draw.DrawError(f"load R1 needs {shift} um more room on the left")
 
     right_edge = max(contact_h2 + 0.145, x_tail + tail_width, r2_right + head + 0.15 + 0.18 + 0.31 + template.NWELL_EDGE_WIDTH - template.SIDE_KEEPOUT)
     width = template.snap_width(right_edge + template.SIDE_KEEPOUT)
@@ -208,8 +209,8 @@ def build(sketch, params):
     s_mid = (s_bar[0] + s_bar[1]) / 2
     left_via = draw.snap((s2a.left + s2a.right) / 2)
     right_via = draw.snap((s2b.left + s2b.right) / 2)
-    sketch.via1(left_via, s_mid)
-    sketch.via1(right_via, s_mid)
+    sketch.via1(left_via, s_mid, across=BAR_HALF)
+    sketch.via1(right_via, s_mid, across=BAR_HALF)
     sketch.box("Metal2", left_via - 0.145, s_mid - 0.13, right_via + 0.145, s_mid + 0.13)
 
     # data and hold pairs: drains to Q and QN
@@ -226,7 +227,7 @@ def build(sketch, params):
     # Q on Metal2 over the drain bars, out to MH1's gate
     d_mid = (d_bar[0] + d_bar[1]) / 2
     q_via = draw.snap((mdn.drains[0].left + mdn.drains[0].right) / 2)
-    sketch.via1(q_via, d_mid)
+    sketch.via1(q_via, d_mid, across=BAR_HALF)
     sketch.box("Metal2", contact_h1 - 0.13, d_mid - 0.13, q_via + 0.145, d_mid + 0.13)
     sketch.via1(contact_h1, pair_contact_y)
     sketch.box("Metal2", contact_h1 - 0.13, pair_contact_y - 0.145, contact_h1 + 0.13, d_mid + 0.13)
@@ -236,7 +237,7 @@ def build(sketch, params):
     sketch.box("Metal1", qn_up.left, d_bar[1] - 0.05, qn_up.right, qn_line[1])
     sketch.box("Metal1", qn_up.left, qn_line[0], contact_h2 + 0.145, qn_line[1])
     qn_mid = (qn_line[0] + qn_line[1]) / 2
-    sketch.via1(contact_h2, qn_mid)
+    sketch.via1(contact_h2, qn_mid, across=BAR_HALF)
     sketch.via1(contact_h2, pair_contact_y)
     sketch.box("Metal2", contact_h2 - 0.13, pair_contact_y - 0.145, contact_h2 + 0.13, qn_mid + 0.145)
 
@@ -253,7 +254,7 @@ def build(sketch, params):
     sketch.label("Metal2", "Q", contact_d, d_mid + 0.4)
     qn_head = r2_heads[0]
     sketch.box("Metal1", qn_head.left, qn_line[0], qn_head.right, qn_head.bottom + 0.05)
-    sketch.via1(contact_dn, qn_mid)
+    sketch.via1(contact_dn, qn_mid, across=BAR_HALF)
     sketch.pin("Metal2", "QN", contact_dn - 0.13, qn_mid - 0.145, contact_dn + 0.13, qn_mid + 0.855)
 
     # bias track and supplies as ports

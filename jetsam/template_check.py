@@ -1,0 +1,663 @@
+"""Template check of a cell's GDS and LEF"""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from jetsam import template
+from jetsam.pcells.draw import LAYERS
+
+RULES = ("outline", "rails", "shadows", "stacks", "taps", "nwell", "bias", "pins", "pairs", "keepout", "metals")
+UPPER_LAYERS = {49: "Via3", 50: "Metal4", 66: "Via4", 67: "Metal5",
+                125: "TopVia1", 126: "TopMetal1", 133: "TopVia2", 134: "TopMetal2"}
+SIGNAL_USES = ("SIGNAL", "ANALOG", "CLOCK")
+TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
+
+
+class InputError(Exception):
+    """A GDS or LEF that cannot be checked"""
+
+
+# LEF reading
+
+@dataclass
+class Pin:
+    name: str
+    direction: str = None
+    use: str = None
+    rects: list = field(default_factory=list)
+
+
+@dataclass
+class Macro:
+    name: str
+    cls: str = None
+    size: tuple = None
+    origin: tuple = None
+    pins: dict = field(default_factory=dict)
+    obstructions: list = field(default_factory=list)
+
+
+class _Tokens:
+    def __init__(self, path, content):
+        self.path = path
+        self.items = []
+        for number, line in enumerate(content.splitlines(), 1):
+            for token in TOKEN.findall(line):
+                if token.startswith("#"):
+                    break
+                self.items.append((token, number))
+        self.position = 0
+
+    def line(self):
+        if self.position < len(self.items):
+            return self.items[self.position][1]
+        return self.items[-1][1] if self.items else 0
+
+    def fail(self, message):
+        raise InputError(f"{self.path}, line {self.line()}: {message}")
+
+    def next(self):
+        if self.position >= len(self.items):
+            raise InputError(f"{self.path}: the LEF ends early, before END LIBRARY")
+        token = self.items[self.position][0]
+        self.position += 1
+        return token
+
+    def statement(self):
+        """Tokens up to the closing semicolon"""
+        found = []
+        while True:
+            token = self.next()
+            if token == ";":
+                return found
+            found.append(token)
+
+    def numbers(self, keyword, count):
+        values = self.statement()
+        if len(values) != count:
+            self.fail(f"{keyword} wants {count} numbers, found {' '.join(values) or 'none'}")
+        try:
+            return tuple(float(value) for value in values)
+        except ValueError:
+            self.fail(f"{keyword} {' '.join(values)} is not numeric")
+
+
+def read_lef(path):
+    """Macros of a LEF file by name; only the statements jetsam/lef.py writes, plus SITE and SHAPE"""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"no LEF file {path}")
+    try:
+        content = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"cannot read LEF {path}: {error}") from error
+    tokens = _Tokens(path, content)
+    macros = {}
+    while True:
+        keyword = tokens.next()
+        if keyword in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"):
+            tokens.statement()
+        elif keyword == "MACRO":
+            macro = _macro(tokens, tokens.next())
+            macros[macro.name] = macro
+        elif keyword == "END":
+            if tokens.next() != "LIBRARY":
+                tokens.fail("END outside a macro must be END LIBRARY")
+            break
+        else:
+            tokens.fail(f"unexpected statement {keyword}")
+    if tokens.position != len(tokens.items):
+        tokens.fail("text after END LIBRARY")
+    if not macros:
+        raise InputError(f"{path}: the LEF holds no MACRO")
+    return macros
+
+
+def _macro(tokens, name):
+    macro = Macro(name)
+    while True:
+        keyword = tokens.next()
+        if keyword == "CLASS":
+            macro.cls = " ".join(tokens.statement())
+        elif keyword == "SIZE":
+            values = tokens.statement()
+            if len(values) != 3 or values[1] != "BY":
+                tokens.fail(f"SIZE {' '.join(values)} is not 'w BY h'")
+            try:
+                macro.size = (float(values[0]), float(values[2]))
+            except ValueError:
+                tokens.fail(f"SIZE {' '.join(values)} is not numeric")
+        elif keyword == "ORIGIN":
+            macro.origin = tokens.numbers("ORIGIN", 2)
+        elif keyword in ("FOREIGN", "SYMMETRY", "SITE"):
+            tokens.statement()
+        elif keyword == "PIN":
+            pin = _pin(tokens, tokens.next())
+            macro.pins[pin.name] = pin
+        elif keyword == "OBS":
+            macro.obstructions.extend(_geometry(tokens, "OBS"))
+        elif keyword == "END":
+            if tokens.next() != name:
+                tokens.fail(f"END does not close MACRO {name}")
+            break
+        else:
+            tokens.fail(f"unexpected statement {keyword} in MACRO {name}")
+    if macro.size is None:
+        raise InputError(f"{tokens.path}: MACRO {name} has no SIZE")
+    return macro
+
+
+def _pin(tokens, name):
+    pin = Pin(name)
+    while True:
+        keyword = tokens.next()
+        if keyword == "DIRECTION":
+            pin.direction = " ".join(tokens.statement())
+        elif keyword == "USE":
+            pin.use = " ".join(tokens.statement())
+        elif keyword == "SHAPE":
+            tokens.statement()
+        elif keyword == "PORT":
+            pin.rects.extend(_geometry(tokens, "PORT"))
+        elif keyword == "END":
+            if tokens.next() != name:
+                tokens.fail(f"END does not close PIN {name}")
+            return pin
+        else:
+            tokens.fail(f"unexpected statement {keyword} in PIN {name}")
+
+
+def _geometry(tokens, block):
+    """(layer, x1, y1, x2, y2) of the RECTs in a PORT or OBS block"""
+    rects = []
+    layer = None
+    while True:
+        keyword = tokens.next()
+        if keyword == "LAYER":
+            values = tokens.statement()
+            if len(values) != 1:
+                tokens.fail(f"LAYER {' '.join(values)} names more than one layer")
+            layer = values[0]
+        elif keyword == "RECT":
+            if layer is None:
+                tokens.fail(f"RECT before any LAYER in {block}")
+            rects.append((layer,) + tokens.numbers("RECT", 4))
+        elif keyword == "END":
+            return rects
+        else:
+            tokens.fail(f"unexpected statement {keyword} in {block}")
+
+
+# GDS reading
+
+def read_gds(path, name=None):
+    """Layout and the cell to check: the named one, or the only top cell"""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"no GDS file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"KLayout cannot read {path}: {error}") from error
+    if name is not None:
+        cell = layout.cell(name)
+        if cell is None:
+            raise InputError(f"{path} has no cell {name}")
+        return layout, cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        found = ", ".join(cell.name for cell in tops) or "none"
+        raise InputError(f"{path} has {len(tops)} top cells ({found}); name one with --cell")
+    return layout, tops[0]
+
+
+class Geometry:
+    """The flattened shapes of the checked cell, in database units"""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+        self.cache = {}
+        boundary = self.region("prBoundary")
+        extent = boundary.bbox() if not boundary.is_empty() else cell.bbox()
+        self.width = extent.right
+        self.height = extent.top
+        self.extent = cell.bbox() + db.Box(0, 0, self.width, self.height)
+
+    def to_dbu(self, value):
+        return round(value / self.dbu)
+
+    def to_um(self, value):
+        return f"{round(value * self.dbu, 6):g}"
+
+    def region(self, name):
+        if name not in self.cache:
+            number, datatype = LAYERS[name]
+            self.cache[name] = self.numbered(number, datatype)
+        return self.cache[name]
+
+    def numbered(self, number, datatype):
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def strip(self, span, left=0, right=None):
+        """Box from left to right over a y range given in um"""
+        right = self.width if right is None else right
+        return db.Region(db.Box(left, self.to_dbu(span[0]), right, self.to_dbu(span[1])))
+
+    def band(self, span):
+        """A y range in um across everything drawn, beyond the outline too"""
+        return self.strip(span, self.extent.left, self.extent.right)
+
+    def place(self, shapes):
+        box = shapes.bbox() if isinstance(shapes, db.Region) else shapes
+        return f"({self.to_um(box.left)}, {self.to_um(box.bottom)}; {self.to_um(box.right)}, {self.to_um(box.top)})"
+
+
+def _name(layout, index):
+    info = layout.get_info(index)
+    for name, pair in LAYERS.items():
+        if pair == (info.layer, info.datatype):
+            return name
+    return f"{info.layer}/{info.datatype}"
+
+
+# rules; each returns the failures found and a line for a pass
+
+def rule_outline(shapes, macro, bias):
+    failures = []
+    boundary = shapes.region("prBoundary")
+    polygons = list(boundary.each())
+    if not polygons:
+        failures.append("no prBoundary")
+    elif len(polygons) != 1 or not polygons[0].is_box():
+        failures.append(f"prBoundary is not a single box: {shapes.place(boundary)}")
+    else:
+        box = boundary.bbox()
+        if box.left != 0 or box.bottom != 0:
+            failures.append(f"prBoundary starts at ({shapes.to_um(box.left)}, {shapes.to_um(box.bottom)}), "
+                            f"not at the origin")
+        if box.height() != shapes.to_dbu(template.HEIGHT):
+            failures.append(f"height {shapes.to_um(box.height())} um, the template's is {template.HEIGHT} um")
+        if box.width() <= 0 or box.width() % shapes.to_dbu(template.PITCH):
+            failures.append(f"width {shapes.to_um(box.width())} um is not a multiple of {template.PITCH} um")
+        if not shapes.cell.bbox().inside(box):
+            failures.append(f"shapes reach beyond the outline, to {shapes.place(shapes.cell.bbox())}")
+
+    # LEF against the boundary
+    size = tuple(shapes.to_dbu(value) for value in macro.size)
+    if size != (shapes.width, shapes.height):
+        failures.append(f"LEF SIZE {macro.size[0]:g} BY {macro.size[1]:g} differs from the prBoundary, "
+                        f"{shapes.to_um(shapes.width)} by {shapes.to_um(shapes.height)}")
+    if macro.origin not in (None, (0.0, 0.0)):
+        failures.append(f"LEF ORIGIN {macro.origin[0]:g} {macro.origin[1]:g} is not 0 0")
+    if macro.cls != "BLOCK":
+        failures.append(f"LEF CLASS {macro.cls} is not BLOCK")
+    return failures, f"{shapes.to_um(shapes.width)} x {shapes.to_um(shapes.height)} um at the origin, LEF agrees"
+
+
+def rule_rails(shapes, macro, bias):
+    failures = []
+    metal = shapes.region("Metal1")
+    for name, span in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
+        missing = shapes.strip(span) - metal
+        if not missing.is_empty():
+            failures.append(f"{name} rail lacks Metal1 at {shapes.place(missing)}")
+    return failures, "Metal1 VSS and VDD rails over the full width"
+
+
+def rule_shadows(shapes, macro, bias):
+    failures = []
+    metal = shapes.region(template.SHADOW_LAYER)
+    for name, span in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
+        missing = shapes.strip(span) - metal
+        if not missing.is_empty():
+            failures.append(f"{name} shadow lacks {template.SHADOW_LAYER} at {shapes.place(missing)}")
+    return failures, f"{template.SHADOW_LAYER} shadows over both rails, full width"
+
+
+def rule_stacks(shapes, macro, bias):
+    failures = []
+    counts = []
+    largest = 0
+    gap_max = shapes.to_dbu(template.STACK_GAP_MAX)
+    edge_max = shapes.to_dbu(template.STACK_EDGE_MAX)
+    metal2 = shapes.region("Metal2")
+    for name, span in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
+        low, high = shapes.to_dbu(span[0]), shapes.to_dbu(span[1])
+
+        # gather the rail's vias into stacks by overlapping x extent
+        vias = []
+        for kind in ("Via1", "Via2"):
+            for polygon in shapes.region(kind).each():
+                box = polygon.bbox()
+                if low <= box.center().y <= high:
+                    vias.append((box.left, box.right, kind, polygon))
+        vias.sort(key=lambda via: (via[0], via[1], via[2]))
+        stacks = []
+        for left, right, kind, polygon in vias:
+            if stacks and left <= stacks[-1]["right"]:
+                stack = stacks[-1]
+                stack["right"] = max(stack["right"], right)
+            else:
+                stack = {"left": left, "right": right, "kinds": set(), "vias": db.Region()}
+                stacks.append(stack)
+            stack["kinds"].add(kind)
+            stack["vias"].insert(polygon)
+
+        # each stack holds both vias on a Metal2 pad
+        centres = []
+        for stack in stacks:
+            centre = (stack["left"] + stack["right"]) // 2
+            missing = {"Via1", "Via2"} - stack["kinds"]
+            if missing:
+                failures.append(f"{name} rail: stack at x={shapes.to_um(centre)} has no {' or '.join(sorted(missing))}")
+                continue
+            if not (stack["vias"] - metal2).is_empty():
+                failures.append(f"{name} rail: stack at x={shapes.to_um(centre)} has vias off Metal2")
+            centres.append(centre)
+        counts.append(f"{len(centres)} on {name}")
+        if not centres:
+            failures.append(f"{name} rail has no Via1 and Via2 stack")
+            continue
+
+        # spacing along the rail and to both side edges
+        if centres[0] > edge_max:
+            failures.append(f"{name} rail: first stack at x={shapes.to_um(centres[0])}, "
+                            f"more than {template.STACK_EDGE_MAX} um from the left edge")
+        if shapes.width - centres[-1] > edge_max:
+            failures.append(f"{name} rail: last stack at x={shapes.to_um(centres[-1])}, "
+                            f"more than {template.STACK_EDGE_MAX} um from the right edge")
+        for before, after in zip(centres, centres[1:]):
+            largest = max(largest, after - before)
+            if after - before > gap_max:
+                failures.append(f"{name} rail: stacks at x={shapes.to_um(before)} and x={shapes.to_um(after)} are "
+                                f"{shapes.to_um(after - before)} um apart, more than {template.STACK_GAP_MAX} um")
+    return failures, f"stacks {', '.join(counts)}, largest gap {shapes.to_um(largest)} um"
+
+
+def rule_taps(shapes, macro, bias):
+    failures = []
+    inset = shapes.to_dbu(template.TAP_INSET)
+    activ, psd, cont, nwell = (shapes.region(name) for name in ("Activ", "pSD", "Cont", "NWell"))
+    ptap = shapes.strip(template.PTAP_ACTIV, inset, shapes.width - inset)
+    ntap = shapes.strip(template.NTAP_ACTIV, inset, shapes.width - inset)
+
+    for name, strip in (("ptap", ptap), ("ntap", ntap)):
+        missing = strip - activ
+        if not missing.is_empty():
+            failures.append(f"{name} strip lacks Activ at {shapes.place(missing)}")
+        if (cont & strip).is_empty():
+            failures.append(f"{name} strip has no Cont")
+
+    # implant and well
+    missing = ptap - psd
+    if not missing.is_empty():
+        failures.append(f"ptap strip lacks pSD at {shapes.place(missing)}")
+    missing = ntap - nwell
+    if not missing.is_empty():
+        failures.append(f"ntap strip lies outside NWell at {shapes.place(missing)}")
+    stray = ntap & psd
+    if not stray.is_empty():
+        failures.append(f"pSD over the ntap strip at {shapes.place(stray)}")
+    return failures, "ptap under VSS with pSD, ntap under VDD in NWell"
+
+
+def rule_nwell(shapes, macro, bias):
+    failures = []
+    nwell = shapes.region("NWell")
+    edge = shapes.to_dbu(template.NWELL_EDGE_WIDTH)
+    for side, left, right in (("left", 0, edge), ("right", shapes.width - edge, shapes.width)):
+        missing = shapes.strip(template.NWELL_BAND, left, right) - nwell
+        if not missing.is_empty():
+            failures.append(f"NWell band at the {side} edge lacks NWell at {shapes.place(missing)}")
+    return failures, f"NWell band at both edges, {template.NWELL_EDGE_WIDTH} um wide or more"
+
+
+def rule_bias(shapes, macro, bias):
+    failures = []
+    metal = shapes.region(template.BIAS_TRACK_LAYER)
+    track = shapes.strip(template.BIAS_TRACK)
+    rails = (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL))
+
+    # The template module may itself be wrong, so hold the track clear of the rails whatever it says.
+    low, high = (shapes.to_dbu(value) for value in template.BIAS_TRACK)
+    for name, span in rails:
+        if low <= shapes.to_dbu(span[1]) and high >= shapes.to_dbu(span[0]):
+            failures.append(f"template bias track y {template.BIAS_TRACK[0]:g}..{template.BIAS_TRACK[1]:g} "
+                            f"is not clear of the {name} rail y {span[0]:g}..{span[1]:g}")
+
+    # the drawn track
+    if bias:
+        missing = track - metal
+        if not missing.is_empty():
+            failures.append(f"bias track lacks {template.BIAS_TRACK_LAYER} at {shapes.place(missing)}")
+    drawn = metal & shapes.band(template.BIAS_TRACK)
+    for name, span in rails:
+        inside = drawn & shapes.band(span)
+        if not inside.is_empty():
+            failures.append(f"bias track {template.BIAS_TRACK_LAYER} at {shapes.place(inside)} lies in the {name} rail")
+
+    # shadows stay separate nets
+    joined = metal.interacting(shapes.band(template.BIAS_TRACK))
+    for name, span in rails:
+        rail = shapes.band(span)
+        shadow = metal.interacting(rail)
+        spill = shadow - rail
+        if not spill.is_empty():
+            failures.append(f"{template.SHADOW_LAYER} at {shapes.place(spill)} joins the {name} shadow")
+        if not joined.interacting(rail).is_empty():
+            failures.append(f"bias track merges with the {name} shadow")
+    if bias:
+        return failures, f"bias track y {template.BIAS_TRACK[0]:g}..{template.BIAS_TRACK[1]:g}, apart from both shadows"
+    return failures, "no bias track required, shadows apart from other Metal3"
+
+
+def rule_pins(shapes, macro, bias):
+    failures = []
+    width_um = shapes.width * shapes.dbu
+    tracks = template.pin_tracks(width_um)
+    offset = shapes.to_dbu(template.PIN_TRACK_OFFSET)
+    pitch = shapes.to_dbu(template.PITCH)
+    span = tuple(shapes.to_dbu(value) for value in template.PIN_SPAN)
+    track_low, track_high = (shapes.to_dbu(value) for value in template.BIAS_TRACK)
+    count = 0
+    for pin in _signal_pins(macro):
+        count += 1
+        if not pin.rects:
+            failures.append(f"{pin.name} has no PORT geometry")
+        for layer, *corners in pin.rects:
+            x1, y1, x2, y2 = (shapes.to_dbu(value) for value in corners)
+            where = f"({' '.join(f'{value:g}' for value in corners)})"
+            if layer == template.BIAS_TRACK_LAYER:
+                if y1 < track_low or y2 > track_high:
+                    failures.append(f"{pin.name}: {layer} {where} is not on the bias track")
+                continue
+            if layer != template.PIN_LAYER:
+                failures.append(f"{pin.name}: {layer} {where}; signal pins are on {template.PIN_LAYER}")
+                continue
+
+            # Double the centre so that an odd width stays in whole database units.
+            twice = x1 + x2 - 2 * offset
+            if twice % (2 * pitch):
+                nearest = template.pin_track_x(round(twice / (2 * pitch)))
+                failures.append(f"{pin.name}: {layer} {where} is centred at x={shapes.to_um((x1 + x2) / 2)}, "
+                                f"off the pin tracks (nearest {nearest:g})")
+            elif twice // (2 * pitch) not in tracks:
+                failures.append(f"{pin.name}: {layer} {where} is on track {twice // (2 * pitch)}, "
+                                f"not a pin track of a {width_um:g} um cell")
+            if y2 - y1 <= x2 - x1:
+                failures.append(f"{pin.name}: {layer} {where} is not vertical")
+            if y2 - y1 < shapes.to_dbu(template.PIN_MIN_HEIGHT):
+                failures.append(f"{pin.name}: {layer} {where} is {shapes.to_um(y2 - y1)} um tall, "
+                                f"less than {template.PIN_MIN_HEIGHT} um")
+            if y1 < span[0] or y2 > span[1]:
+                failures.append(f"{pin.name}: {layer} {where} leaves the pin span "
+                                f"y {template.PIN_SPAN[0]:g}..{template.PIN_SPAN[1]:g}")
+    return failures, f"{count} signal pins on pin tracks"
+
+
+def rule_pairs(shapes, macro, bias):
+    failures = []
+    pairs = []
+    pitch = shapes.to_dbu(template.PITCH)
+    offset = shapes.to_dbu(template.PIN_TRACK_OFFSET)
+
+    def tracks(pin):
+        return {round(((shapes.to_dbu(x1) + shapes.to_dbu(x2)) / 2 - offset) / pitch)
+                for layer, x1, y1, x2, y2 in pin.rects if layer == template.PIN_LAYER}
+
+    for name, pin in macro.pins.items():
+        partner = macro.pins.get(name + "N")
+        if partner is None:
+            continue
+        true_tracks, complement_tracks = tracks(pin), tracks(partner)
+        if not true_tracks or not complement_tracks:
+            continue
+        pairs.append(f"{name}/{partner.name}")
+        if len(true_tracks) > 1 or len(complement_tracks) > 1:
+            failures.append(f"{name}/{partner.name}: a pin spreads over several tracks "
+                            f"({sorted(true_tracks)}, {sorted(complement_tracks)})")
+            continue
+        true_track, complement_track = true_tracks.pop(), complement_tracks.pop()
+        if complement_track < true_track:
+            failures.append(f"{partner.name} on track {complement_track} lies left of {name} on track {true_track}")
+        elif complement_track != true_track + 1:
+            failures.append(f"{name} on track {true_track} and {partner.name} on track {complement_track} "
+                            f"are not adjacent")
+    if pairs:
+        return failures, f"{', '.join(pairs)} on adjacent tracks, true on the left"
+    return failures, "no differential pairs"
+
+
+def rule_keepout(shapes, macro, bias):
+    failures = []
+    rails = (template.VSS_RAIL, template.VDD_RAIL)
+    taps = (template.PTAP_ACTIV, template.NTAP_ACTIV)
+    allowed = {
+        "Metal1": rails,
+        "Metal1.pin": rails,
+        "Activ": taps,
+        "Cont": taps,
+        "pSD": (template.TAP_PSD,),
+        "NWell": (template.NWELL_BAND,),
+        template.SHADOW_LAYER: rails + (template.BIAS_TRACK,),
+        template.SHADOW_LAYER + ".pin": rails + (template.BIAS_TRACK,),
+    }
+    depth = shapes.to_dbu(template.SIDE_KEEPOUT)
+    full = (shapes.extent.bottom, shapes.extent.top)
+    sides = (("left", db.Box(shapes.extent.left, full[0], depth, full[1])),
+             ("right", db.Box(shapes.width - depth, full[0], shapes.extent.right, full[1])))
+    for index in sorted(shapes.layout.layer_indexes(), key=lambda i: shapes.layout.get_info(i).to_s()):
+        name = _name(shapes.layout, index)
+        if name == "prBoundary":
+            continue
+        region = db.Region(shapes.cell.begin_shapes_rec(index)).merged()
+        if region.is_empty():
+            continue
+        free = db.Region()
+        for span in allowed.get(name, ()):
+            free += shapes.band(span)
+        for side, box in sides:
+            stray = (region & db.Region(box)) - free
+            if not stray.is_empty():
+                failures.append(f"{name} enters the {side} keep-out at {shapes.place(stray)}")
+    return failures, f"only rails, taps, NWell, shadows and bias track within {template.SIDE_KEEPOUT} um of the sides"
+
+
+def rule_metals(shapes, macro, bias):
+    failures = []
+    metal = shapes.region(template.SHADOW_LAYER)
+    slice_band = shapes.band(template.SLICE_METAL3)
+    inside = metal & slice_band
+    if not inside.is_empty():
+        failures.append(f"{template.SHADOW_LAYER} at {shapes.place(inside)} is in the slice interconnect band "
+                        f"y {template.SLICE_METAL3[0]:g}..{template.SLICE_METAL3[1]:g}")
+    free = shapes.band(template.VSS_RAIL) + shapes.band(template.VDD_RAIL) + shapes.band(template.BIAS_TRACK)
+    stray = metal - free - slice_band
+    if not stray.is_empty():
+        failures.append(f"{template.SHADOW_LAYER} at {shapes.place(stray)} is neither shadow nor bias track")
+
+    # nothing from Via3 up
+    for index in shapes.layout.layer_indexes():
+        info = shapes.layout.get_info(index)
+        if info.layer in UPPER_LAYERS:
+            region = db.Region(shapes.cell.begin_shapes_rec(index))
+            if not region.is_empty():
+                failures.append(f"{UPPER_LAYERS[info.layer]} ({info.layer}/{info.datatype}) at {shapes.place(region)}")
+    return failures, f"{', '.join(template.CELL_METALS)} only, {template.SHADOW_LAYER} on shadows and bias track"
+
+
+def _signal_pins(macro):
+    return [pin for pin in macro.pins.values() if (pin.use or "SIGNAL") in SIGNAL_USES]
+
+
+CHECKS = {name: globals()["rule_" + name] for name in RULES}
+
+
+def results(gds_path, lef_path, cell=None, bias=True):
+    """Yield (rule, ok, message) as each rule is checked"""
+    layout, found = read_gds(gds_path, cell)
+    macros = read_lef(lef_path)
+    macro = macros.get(found.name)
+    if macro is None:
+        raise InputError(f"{lef_path} has no MACRO {found.name} (it has {', '.join(sorted(macros))})")
+    shapes = Geometry(layout, found)
+    for rule in RULES:
+        failures, summary = CHECKS[rule](shapes, macro, bias)
+        if failures:
+            for message in failures:
+                yield rule, False, message
+        else:
+            yield rule, True, summary
+
+
+def check(gds_path, lef_path, cell=None, bias=True):
+    """Every rule's findings as (rule, ok, message); InputError if the files cannot be checked"""
+    return list(results(gds_path, lef_path, cell, bias))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m jetsam.template_check",
+        description="Check a cell's GDS and LEF against the jetsam cell template.",
+        epilog="Exit status: 0 every rule passes, 1 a rule fails, 2 the input cannot be checked.")
+    parser.add_argument("gds")
+    parser.add_argument("lef")
+    parser.add_argument("--cell", help="cell to check; by default the only top cell")
+    parser.add_argument("--no-bias", action="store_true", help="the cell has no tail bias and may omit the bias track")
+    args = parser.parse_args(argv)
+
+    print(f"template check of {args.gds} and {args.lef}", flush=True)
+    failed = []
+    try:
+        for rule, ok, message in results(args.gds, args.lef, args.cell, not args.no_bias):
+            print(f"  {rule:8} {'PASS' if ok else 'FAIL'}  {message}", flush=True)
+            if not ok and rule not in failed:
+                failed.append(rule)
+    except InputError as error:
+        print(f"template check: cannot check: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        # Report a crash as unchecked input, so that it never reads as a pass or as a rule failure.
+        print(f"template check stopped: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+    if failed:
+        print(f"template check: {len(failed)} of {len(RULES)} rules fail: {', '.join(failed)}")
+        return 1
+    print(f"template check: all {len(RULES)} rules pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
