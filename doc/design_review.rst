@@ -1,0 +1,93 @@
+Design review findings
+======================
+
+The architecture was reviewed once before any design work. Each finding below has its failing case, its severity, the fix that the design carries, and the test or run of this project that covers it. A finding whose part is not built yet names the issue that builds it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - DR1
+     - high
+     - With 2 µm switching pairs the kit's sg13_lv_nmos needs 0.82 V (tt) and 0.87 V (ss) of gate-source voltage at 200 µA, so at ss the tail node falls to about 0.09 V, the tail carries about 118 µA and the swing is about 142 mV.
+     - jd_cml_latch_x1 is drawn with 12 µm pairs (six 2 µm fingers) under a 1:10 tail mirror of 2 µm by 0.5 µm fingers. The tail node is budgeted at 0.27 V or more.
+     - ``signoff run signoff/jetsam.toml``: bias_itail at tt and ss, and the logic check of jd_cml_latch_x1 at tt and ss on the extracted netlist. The latch bench that prints the tail node and the stack headroom is not yet built (issue "Measured tables for jd_bias and jd_cml_latch_x1 after extraction, and the first datasheets").
+   * - DR2
+     - high
+     - CmlLatch(itail="200u", rload="3k") swings 600 mV, not 300 mV, and a halved tail mirror then still gives about 300 mV. With 2 µm pairs the pair gain at ss is below 1, so the hold pair cannot regenerate.
+     - x1 cells use 1.5 kΩ loads and pairs of at least 8 µm. The swing minimum of 200 mV lies between the faulted and the clean value at ss. The example parameter set still builds a cell.
+     - The logic check of jd_cml_latch_x1 at ss holds the latch's stored state (``signoff run``). tests/test_cell.py builds the example CmlLatch(itail="200u", rload="3k", w="2.0"). The planted fault "tail mirror width halved" and the swing row are not yet built (issue "Measured tables for jd_bias and jd_cml_latch_x1 after extraction, and the first datasheets").
+   * - DR3
+     - high
+     - Nothing turned the Schmitt trigger's single-ended output into the differential input of the buffer; tying AN to a fixed level collapses the tail for half of each cycle.
+     - New cell jd_s2d with complementary full-swing outputs of matched delay; skew row of 15 ps at most.
+     - Not yet built (issue "The CML chain cells: jd_s2d, jd_cml_buf_x1 and jd_cml2cmos").
+   * - DR4
+     - high
+     - The planned BiCMOS output stage stalls the rising edge at 0.3 to 0.4 V and holds the low state at about one VBE.
+     - Output stage redrawn: Q1 emitter follower with its base discharged into Y, Q2 pull-down fed from VDD through a PMOS and discharged to VSS, full-swing MOS shunts driven from the pre-driver.
+     - Not yet built (issue "jd_schm_bicmos, the BiCMOS squarer, and its CMOS baseline jd_schm_cmos").
+   * - DR5
+     - high
+     - Discharging Q1's base to VSS while Y is high puts about VDD across the reverse emitter-base junction, above BVEBO at every corner.
+     - Q1's base is discharged into its own emitter; reverse VEB is a row at tt and ss.
+     - Not yet built (issue "jd_schm_bicmos, the BiCMOS squarer, and its CMOS baseline jd_schm_cmos").
+   * - DR6
+     - medium
+     - At 1.2 V the npn13G2 pull-up stops at VDD - VBE, so the 50% delay into 0.5 pF is set by the MOS shunts and the gain over a CMOS Schmitt trigger is not assured.
+     - The comparison with jd_schm_cmos is part of the study, and a loss is reported.
+     - Not yet built (issue "jd_schm_bicmos, the BiCMOS squarer, and its CMOS baseline jd_schm_cmos").
+   * - DR7
+     - medium
+     - The 5 GHz speed estimate came from the broken 2 µm design point; with 12 to 16 µm pairs about 3 GHz at ss is expected, against 2 to 3 GHz for the kit divider.
+     - The margin over the kit divider is stated as not assured; the binding row is 2.0 GHz and a miss of the goal is listed.
+     - Not yet built; no issue builds jd_cml_div2 and jetsam.fmax yet.
+   * - DR8
+     - medium
+     - A 0.9 µm Metal1 rail carries 0.9 mA, about what the slice draws, and the template had no way to strap the rails.
+     - Metal3 shadows over both rails, joined by Via1 and Via2 stacks at least every 4.8 µm; slices fed from both ends.
+     - The template check's shadows and stacks rules on every built cell (``make template-check``), with cases just past each limit in tests/test_template_check.py. The block's largest rail current is not yet built (the refdiv block has no issue yet).
+   * - DR9
+     - low
+     - The retiming flop sampled on the edge that launches the divided output, and no margin was checked.
+     - The flop samples on the falling edge of the squared reference; REFIN is 400 mV peak to peak at 156.25 MHz with 625 MHz as the stress point.
+     - Not yet built; the refdiv block has no issue yet. The rows refdiv_margin and refdiv_divides stand in signoff/pending.
+   * - DR10
+     - medium
+     - The current Schmitt trigger's thresholds had one measuring method only, and the printed equation 2.37 misplaces two brackets.
+     - A second method from DC sweeps of IIN up and down; the corrected formula printed beside both and not gated.
+     - Not yet built; jd_schm_imode has no issue yet.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan and the specification. Each was held against the plan as written, R2-1 also by computing the crossings of an ideal comparator with the stated thresholds (high from 58.2° to 150.0°, 408 ps of the 1600 ps period), and each held. None of the parts it concerns is built yet, so each stands in signoff/pending with the rule it sets for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - R2-1
+     - With VT+ = VDD/2 + 170 mV, VT- = VDD/2 + 100 mV and a 200 mV amplitude at 625 MHz, the squared reference is high for about 408 ps, not 800 ps. Half a period less path delay and setup then passes while the data changes about 8 ps before the sampling edge.
+     - refdiv_margin is the lesser of the formula and the least measured time from the flop's D crossing to its sampling edge, less setup, over many cycles and both data edges. The block bench also shows division at 625 MHz.
+     - Open, brief:case:refdiv-duty-cycle.
+   * - R2-2
+     - The Schmitt window, VCE, VEB and division are judged only at tt and ss. A skewed MOS corner can move VT+ out of the sine's reach, and ff can push Q1 past BVCEO, with SIGNOFF PASS and an empty pending list.
+     - make corners applies the specification's limits for the Schmitt window, VCE, VEB and refdiv division at ff, sf and fs, exits non-zero on a miss, and each miss stays in signoff/pending.
+     - Open, brief:case:corners-unjudged and brief:command:make-corners.
+   * - R2-3
+     - The npn13G2 collector-current limit of 3.5 mA per emitter is stated but never measured. A 0.6 V edge in 60 ps into 0.5 pF already needs 5 mA, carried mostly by Q2.
+     - Every Schmitt bench reports the peak collector current per emitter of Q1 and Q2 over every transient, including the heaviest load and the ff corner, and fails above 3.5 mA.
+     - Open, brief:case:npn-collector-current.

@@ -1,0 +1,109 @@
+# jetsam-divider
+
+jetsam-divider is a library of current-mode logic (CML) and Schmitt-trigger cells for IHP SG13G2, with the block that proves them: the critical path of an optical-link receiver's reference divider. A sine reference is squared by a BiCMOS Schmitt trigger, turned into a differential CML clock, divided by two in a CML latch pair, converted back to full-swing CMOS and retimed by a kit flip-flop.
+
+Every cell is drawn by the project's own generators on top of the kit's SG13_dev device PCells, from a parameter set that also sizes its schematic netlist. Every cell shares one template, so any sequence of cells abuts into a slice.
+
+## Set-up
+
+You need the machine's EDA tools on PATH (KLayout, xschem, ngspice, Magic, Netgen), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with the packages `klayout`, `psutil` and `pytest`, and the sign-off command `signoff`. The project relies on `signoff` for DRC, LVS, extraction, LEF, originality, logic and the measured specification, and only a run whose last line is `SIGNOFF PASS` is signed off.
+
+On a fresh machine, two commands build the library and test it:
+
+```sh
+make cells      # builds every cell into build/gds, build/cdl and build/lef
+make test       # cells, template check, pytest, the whole sign-off, open items and stage times
+```
+
+`.ci/run` does the same from nothing: it installs the missing system packages, makes a Python 3.11 virtual environment in build/venv with the pinned packages, and calls `make test`.
+
+## Cells
+
+| Cell | Function | Ports | Default parameters |
+|---|---|---|---|
+| jd_bias | Tail-current reference: IREF (20 µA) into a diode-connected sg13_lv_nmos sets VBN through an rppd filter, with a MOS decoupling capacitor on VBN | IREF VBN VDD VSS | Bias(rfilter="4k") |
+| jd_cml_latch_x1 | CML D latch, transparent while CK = 1 | D DN CK CKN Q QN VBN VDD VSS | CmlLatch(itail="200u", rload="1.5k", w="12.0") |
+
+The other cells of the architecture are not drawn yet and stand in signoff/pending.
+
+### CML levels
+
+CML signals come at two levels. Data level has its high level at VDD and feeds data inputs (D, DN). Clock level has the same 300 mV swing with its common mode lower, and feeds clock inputs (CK, CKN). The latch drives data level.
+
+| Signal | Low | High |
+|---|---|---|
+| Data level (D, DN, Q, QN) | VDD - 0.3 V | VDD |
+| Clock level (CK, CKN) | VDD - 0.5 V | VDD - 0.2 V |
+
+### Latch parameters
+
+| Parameter | Meaning | Legal values |
+|---|---|---|
+| itail | tail current | a whole multiple of the 20 µA reference, up to 40 fingers (800 µA) |
+| rload | each load resistor (rppd, 1 µm wide) | such that itail x rload is at most 0.6 V, and the rppd is at least 0.5 µm long |
+| w | width of each switching-pair device in µm | 0.3 to 32 µm, split into fingers of at most 2 µm that land on the 5 nm grid |
+
+The tail is a 1:10 mirror of the bias diode for 200 µA (2 µm fingers, L = 0.5 µm). A pair narrower than about 8 µm loses the gain that the hold pair needs at the slow corner, and the command still builds it so that its figures can be shown.
+
+## Building one cell
+
+```sh
+python -m jetsam.cell jd_cml_latch_x1
+python -m jetsam.cell jd_cml_latch_x1 --itail 200u --rload 3k --w 2.0 --name jd_cml_latch_w2
+```
+
+The command writes build/gds/CELL.gds, build/cdl/CELL.cdl and build/lef/CELL.lef and prints its progress. An unknown cell or an illegal parameter stops it with a message and exit code 2, and nothing is written.
+
+The layout comes from the KLayout PCell library JETSAM (jetsam/pcells), registered from Python, whose PCells Bias and CmlLatch take their parameters as strings. The CDL for LVS comes from the xschem schematic in schematics/, netlisted with the kit's xschemrc, with the cell's sizes filled in. It is never derived from the layout. The LEF is written from the layout by jetsam/lef.py, and the committed copies in lef/ must equal the rebuilt ones.
+
+## Template
+
+jetsam/template.py holds every number of the cell template once. Every generator draws from it and the template check holds every built cell to it.
+
+| Item | Value |
+|---|---|
+| Height | 15.12 µm, four kit rows |
+| Width | a multiple of 0.48 µm |
+| Rails | Metal1, VSS at y = 0 to 0.90 µm, VDD at y = 14.22 to 15.12 µm, with Metal3 shadows joined by Via1 and Via2 stacks at least every 4.8 µm |
+| Taps | ptap strip under VSS, ntap strip under VDD |
+| NWell band | y = 8.40 to 15.12 µm at both side edges |
+| Bias track (VBN) | Metal3, 0.30 µm wide, centred on y = 2.52 µm |
+| Signal pins | Metal2, vertical, centred on x = 0.24 + 0.48 k µm, at least 1.0 µm tall, between y = 3.0 and 12.0 µm; a differential pair on adjacent tracks, true on the left |
+| Side keep-out | 0.48 µm, where only rails, taps, wells and the bias track may be drawn |
+
+```sh
+python -m jetsam.template_check build/gds/jd_bias.gds build/lef/jd_bias.lef --cell jd_bias
+```
+
+The check prints each rule with PASS or FAIL and exits non-zero on a failed rule, or on a missing or unreadable input.
+
+## Sign-off
+
+`signoff run signoff/jetsam.toml` judges the library. signoff/jetsam.toml lists the cells, their levels, legal inputs, bias and fixtures, the benches, the rebuilt views and the planted faults, and includes the locked specification signoff/jetsam.limits.toml, which is never edited here. The last line of the run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
+
+jd_bias has no logic. It is judged by the bench benches/bias.sp, which drives IREF with 20 µA and reports the current that VBN sets in one x1 tail device held at 0.30 V (the figure bias.itail_ua).
+
+## Planted faults
+
+Each planted fault is a patch under tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds, and expects the named check to fail.
+
+| Fault | Must fail |
+|---|---|
+| D and DN swapped inside the latch's schematic | lvs |
+| Bias line moved onto the VDD rail | the template check |
+
+## Open items
+
+signoff/pending lists every specification row that is not met yet, every cell and planted fault of the architecture not built yet, and the cases of the design review still open. `make test` prints it. No release is cut while it holds a row.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| jetsam/ | the Python package: pcells/, cell.py, cells.py, lef.py, template.py, template_check.py |
+| schematics/ | xschem schematics and symbols |
+| benches/ | ngspice benches |
+| verilog/, lef/ | committed views |
+| signoff/ | jetsam.toml, the locked jetsam.limits.toml, pending |
+| tests/ | pytest tests; tests/faults/ holds the planted faults |
+| doc/ | design_review.rst |
