@@ -34,7 +34,7 @@ def text(layout, cell, ports):
         "  SYMMETRY X Y ;",
     ]
 
-    # pins in port order
+    # write the pins in port order
     for name, direction, use in ports:
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for metal in template.CELL_METALS:
@@ -44,7 +44,7 @@ def text(layout, cell, ports):
                 lines += [f"        RECT {_rect(box, unit)} ;" for box in boxes]
         lines += ["    END", f"  END {name}"]
 
-    # obstructions: all cell metal that no pin shape covers
+    # obstruct the metal outside the pins
     obstruction = []
     for metal in template.CELL_METALS:
         rest = _region(layout, cell, metal).merged() - taken[metal]
@@ -115,7 +115,7 @@ def _pins(layout, cell, ports):
         owners = [set() for _ in polygons]
         taken[metal] = shapes
 
-        # hang each label on the pin shapes around it
+        # hang labels on pin shapes
         for label, point in _labels(layout, cell, metal):
             hits = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
             if not hits:
@@ -124,7 +124,7 @@ def _pins(layout, cell, ports):
             for index in hits:
                 owners[index].add(label)
 
-        # every pin shape names exactly one port
+        # give each pin shape one port
         metal_region = _region(layout, cell, metal)
         for polygon, labels in zip(polygons, owners):
             place = _rect(polygon.bbox(), layout.dbu)

@@ -271,7 +271,7 @@ def _name(layout, index):
     return f"{info.layer}/{info.datatype}"
 
 
-# rules; each returns the failures found and a line for a pass
+# template rules
 
 def rule_outline(shapes, macro, bias):
     failures = []
@@ -291,9 +291,9 @@ def rule_outline(shapes, macro, bias):
         if box.width() <= 0 or box.width() % shapes.to_dbu(template.PITCH):
             failures.append(f"width {shapes.to_um(box.width())} um is not a multiple of {template.PITCH} um")
         if not shapes.cell.bbox().inside(box):
-            failures.append(f"shapes reach beyond the outline, to {shapes.place(shapes.cell.bbox())}")
+            failures.append(f"shapes reach {shapes.place(shapes.cell.bbox())}, beyond the prBoundary {shapes.place(box)}")
 
-    # LEF against the boundary
+    # compare the LEF with the boundary
     size = tuple(shapes.to_dbu(value) for value in macro.size)
     if size != (shapes.width, shapes.height):
         failures.append(f"LEF SIZE {macro.size[0]:g} BY {macro.size[1]:g} differs from the prBoundary, "
@@ -335,7 +335,7 @@ def rule_stacks(shapes, macro, bias):
     for name, span in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
         low, high = shapes.to_dbu(span[0]), shapes.to_dbu(span[1])
 
-        # gather the rail's vias into stacks by overlapping x extent
+        # group the rail's vias into stacks
         vias = []
         for kind in ("Via1", "Via2"):
             for polygon in shapes.region(kind).each():
@@ -354,7 +354,7 @@ def rule_stacks(shapes, macro, bias):
             stack["kinds"].add(kind)
             stack["vias"].insert(polygon)
 
-        # each stack holds both vias on a Metal2 pad
+        # require both vias per stack
         centres = []
         for stack in stacks:
             centre = (stack["left"] + stack["right"]) // 2
@@ -370,13 +370,14 @@ def rule_stacks(shapes, macro, bias):
             failures.append(f"{name} rail has no Via1 and Via2 stack")
             continue
 
-        # spacing along the rail and to both side edges
+        # space the stacks
         if centres[0] > edge_max:
-            failures.append(f"{name} rail: first stack at x={shapes.to_um(centres[0])}, "
-                            f"more than {template.STACK_EDGE_MAX} um from the left edge")
+            failures.append(f"{name} rail: first stack at x={shapes.to_um(centres[0])} is more than "
+                            f"{template.STACK_EDGE_MAX} um from the left edge")
         if shapes.width - centres[-1] > edge_max:
-            failures.append(f"{name} rail: last stack at x={shapes.to_um(centres[-1])}, "
-                            f"more than {template.STACK_EDGE_MAX} um from the right edge")
+            failures.append(f"{name} rail: last stack at x={shapes.to_um(centres[-1])} is "
+                            f"{shapes.to_um(shapes.width - centres[-1])} um from the right edge, "
+                            f"more than {template.STACK_EDGE_MAX} um")
         for before, after in zip(centres, centres[1:]):
             largest = max(largest, after - before)
             if after - before > gap_max:
@@ -399,7 +400,7 @@ def rule_taps(shapes, macro, bias):
         if (cont & strip).is_empty():
             failures.append(f"{name} strip has no Cont")
 
-    # implant and well
+    # check implant and well
     missing = ptap - psd
     if not missing.is_empty():
         failures.append(f"ptap strip lacks pSD at {shapes.place(missing)}")
@@ -436,7 +437,7 @@ def rule_bias(shapes, macro, bias):
             failures.append(f"template bias track y {template.BIAS_TRACK[0]:g}..{template.BIAS_TRACK[1]:g} "
                             f"is not clear of the {name} rail y {span[0]:g}..{span[1]:g}")
 
-    # the drawn track
+    # check the drawn track
     if bias:
         missing = track - metal
         if not missing.is_empty():
@@ -447,7 +448,7 @@ def rule_bias(shapes, macro, bias):
         if not inside.is_empty():
             failures.append(f"bias track {template.BIAS_TRACK_LAYER} at {shapes.place(inside)} lies in the {name} rail")
 
-    # shadows stay separate nets
+    # keep the shadows separate
     joined = metal.interacting(shapes.band(template.BIAS_TRACK))
     for name, span in rails:
         rail = shapes.band(span)
@@ -587,7 +588,7 @@ def rule_metals(shapes, macro, bias):
     if not stray.is_empty():
         failures.append(f"{template.SHADOW_LAYER} at {shapes.place(stray)} is neither shadow nor bias track")
 
-    # nothing from Via3 up
+    # refuse Via3 and above
     for index in shapes.layout.layer_indexes():
         info = shapes.layout.get_info(index)
         if info.layer in UPPER_LAYERS:
@@ -641,7 +642,7 @@ def main(argv=None):
     failed = []
     try:
         for rule, ok, message in results(args.gds, args.lef, args.cell, not args.no_bias):
-            print(f"  {rule:8} {'PASS' if ok else 'FAIL'}  {message}", flush=True)
+            print(f"  {'PASS' if ok else 'FAIL'} {rule}: {message}", flush=True)
             if not ok and rule not in failed:
                 failed.append(rule)
     except InputError as error:
