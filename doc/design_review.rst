@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed once before any design work. Each finding below has its failing case, its severity, the fix that the design carries, and the test or run of this project that covers it. A finding whose part is not built yet names the issue that builds it.
+The design review of the architecture gave the ten findings below. Each has its failing case, its severity, the fix that the design carries, and the test or run of this project that covers it. A finding whose part is not built yet names the issue that builds it.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - high
      - With 2 µm switching pairs the kit's sg13_lv_nmos needs 0.82 V (tt) and 0.87 V (ss) of gate-source voltage at 200 µA, so at ss the tail node falls to about 0.09 V, the tail carries about 118 µA and the swing is about 142 mV.
      - jd_cml_latch_x1 is drawn with 12 µm pairs (six 2 µm fingers) under a 1:10 tail mirror of 2 µm by 0.5 µm fingers. The tail node is budgeted at 0.27 V or more.
-     - ``signoff run signoff/jetsam.toml``: bias_itail at tt and ss, and the logic check of jd_cml_latch_x1 at tt and ss on the extracted netlist. The latch bench that prints the tail node and the stack headroom is not yet built (issue "Measured tables for jd_bias and jd_cml_latch_x1 after extraction, and the first datasheets").
+     - ``signoff run signoff/jetsam.toml``: bias_itail at tt and ss, and the logic check of jd_cml_latch_x1 at tt and ss on the extracted netlist. The latch bench that prints the tail node and the stack headroom is not yet built (issue "Measured tables for jd_bias and jd_cml_latch_x1 after extraction, and the first datasheets"). A hand ngspice run of the schematic netlist at ss with the clock high at VDD - 0.2 V put the tail node at 0.24 V, below the budget, so the case stays open in signoff/pending (brief:budget:latch-tail-node-ss).
    * - DR2
      - high
      - CmlLatch(itail="200u", rload="3k") swings 600 mV, not 300 mV, and a halved tail mirror then still gives about 300 mV. With 2 µm pairs the pair gain at ss is below 1, so the hold pair cannot regenerate.

@@ -107,6 +107,14 @@ def gate_bar(sketch, device, poly, contact_x):
     sketch.poly_contact(contact_x, (poly[0] + poly[1]) / 2)
 
 
+def input_pins(sketch, pins, poly):
+    """Metal2 pin stubs hanging from the gate contacts of a poly bar"""
+    top = (poly[0] + poly[1]) / 2 + 0.145
+    for name, x in pins:
+        sketch.via1(x, top - 0.145)
+        sketch.pin("Metal2", name, x - template.PIN_WIDTH / 2, top - 1.10, x + template.PIN_WIDTH / 2, top)
+
+
 def build(sketch, params):
     sizes = check(params)
     finger = sizes["finger"]
@@ -199,11 +207,7 @@ def build(sketch, params):
     s2b = strap(sketch, mh2.sources + mckn.drains, s_bar)
     gate_bar(sketch, mck, clock_poly, contact_ck)
     gate_bar(sketch, mckn, clock_poly, contact_ckn)
-    clock_contact_y = (clock_poly[0] + clock_poly[1]) / 2
-    for name, x in (("CK", contact_ck), ("CKN", contact_ckn)):
-        sketch.via1(x, clock_contact_y)
-        top = clock_contact_y + 0.145
-        sketch.pin("Metal2", name, x - template.PIN_WIDTH / 2, top - 1.10, x + template.PIN_WIDTH / 2, top)
+    input_pins(sketch, (("CK", contact_ck), ("CKN", contact_ckn)), clock_poly)
 
     # S2 across the data pair on Metal2
     s_mid = (s_bar[0] + s_bar[1]) / 2
@@ -218,11 +222,8 @@ def build(sketch, params):
     q_bar = strap(sketch, mdn.drains + mh2.drains, d_bar)
     for device, x in ((mh1, contact_h1), (md, contact_d), (mdn, contact_dn), (mh2, contact_h2)):
         gate_bar(sketch, device, pair_poly, x)
+    input_pins(sketch, (("D", contact_d), ("DN", contact_dn)), pair_poly)
     pair_contact_y = (pair_poly[0] + pair_poly[1]) / 2
-    for name, x in (("D", contact_d), ("DN", contact_dn)):
-        sketch.via1(x, pair_contact_y)
-        top = pair_contact_y + 0.145
-        sketch.pin("Metal2", name, x - template.PIN_WIDTH / 2, top - 1.10, x + template.PIN_WIDTH / 2, top)
 
     # Q on Metal2 over the drain bars, out to MH1's gate
     d_mid = (d_bar[0] + d_bar[1]) / 2
