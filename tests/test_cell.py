@@ -135,3 +135,25 @@ def test_build_refuses_and_writes_nothing(tmp_path, args, says):
 def test_build_function_refuses_unknown_cell(tmp_path):
     with pytest.raises(cell.BuildError):
         cell.build("jd_nokit_cell", build_dir=tmp_path)
+
+
+# legal parameter sets, from the narrowest pair to the widest tail, each a cell that keeps to the template
+
+@pytest.mark.parametrize("args", [
+    ["--w", "0.3"],
+    ["--w", "2.0", "--rload", "3k"],
+    ["--w", "5"],
+    ["--w", "32"],
+    ["--itail", "20u", "--rload", "1k"],
+    ["--itail", "800u", "--rload", "0.7k"],
+])
+def test_legal_variants_keep_the_template(tmp_path, args):
+    from jetsam import template_check
+
+    result = run("jd_cml_latch_x1", *args, "--name", "variant", build=tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    findings = template_check.check(tmp_path / "gds" / "variant.gds", tmp_path / "lef" / "variant.lef", cell="variant")
+    failed = [(rule, message) for rule, ok, message in findings if not ok]
+    print(f"{len(findings)} findings, {len(failed)} failed")
+    assert findings and not failed
