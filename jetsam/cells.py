@@ -1,6 +1,6 @@
 """Cells of the library"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from jetsam.pcells import jd_bias, jd_cml_latch
 
@@ -12,8 +12,6 @@ class Cell:
     generator: object
     defaults: dict
     ports: tuple
-    schematic: str = ""
-    notes: dict = field(default_factory=dict)
 
     def sizes(self, params):
         merged = dict(self.defaults)

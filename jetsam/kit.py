@@ -34,10 +34,6 @@ def xschem_dir():
     return kit_root() / "libs.tech" / "xschem"
 
 
-def ngspice_dir():
-    return kit_root() / "libs.tech" / "ngspice"
-
-
 def device_library():
     """Load SG13_dev into this process once and return it"""
     lib = db.Library.library_by_name("SG13_dev")

@@ -10,7 +10,6 @@ GRID = 0.005
 # outline
 HEIGHT = 15.12
 PITCH = 0.48
-KIT_ROW = 3.78
 
 # supply rails on Metal1, full cell width
 VSS_RAIL = (0.00, 0.90)

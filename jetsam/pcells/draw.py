@@ -27,20 +27,14 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
-# PCell shapes that are markers for the kit's own tools, not mask data of ours
+# Drop the device PCells' pin shapes and text, which would otherwise read as ports of the cell.
 DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0)}
 
 CONT = 0.16
 VIA = 0.19
-VIA_SPACE = 0.22
-CONT_SPACE = 0.18
-METAL1_SPACE = 0.18
-METAL1_WIDE_SPACE = 0.22
-METAL2_SPACE = 0.21
 METAL_END = 0.05
 POLY_ENCLOSURE = 0.07
 ACTIV_ENCLOSURE = 0.07
-POLY_CONT_TO_ACTIV = 0.14
 # half the short side of a lone Via1 landing, large enough for the Metal1 minimum area
 METAL1_PAD_ACROSS = 0.16
 
