@@ -39,8 +39,20 @@ ACTIV_ENCLOSURE = 0.07
 METAL1_PAD_ACROSS = 0.16
 
 
+# sheet, head and width-bias figures of the kit's rppd model
+RPPD_SHEET = 260.0
+RPPD_HEADS = 70e-6
+RPPD_WIDTH_BIAS = 6e-9
+
+
 class DrawError(ValueError):
     pass
+
+
+def rppd_length(resistance, width):
+    """Body length in um of a straight rppd of this resistance and width in um"""
+    width_m = width * 1e-6
+    return (resistance - RPPD_HEADS / width_m) * (width_m + RPPD_WIDTH_BIAS) / RPPD_SHEET * 1e6
 
 
 def um(value):

@@ -5,10 +5,6 @@ import klayout.db as db
 from jetsam import template, units
 from jetsam.pcells import draw
 
-# rppd sheet and head figures of the kit's rppd model, for sizing the filter resistor
-RPPD_SHEET = 260.0
-RPPD_HEADS = 70e-6
-RPPD_WIDTH_BIAS = 6e-9
 RPPD_WIDTH = 0.5
 RPPD_LENGTH_MAX = 8.0
 
@@ -16,20 +12,12 @@ DIODE_LENGTH = 0.5
 DIODE_WIDTH = 2.0
 
 
-def rppd_length(resistance, width):
-    """Body length in um of a straight rppd of this width in um"""
-    width_m = width * 1e-6
-    heads = RPPD_HEADS / width_m
-    length_m = (resistance - heads) * (width_m + RPPD_WIDTH_BIAS) / RPPD_SHEET
-    return length_m * 1e6
-
-
 def check(params):
     """Parse and check a Bias parameter set; returns the numbers the generator uses"""
     rfilter = units.parse(params.get("rfilter", "4k"), "rfilter")
     if rfilter <= 0:
         raise units.ParameterError(f"rfilter = {params.get('rfilter')} must be positive")
-    length = draw.snap(rppd_length(rfilter, RPPD_WIDTH))
+    length = draw.snap(draw.rppd_length(rfilter, RPPD_WIDTH))
     if length < 0.5:
         raise units.ParameterError(f"rfilter = {params.get('rfilter')} needs an rppd shorter than the kit's 0.5 um minimum")
     if length > RPPD_LENGTH_MAX:

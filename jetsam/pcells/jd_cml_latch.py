@@ -4,7 +4,6 @@ import math
 
 from jetsam import template, units
 from jetsam.pcells import draw
-from jetsam.pcells.jd_bias import RPPD_HEADS, RPPD_SHEET, RPPD_WIDTH_BIAS
 
 IREF = 20e-6
 TAIL_FINGER = 2.0
@@ -56,9 +55,7 @@ def check(params):
     if itail * rload > SWING_MAX + 1e-9:
         raise units.ParameterError(
             f"itail x rload = {itail * rload:.3f} V exceeds the {SWING_MAX} V swing that a 1.2 V stack can hold")
-    width_m = LOAD_WIDTH * 1e-6
-    length = (rload - RPPD_HEADS / width_m) * (width_m + RPPD_WIDTH_BIAS) / RPPD_SHEET * 1e6
-    length = draw.snap(length)
+    length = draw.snap(draw.rppd_length(rload, LOAD_WIDTH))
     if length < 0.5:
         raise units.ParameterError(f"rload = {params.get('rload')} needs an rppd shorter than the kit's 0.5 um minimum")
 
