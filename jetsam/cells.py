@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from jetsam.pcells import jd_bias, jd_cml_latch
+from jetsam.ports import PORTS
 
 
 @dataclass(frozen=True)
@@ -20,21 +21,9 @@ class Cell:
 
 
 CELLS = {
-    "jd_bias": Cell(
-        name="jd_bias",
-        pcell="Bias",
-        generator=jd_bias,
-        defaults={"rfilter": "4k"},
-        ports=(("IREF", "INOUT", "ANALOG"), ("VBN", "INOUT", "ANALOG"),
-               ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")),
-    ),
-    "jd_cml_latch_x1": Cell(
-        name="jd_cml_latch_x1",
-        pcell="CmlLatch",
-        generator=jd_cml_latch,
-        defaults={"itail": "200u", "rload": "1.5k", "w": "12.0"},
-        ports=(("D", "INPUT", "SIGNAL"), ("DN", "INPUT", "SIGNAL"), ("CK", "INPUT", "SIGNAL"),
-               ("CKN", "INPUT", "SIGNAL"), ("Q", "OUTPUT", "SIGNAL"), ("QN", "OUTPUT", "SIGNAL"),
-               ("VBN", "INPUT", "ANALOG"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")),
-    ),
+    "jd_bias": Cell(name="jd_bias", pcell="Bias", generator=jd_bias,
+                    defaults={"rfilter": "4k"}, ports=PORTS["jd_bias"]),
+    "jd_cml_latch_x1": Cell(name="jd_cml_latch_x1", pcell="CmlLatch", generator=jd_cml_latch,
+                            defaults={"itail": "200u", "rload": "1.5k", "w": "12.0"},
+                            ports=PORTS["jd_cml_latch_x1"]),
 }

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from jetsam import template
-from jetsam.pcells.draw import LAYERS
+from jetsam.layers import LAYERS
 
 RULES = ("outline", "rails", "shadows", "stacks", "taps", "nwell", "bias", "pins", "pairs", "keepout", "metals")
 UPPER_LAYERS = {49: "Via3", 50: "Metal4", 66: "Via4", 67: "Metal5",

@@ -25,10 +25,3 @@ def parse(text, what):
         raise ParameterError(f"{what} = {text!r} is not finite")
     return value
 
-
-def spice(value):
-    """A value as a short SPICE string"""
-    for suffix, scale in (("k", 1e3), ("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
-        if abs(value) >= scale * 0.999999:
-            return f"{value / scale:.6g}{suffix}"
-    return f"{value:.6g}"

@@ -25,9 +25,7 @@ def sketch():
             drawing.box(metal + ".pin", 0, bottom, WIDTH, top)
             drawing.label(metal, name, WIDTH / 2, (bottom + top) / 2)
 
-    # pin VBN and D
-    drawing.box("Metal3.pin", 0, template.BIAS_TRACK[0], WIDTH, template.BIAS_TRACK[1])
-    drawing.label("Metal3", "VBN", WIDTH / 2, template.BIAS_TRACK_Y)
+    # pin D
     x = template.pin_track_x(3)
     half = template.PIN_WIDTH / 2
     drawing.box("Metal2", x - half, template.BIAS_TRACK_Y, x + half, template.PIN_SPAN[0] + 1)
@@ -54,7 +52,7 @@ def test_header_and_size(tmp_path):
     lines = content.splitlines()
     assert lines[0].startswith("#") and "jetsam/lef.py" in lines[0] and "do not edit" in lines[0]
     for statement in (f"MACRO {NAME}", "  CLASS BLOCK ;", f"  FOREIGN {NAME} 0 0 ;", "  ORIGIN 0 0 ;",
-                      f"  SIZE {WIDTH:.3f} BY {template.HEIGHT:.3f} ;", "  SYMMETRY X Y ;", "END LIBRARY"):
+                      f"  SIZE {WIDTH:.3f} BY {template.HEIGHT:.3f} ;", "  SYMMETRY Y ;", "END LIBRARY"):
         assert statement in lines, statement
 
 

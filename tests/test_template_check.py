@@ -33,7 +33,7 @@ class Cell:
         self.ports += SUPPLIES
 
         if bias:
-            self.bias_pin(template.BIAS_TRACK)
+            self.ports.insert(0, ("VBN", "INOUT", "ANALOG"))
         if pins:
             self.pin("D", 3)
             self.pin("DN", 4)

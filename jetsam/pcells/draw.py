@@ -5,27 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from jetsam import kit, template
-
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "Substrate": (40, 0),
-    "prBoundary": (189, 4),
-}
+from jetsam.layers import LAYERS
 
 # Drop the device PCells' pin shapes and text, which would otherwise read as ports of the cell.
 DROPPED = {(8, 2), (5, 2), (31, 2), (63, 0)}
@@ -207,7 +187,7 @@ class Sketch:
         return Device(name, region, heads=metal)
 
 
-def outline(sketch, width, nwell_full=False, bias=True):
+def outline(sketch, width, bias=True):
     """Draw the template: rails, shadows, via stacks, taps, NWell band, bias track and boundary"""
     height = template.HEIGHT
     if abs(width / template.PITCH - round(width / template.PITCH)) > 1e-6:
@@ -242,18 +222,17 @@ def outline(sketch, width, nwell_full=False, bias=True):
 
     # NWell band
     band_low, band_high = template.NWELL_BAND
-    if nwell_full:
-        sketch.box("NWell", 0, band_low, width, band_high)
-    else:
-        edge = template.NWELL_EDGE_WIDTH
-        top = low - 0.31
-        sketch.box("NWell", 0, top, width, band_high)
-        sketch.box("NWell", 0, band_low, edge, band_high)
-        sketch.box("NWell", width - edge, band_low, width, band_high)
+    edge = template.NWELL_EDGE_WIDTH
+    top = low - 0.31
+    sketch.box("NWell", 0, top, width, band_high)
+    sketch.box("NWell", 0, band_low, edge, band_high)
+    sketch.box("NWell", width - edge, band_low, width, band_high)
 
-    # bias track
+    # bias track, pinned as VBN
     if bias:
-        sketch.box(template.BIAS_TRACK_LAYER, 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
+        track = sketch.box(template.BIAS_TRACK_LAYER, 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
+        sketch.box(template.BIAS_TRACK_LAYER + ".pin", track.left, track.bottom, track.right, track.top)
+        sketch.label(template.BIAS_TRACK_LAYER, "VBN", track.center().x, track.center().y)
 
     sketch.box("prBoundary", 0, 0, width, height)
 

@@ -86,8 +86,6 @@ def build(sketch, params):
     sketch.via2(res_x, template.BIAS_TRACK_Y, horizontal=False)
     sketch.via1(res_x, bottom_head.center().y)
     sketch.box("Metal2", res_x - 0.13, template.BIAS_TRACK_Y - 0.15, res_x + 0.13, bottom_head.top + 0.02)
-    sketch.label("Metal3", "VBN", width / 2, template.BIAS_TRACK_Y)
-    sketch.box("Metal3.pin", 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
 
     draw.supplies(sketch, width)
     return sizes

@@ -255,9 +255,7 @@ def build(sketch, params):
     sketch.via1(contact_dn, qn_mid, across=BAR_HALF)
     sketch.pin("Metal2", "QN", contact_dn - 0.13, qn_mid - 0.145, contact_dn + 0.13, qn_mid + 0.855)
 
-    # bias track and supplies as ports
-    sketch.label("Metal3", "VBN", width / 2, template.BIAS_TRACK_Y)
-    sketch.box("Metal3.pin", 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
+    # supplies as ports
     draw.supplies(sketch, width)
     sizes["width"] = width
     return sizes
