@@ -4,15 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := jd_bias jd_cml_latch_x1
 
-.PHONY: cells layouts template-check pytest signoff pending test clean
+.PHONY: cells template-check pytest signoff pending test clean
 
 # build every cell into build/
 cells:
 	@for cell in $(CELLS); do $(PYTHON) -m jetsam.cell $$cell || exit 1; done
-
-# draw every cell's layout alone
-layouts:
-	@for cell in $(CELLS); do $(PYTHON) -m jetsam.cell $$cell --views gds || exit 1; done
 
 # hold every built cell to the template table
 template-check:

@@ -100,43 +100,124 @@ def netlist(cell, name, values):
 
 
 VIEWS = ("gds", "cdl", "lef")
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def check_name(name):
+    """A legal cell name, which is also a safe file name"""
+    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+        raise BuildError(f"{name!r} is not a legal cell name: use letters, digits and _, not starting with a digit")
+    return name
+
+
+def check_views(views):
+    unknown = [view for view in views if view not in VIEWS]
+    if unknown or not views:
+        raise BuildError(f"unknown views {', '.join(repr(view) for view in unknown) or '(none)'}; "
+                         f"choose from {', '.join(VIEWS)}")
+    return tuple(views)
+
+
+class BuiltCell:
+    """A library cell drawn from one parameter set, with its layout and views"""
+
+    pcell = None
+
+    def __init__(self, name=None, library_cell=None, **params):
+        from jetsam.pcells import describe
+
+        entries = [entry for entry in CELLS.values() if entry.pcell == self.pcell]
+        if library_cell is not None:
+            entries = [entry for entry in entries if entry.name == library_cell]
+        if not entries:
+            raise BuildError(f"{library_cell} is not a {self.pcell} cell of the library")
+        unknown = [key for key in params if key not in entries[0].defaults]
+        if unknown:
+            raise units.ParameterError(f"{self.pcell} takes no {', '.join(unknown)}")
+
+        # name it after the library cell whose defaults it matches
+        entry = next((e for e in entries if dict(e.defaults, **params) == e.defaults), entries[0])
+        self.library_cell = entry
+        self.params, self.sizes = entry.sizes(params)
+        self.name = check_name(entry.name if name is None else name)
+        self.text = describe(self.pcell, self.params)
+        self.layout, self.cell = layout(entry, self.params, self.name)
+
+    def __str__(self):
+        return self.text
+
+    def __repr__(self):
+        return self.text
+
+    @property
+    def ports(self):
+        return self.library_cell.ports
+
+    def views(self, views=VIEWS):
+        """Text of the CDL and LEF views asked for"""
+        texts = {}
+        if "cdl" in views:
+            texts["cdl"] = netlist(self.library_cell, self.name, self.library_cell.generator.netlist_values(self.sizes))
+        if "lef" in views:
+            texts["lef"] = lef.text(self.layout, self.cell, self.ports)
+        return texts
+
+    def write(self, folder, views=VIEWS, layout_by_view=False):
+        """Write the views into folder as NAME.gds, NAME.cdl and NAME.lef; returns their paths"""
+        views = check_views(views)
+        texts = self.views(views)
+        folder = Path(folder)
+        paths = {view: (folder / view if layout_by_view else folder) / f"{self.name}.{view}" for view in views}
+
+        # write the views only once all of them are made
+        for path in paths.values():
+            path.parent.mkdir(parents=True, exist_ok=True)
+        if "gds" in views:
+            self.layout.write(str(paths["gds"]))
+        for view, content in texts.items():
+            paths[view].write_text(content)
+        return paths
+
+    def size(self):
+        box = self.cell.dbbox()
+        return round(box.width(), 3), round(box.height(), 3)
+
+
+class Bias(BuiltCell):
+    """jd_bias, the tail-current reference"""
+
+    pcell = "Bias"
+
+
+class CmlLatch(BuiltCell):
+    """jd_cml_latch_x1 and its variants, the CML D latch"""
+
+    pcell = "CmlLatch"
+
+
+CONSTRUCTORS = {constructor.pcell: constructor for constructor in (Bias, CmlLatch)}
 
 
 def build(cell_name, params=None, name=None, build_dir=None, views=VIEWS):
-    """Write the GDS, CDL and LEF of a cell, or some of them; returns the sizes used"""
+    """Write views of a library cell into build_dir/VIEW/NAME.VIEW; returns the cell"""
     if cell_name not in CELLS:
         raise BuildError(f"unknown cell {cell_name}; the library has {', '.join(CELLS)}")
-    unknown = [view for view in views if view not in VIEWS]
-    if unknown or not views:
-        raise BuildError(f"unknown views {', '.join(unknown) or '(none)'}; choose from {', '.join(VIEWS)}")
-    cell = CELLS[cell_name]
-    name = name or cell_name
+    views = check_views(views)
+    entry = CELLS[cell_name]
+    name = check_name(cell_name if name is None else name)
     build_dir = Path(build_dir or ROOT / "build")
-    merged, sizes = cell.sizes(params or {})
-    say(f"{name}: {cell.pcell}({', '.join(f'{k}={v}' for k, v in merged.items())})")
 
     say(f"{name}: drawing the layout")
-    target, top = layout(cell, merged, name)
-
-    texts = {}
+    built = CONSTRUCTORS[entry.pcell](name=name, library_cell=cell_name, **(params or {}))
+    say(f"{name}: {built}")
     if "cdl" in views:
         say(f"{name}: netlisting the schematic")
-        texts["cdl"] = netlist(cell, name, cell.generator.netlist_values(sizes))
     if "lef" in views:
         say(f"{name}: writing the LEF")
-        texts["lef"] = lef.text(target, top, cell.ports)
-
-    # write the views only once all of them are made
-    paths = {view: build_dir / view / f"{name}.{view}" for view in views}
-    for path in paths.values():
-        path.parent.mkdir(parents=True, exist_ok=True)
-    if "gds" in views:
-        target.write(str(paths["gds"]))
-    for view, content in texts.items():
-        paths[view].write_text(content)
-    box = top.dbbox()
-    say(f"{name}: {box.width():.2f} x {box.height():.2f} um, wrote {', '.join(str(path) for path in paths.values())}")
-    return sizes
+    paths = built.write(build_dir, views, layout_by_view=True)
+    width, height = built.size()
+    say(f"{name}: {width:.2f} x {height:.2f} um, wrote {', '.join(str(path) for path in paths.values())}")
+    return built
 
 
 def main(argv=None):
@@ -158,7 +239,7 @@ def main(argv=None):
             say(f"{args.cell} takes no {', '.join('--' + key for key in unknown)}")
             return 2
     try:
-        build(args.cell, params, args.name, args.build, tuple(view for view in args.views.split(",") if view))
+        build(args.cell, params, args.name, args.build, tuple(args.views.split(",")))
     except (BuildError, units.ParameterError, kit.KitError, lef.LefError) as error:
         say(f"error: {error}")
         return 2

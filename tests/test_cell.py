@@ -1,5 +1,6 @@
 """Cell build command and parameter checks"""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -97,12 +98,39 @@ def test_latch_load_too_short():
         latch(rload="150")
 
 
+def test_latch_zero_tail_and_load():
+    with pytest.raises(units.ParameterError, match="positive"):
+        latch(itail="0")
+    with pytest.raises(units.ParameterError, match="positive"):
+        latch(rload="0")
+
+
+def test_latch_load_least_length():
+    assert latch(rload="199")["l_load"] == pytest.approx(0.5)
+    with pytest.raises(units.ParameterError, match="0.5 um minimum"):
+        latch(rload="198")
+
+
 def test_bias_filter_limits():
     assert jd_bias.check({"rfilter": "4k"})["rlength"] == pytest.approx(7.51)
     with pytest.raises(units.ParameterError):
         jd_bias.check({"rfilter": "4.5k"})
     with pytest.raises(units.ParameterError):
         jd_bias.check({"rfilter": "-1k"})
+    with pytest.raises(units.ParameterError, match="positive"):
+        jd_bias.check({"rfilter": "0"})
+
+
+def test_bias_filter_longest():
+    assert jd_bias.check({"rfilter": "4.25k"})["rlength"] == pytest.approx(8.0)
+    with pytest.raises(units.ParameterError, match="more than"):
+        jd_bias.check({"rfilter": "4.26k"})
+
+
+def test_bias_filter_least_length():
+    assert jd_bias.check({"rfilter": "396"})["rlength"] == pytest.approx(0.5)
+    with pytest.raises(units.ParameterError, match="0.5 um minimum"):
+        jd_bias.check({"rfilter": "395"})
 
 
 # the command
@@ -119,17 +147,113 @@ def test_build_example_variant(tmp_path):
 
 @pytest.mark.parametrize("args, says", [
     (["jd_cml_latch_x1", "--itail=-200u"], "positive"),
+    (["jd_cml_latch_x1", "--itail", "0"], "positive"),
+    (["jd_cml_latch_x1", "--rload", "0"], "positive"),
     (["jd_cml_latch_x1", "--w", "twelve"], "not a number"),
     (["jd_cml_latch_x1", "--w", "0.1"], "outside"),
     (["jd_cml_latch_x1", "--rfilter", "4k"], "takes no"),
+    (["jd_bias", "--rfilter", "4.26k"], "more than"),
     (["jd_nokit_cell"], "unknown cell"),
+    (["jd_cml_latch_x1", "--name", "bad name"], "not a legal cell name"),
+    (["jd_cml_latch_x1", "--name", "../../escaped"], "not a legal cell name"),
+    (["jd_cml_latch_x1", "--name", "2latch"], "not a legal cell name"),
+    (["jd_cml_latch_x1", "--name", ""], "not a legal cell name"),
+    (["jd_cml_latch_x1", "--views", "gds,pdf"], "unknown views"),
+    (["jd_cml_latch_x1", "--views", "gds,,lef"], "unknown views"),
+    (["jd_cml_latch_x1", "--views", ""], "unknown views"),
 ])
 def test_build_refuses_and_writes_nothing(tmp_path, args, says):
-    result = run(*args, build=tmp_path)
+    build = tmp_path / "a" / "b" / "build"
+    result = run(*args, build=build)
     print(result.stdout)
     assert result.returncode == 2
     assert says in result.stdout
+    assert not build.exists() or written(build) == []
     assert written(tmp_path) == []
+
+
+def test_build_takes_a_legal_name(tmp_path):
+    result = run("jd_bias", "--name", "jd_bias_probe_2", "--views", "gds", build=tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert written(tmp_path) == ["gds/jd_bias_probe_2.gds"]
+
+
+# the Python API
+
+def test_api_example(tmp_path):
+    from jetsam import CmlLatch
+
+    print("CmlLatch(itail=\"200u\", rload=\"3k\", w=\"2.0\")")
+    built = CmlLatch(itail="200u", rload="3k", w="2.0")
+    assert str(built) == 'CmlLatch(itail="200u", rload="3k", w="2.0")'
+    assert repr(built) == str(built)
+    assert built.params == {"itail": "200u", "rload": "3k", "w": "2.0"}
+    assert built.sizes["ng_pair"] == 1 and built.sizes["finger"] == pytest.approx(2.0)
+    assert built.cell.name == built.name == "jd_cml_latch_x1"
+    assert not built.cell.bbox().empty()
+
+    paths = built.write(tmp_path)
+    assert sorted(path.name for path in paths.values()) == ["jd_cml_latch_x1.cdl", "jd_cml_latch_x1.gds", "jd_cml_latch_x1.lef"]
+    assert written(tmp_path) == ["jd_cml_latch_x1.cdl", "jd_cml_latch_x1.gds", "jd_cml_latch_x1.lef"]
+    assert "w=2u l=0.13u ng=1" in paths["cdl"].read_text()
+    assert "MACRO jd_cml_latch_x1" in paths["lef"].read_text()
+
+
+def test_api_defaults_and_names(tmp_path):
+    from jetsam import Bias, CmlLatch
+
+    print("Bias() and a named CmlLatch")
+    bias = Bias()
+    assert str(bias) == 'Bias(rfilter="4k")' and bias.name == "jd_bias"
+    assert bias.size() == (4.8, 15.12)
+    latch = CmlLatch(w="8.0", name="jd_cml_latch_w8")
+    assert str(latch) == 'CmlLatch(itail="200u", rload="1.5k", w="8.0")'
+    assert latch.write(tmp_path, views=("lef",))["lef"].name == "jd_cml_latch_w8.lef"
+    assert written(tmp_path) == ["jd_cml_latch_w8.lef"]
+
+
+@pytest.mark.parametrize("params, flags", [
+    ({"itail": "-200u"}, ["--itail=-200u"]),
+    ({"itail": "210u"}, ["--itail", "210u"]),
+    ({"w": "twelve"}, ["--w", "twelve"]),
+    ({"rload": "3.005k"}, ["--rload", "3.005k"]),
+    ({"name": "bad name"}, ["--name", "bad name"]),
+])
+def test_api_refuses_with_the_command_message(tmp_path, params, flags):
+    from jetsam import CmlLatch
+
+    print(f"CmlLatch({params}) against jetsam.cell {' '.join(flags)}")
+    with pytest.raises((units.ParameterError, cell.BuildError)) as error:
+        CmlLatch(**params)
+    result = run("jd_cml_latch_x1", *flags, build=tmp_path)
+    print(f"  raised: {error.value}")
+    print(f"  printed: {result.stdout.strip().splitlines()[-1]}")
+    assert result.returncode == 2
+    assert f"jetsam.cell: error: {error.value}" in result.stdout.splitlines()
+
+
+def test_api_refuses_unknown_parameter_and_views(tmp_path):
+    from jetsam import Bias, CmlLatch
+
+    print("unknown parameter, unknown view")
+    with pytest.raises(units.ParameterError, match="takes no rfilter"):
+        CmlLatch(rfilter="4k")
+    with pytest.raises(units.ParameterError, match="must be given as a string"):
+        Bias(rfilter=4000)
+    with pytest.raises(cell.BuildError, match="unknown views"):
+        Bias().write(tmp_path, views=("gds", "pdf"))
+    assert written(tmp_path) == []
+
+
+def test_package_imports_from_any_folder(tmp_path):
+    print("import jetsam from a folder outside the project, as an installed package")
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    result = subprocess.run([sys.executable, "-c", "from jetsam import Bias, CmlLatch; import jetsam; print(jetsam.__file__)"],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert Path(result.stdout.strip()).parent == ROOT / "jetsam"
 
 
 def test_build_function_refuses_unknown_cell(tmp_path):
@@ -139,21 +263,26 @@ def test_build_function_refuses_unknown_cell(tmp_path):
 
 # legal parameter sets, from the narrowest pair to the widest tail, each a cell that keeps to the template
 
-@pytest.mark.parametrize("args", [
-    ["--w", "0.3"],
-    ["--w", "2.0", "--rload", "3k"],
-    ["--w", "5"],
-    ["--w", "32"],
-    ["--itail", "20u", "--rload", "1k"],
-    ["--itail", "800u", "--rload", "0.7k"],
+@pytest.mark.parametrize("library_cell, args", [
+    ("jd_cml_latch_x1", ["--w", "0.3"]),
+    ("jd_cml_latch_x1", ["--w", "2.0", "--rload", "3k"]),
+    ("jd_cml_latch_x1", ["--w", "5"]),
+    ("jd_cml_latch_x1", ["--w", "32"]),
+    ("jd_cml_latch_x1", ["--itail", "20u", "--rload", "1k"]),
+    ("jd_cml_latch_x1", ["--itail", "800u", "--rload", "0.7k"]),
+    ("jd_cml_latch_x1", ["--rload", "199"]),
+    ("jd_bias", ["--rfilter", "396"]),
+    ("jd_bias", ["--rfilter", "4.25k"]),
 ])
-def test_legal_variants_keep_the_template(tmp_path, args):
+def test_legal_variants_keep_the_template(tmp_path, library_cell, args):
     from jetsam import template_check
+    from jetsam.ports import PORTS
 
-    result = run("jd_cml_latch_x1", *args, "--name", "variant", build=tmp_path)
+    result = run(library_cell, *args, "--name", "variant", build=tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    findings = template_check.check(tmp_path / "gds" / "variant.gds", tmp_path / "lef" / "variant.lef", cell="variant")
+    findings = template_check.check(tmp_path / "gds" / "variant.gds", tmp_path / "lef" / "variant.lef", cell="variant",
+                                    ports=PORTS[library_cell])
     failed = [(rule, message) for rule, ok, message in findings if not ok]
     print(f"{len(findings)} findings, {len(failed)} failed")
     assert findings and not failed

@@ -11,7 +11,14 @@ LIBRARY = "JETSAM"
 failures = []
 
 
+def describe(pcell, params):
+    """A parameter set as the constructor call that builds it, for example CmlLatch(w="12.0")"""
+    listed = ", ".join(f'{name}="{value}"' for name, value in params.items())
+    return f"{pcell}({listed})"
+
+
 class _Generator(db.PCellDeclarationHelper):
+    pcell = None
     generator = None
     names = ()
 
@@ -24,8 +31,7 @@ class _Generator(db.PCellDeclarationHelper):
         return {name: getattr(self, name) for name, _, _ in self.names}
 
     def display_text_impl(self):
-        listed = ", ".join(f'{name}="{value}"' for name, value in self.values().items())
-        return f"{type(self).__name__}({listed})"
+        return describe(self.pcell, self.values())
 
     def produce_impl(self):
         try:
@@ -35,12 +41,14 @@ class _Generator(db.PCellDeclarationHelper):
             raise
 
 
-class Bias(_Generator):
+class BiasPCell(_Generator):
+    pcell = "Bias"
     generator = jd_bias
     names = (("rfilter", "Filter resistor from IREF to VBN", "4k"),)
 
 
-class CmlLatch(_Generator):
+class CmlLatchPCell(_Generator):
+    pcell = "CmlLatch"
     generator = jd_cml_latch
     names = (("itail", "Tail current", "200u"),
              ("rload", "Load resistance", "1.5k"),
@@ -53,8 +61,8 @@ class JetsamLibrary(db.Library):
         self.description = "jetsam-divider CML and Schmitt-trigger cells for IHP SG13G2"
         self.layout().dbu = template.DBU
         self.layout().technology_name = kit.TECH
-        self.layout().register_pcell("Bias", Bias())
-        self.layout().register_pcell("CmlLatch", CmlLatch())
+        for declaration in (BiasPCell, CmlLatchPCell):
+            self.layout().register_pcell(declaration.pcell, declaration())
         self.register(LIBRARY)
 
 

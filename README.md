@@ -15,7 +15,7 @@ make cells      # builds every cell into build/gds, build/cdl and build/lef
 make test       # cells, template check, pytest, the whole sign-off, open items and stage times
 ```
 
-`.ci/run` does the same from nothing: it installs the missing system packages, makes a Python 3.11 virtual environment in build/venv with the pinned packages, and calls `make test`.
+`.ci/run` does the same from nothing: it installs the missing system packages, makes a Python 3.11 virtual environment in build/venv with the pinned packages, installs the project into it as an editable package, and calls `make test`. With that environment active, `pytest` and `python -m pytest` both run the tests from the project's root, and `import jetsam` works from any folder.
 
 ## Cells
 
@@ -54,7 +54,23 @@ python -m jetsam.cell jd_cml_latch_x1 --itail 200u --rload 3k --w 2.0 --name jd_
 
 The command writes build/gds/CELL.gds, build/cdl/CELL.cdl and build/lef/CELL.lef and prints its progress. An unknown cell or an illegal parameter stops it with a message and exit code 2, and nothing is written.
 
+A name given with `--name` must be a legal cell name (letters, digits and _, not starting with a digit), because it also names the files.
+
 The layout comes from the KLayout PCell library JETSAM (jetsam/pcells), registered from Python, whose PCells Bias and CmlLatch take their parameters as strings. The CDL for LVS comes from the xschem schematic in schematics/, netlisted with the kit's xschemrc, with the cell's sizes filled in. It is never derived from the layout. The LEF is written from the layout by jetsam/lef.py, and the committed copies in lef/ must equal the rebuilt ones.
+
+### From Python
+
+Each PCell has a constructor of the same name in the package. It takes the parameters as strings, checks them, draws the cell and returns it. The cell prints as its parameter set, and writes its views into a folder that you name.
+
+```python
+from jetsam import CmlLatch
+
+latch = CmlLatch(itail="200u", rload="3k", w="2.0", name="jd_cml_latch_w2")
+print(latch)              # CmlLatch(itail="200u", rload="3k", w="2.0")
+latch.write("out")        # out/jd_cml_latch_w2.gds, .cdl and .lef
+```
+
+Without `name`, the cell takes the name of the library cell (jd_cml_latch_x1 here). `latch.layout` and `latch.cell` hold the KLayout layout and its top cell, and `latch.sizes` the device sizes. An illegal parameter or name raises an exception whose message is the one that `python -m jetsam.cell` prints.
 
 ## Template
 
@@ -75,7 +91,13 @@ jetsam/template.py holds every number of the cell template once. Every generator
 python -m jetsam.template_check build/gds/jd_bias.gds build/lef/jd_bias.lef --cell jd_bias
 ```
 
-The check prints each rule with PASS or FAIL and exits non-zero on a failed rule, or on a missing or unreadable input.
+The check prints each rule with PASS or FAIL and exits non-zero on a failed rule, or on a missing or unreadable input. It also holds the LEF's pins to the cell's ports (name, DIRECTION and USE, from jetsam/ports.py), and takes `--ports CELL` to judge a renamed variant against the ports of library cell CELL.
+
+The LEF of every cell states `SYMMETRY Y` and nothing else. A flip about the x axis would swap VDD and VSS and move the bias track to y = 12.60 µm, so the check refuses any other symmetry.
+
+### Slices and the kit's rows
+
+A slice of these cells is never placed inside the kit's standard-cell rows. The kit alternates its rails row by row, so four kit rows have VSS at both edges, and a cell's VDD rail abutted to them would short against a kit VSS rail and break the NWell and pSD rules at the junction. A slice is placed as a macro with a halo, apart from the kit's rows, and the routed refdiv block will show it (signoff/pending, brief:block:refdiv).
 
 ## Sign-off
 
@@ -85,12 +107,15 @@ jd_bias has no logic. It is judged by the bench benches/bias.sp, which drives IR
 
 ## Planted faults
 
-Each planted fault is a patch under tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds, and expects the named check to fail.
+Each planted fault is a patch under tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds every view that the catching check reads with `make cells`, and expects that check to fail.
 
-| Fault | Must fail |
-|---|---|
-| D and DN swapped inside the latch's schematic | lvs |
-| Bias line moved onto the VDD rail | the template check |
+| Fault | Patch | Must fail |
+|---|---|---|
+| D and DN swapped inside the latch's schematic | latch_d_dn_swapped | lvs |
+| Bias line moved onto the VDD rail | bias_on_vdd_rail | the build: the VBN pin lands inside the VDD pin, and the LEF writer refuses the short |
+| Bias line drawn one Metal3 track too high | bias_track_one_track_up | the template check (bias, and with it pins, keepout and metals) |
+
+Both bias faults move the line that draw.outline draws, never the template constant that the check reads.
 
 ## Open items
 
@@ -100,7 +125,7 @@ signoff/pending lists every specification row that is not met yet, every cell an
 
 | Folder | Contents |
 |---|---|
-| jetsam/ | the Python package: pcells/, cell.py, cells.py, lef.py, template.py, template_check.py |
+| jetsam/ | the Python package: pcells/, cell.py, cells.py, kit.py, layers.py, lef.py, ports.py, template.py, template_check.py |
 | schematics/ | xschem schematics and symbols |
 | benches/ | ngspice benches |
 | verilog/, lef/ | committed views |
