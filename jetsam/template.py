@@ -37,6 +37,7 @@ NWELL_BAND = (8.40, 15.12)
 NWELL_EDGE_WIDTH = 0.62
 
 # tail-bias track (VBN) on Metal3 track 6
+BIAS_NET = "VBN"
 BIAS_TRACK_LAYER = "Metal3"
 BIAS_TRACK_Y = 2.52
 BIAS_TRACK_WIDTH = 0.30

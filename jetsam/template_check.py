@@ -1,6 +1,7 @@
 """Template check of a cell's GDS and LEF"""
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -10,12 +11,17 @@ import klayout.db as db
 
 from jetsam import template
 from jetsam.layers import LAYERS
+from jetsam.ports import PORTS
 
-RULES = ("outline", "rails", "shadows", "stacks", "taps", "nwell", "bias", "pins", "pairs", "keepout", "metals")
+RULES = ("outline", "ports", "rails", "shadows", "stacks", "taps", "nwell", "bias", "pins", "pairs", "keepout",
+         "metals")
 UPPER_LAYERS = {49: "Via3", 50: "Metal4", 66: "Via4", 67: "Metal5",
                 125: "TopVia1", 126: "TopMetal1", 133: "TopVia2", 134: "TopMetal2"}
-SIGNAL_USES = ("SIGNAL", "ANALOG", "CLOCK")
+LEF_USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
+LEF_DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
+SUPPLY_USES = ("POWER", "GROUND")
 TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class InputError(Exception):
@@ -38,6 +44,7 @@ class Macro:
     cls: str = None
     size: tuple = None
     origin: tuple = None
+    symmetry: tuple = None
     pins: dict = field(default_factory=dict)
     obstructions: list = field(default_factory=list)
 
@@ -51,20 +58,17 @@ class _Tokens:
                 if token.startswith("#"):
                     break
                 self.items.append((token, number))
+        self.end = max(1, len(content.splitlines()))
         self.position = 0
+        self.current = 1
 
-    def line(self):
-        if self.position < len(self.items):
-            return self.items[self.position][1]
-        return self.items[-1][1] if self.items else 0
-
-    def fail(self, message):
-        raise InputError(f"{self.path}, line {self.line()}: {message}")
+    def fail(self, message, line=None):
+        raise InputError(f"{self.path}, line {line or self.current}: {message}")
 
     def next(self):
         if self.position >= len(self.items):
-            raise InputError(f"{self.path}: the LEF ends early, before END LIBRARY")
-        token = self.items[self.position][0]
+            self.fail("the LEF ends early, before END LIBRARY", self.end)
+        token, self.current = self.items[self.position]
         self.position += 1
         return token
 
@@ -80,11 +84,20 @@ class _Tokens:
     def numbers(self, keyword, count):
         values = self.statement()
         if len(values) != count:
-            self.fail(f"{keyword} wants {count} numbers, found {' '.join(values) or 'none'}")
-        try:
-            return tuple(float(value) for value in values)
-        except ValueError:
-            self.fail(f"{keyword} {' '.join(values)} is not numeric")
+            self.fail(f"{keyword} {' '.join(values)} wants {count} numbers, not {len(values)}")
+        return self.finite(f"{keyword} {' '.join(values)}", values)
+
+    def finite(self, statement, values):
+        # Refuse nan, inf and overflow here, since a rule would stop on them with no file or line.
+        for value in values:
+            if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+                self.fail(f"{statement}: {value} is not a finite number")
+        return tuple(float(value) for value in values)
+
+    def once(self, seen, keyword, block):
+        if keyword in seen:
+            self.fail(f"{keyword} given twice in {block}")
+        seen.add(keyword)
 
 
 def read_lef(path):
@@ -93,9 +106,14 @@ def read_lef(path):
     if not path.is_file():
         raise InputError(f"no LEF file {path}")
     try:
-        content = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
+        raw = path.read_bytes()
+    except OSError as error:
         raise InputError(f"cannot read LEF {path}: {error}") from error
+    try:
+        content = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw[:error.start].count(b"\n") + 1
+        raise InputError(f"{path}, line {line}: byte {raw[error.start]:#04x} is not UTF-8 text") from error
     tokens = _Tokens(path, content)
     macros = {}
     while True:
@@ -103,8 +121,10 @@ def read_lef(path):
         if keyword in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"):
             tokens.statement()
         elif keyword == "MACRO":
-            macro = _macro(tokens, tokens.next())
-            macros[macro.name] = macro
+            name = tokens.next()
+            if name in macros:
+                tokens.fail(f"MACRO {name} given twice")
+            macros[name] = _macro(tokens, name)
         elif keyword == "END":
             if tokens.next() != "LIBRARY":
                 tokens.fail("END outside a macro must be END LIBRARY")
@@ -112,50 +132,58 @@ def read_lef(path):
         else:
             tokens.fail(f"unexpected statement {keyword}")
     if tokens.position != len(tokens.items):
-        tokens.fail("text after END LIBRARY")
+        tokens.fail("text after END LIBRARY", tokens.items[tokens.position][1])
     if not macros:
-        raise InputError(f"{path}: the LEF holds no MACRO")
+        tokens.fail("the LEF holds no MACRO")
     return macros
 
 
 def _macro(tokens, name):
     macro = Macro(name)
+    seen = set()
+    block = f"MACRO {name}"
     while True:
         keyword = tokens.next()
+        if keyword in ("CLASS", "ORIGIN", "SIZE", "SYMMETRY"):
+            tokens.once(seen, keyword, block)
         if keyword == "CLASS":
             macro.cls = " ".join(tokens.statement())
         elif keyword == "SIZE":
             values = tokens.statement()
             if len(values) != 3 or values[1] != "BY":
                 tokens.fail(f"SIZE {' '.join(values)} is not 'w BY h'")
-            try:
-                macro.size = (float(values[0]), float(values[2]))
-            except ValueError:
-                tokens.fail(f"SIZE {' '.join(values)} is not numeric")
+            macro.size = tokens.finite(f"SIZE {' '.join(values)}", values[0::2])
         elif keyword == "ORIGIN":
             macro.origin = tokens.numbers("ORIGIN", 2)
-        elif keyword in ("FOREIGN", "SYMMETRY", "SITE"):
+        elif keyword == "SYMMETRY":
+            macro.symmetry = tuple(tokens.statement())
+        elif keyword in ("FOREIGN", "SITE"):
             tokens.statement()
         elif keyword == "PIN":
             pin = _pin(tokens, tokens.next())
+            if pin.name in macro.pins:
+                tokens.fail(f"PIN {pin.name} given twice in {block}")
             macro.pins[pin.name] = pin
         elif keyword == "OBS":
             macro.obstructions.extend(_geometry(tokens, "OBS"))
         elif keyword == "END":
             if tokens.next() != name:
-                tokens.fail(f"END does not close MACRO {name}")
+                tokens.fail(f"END does not close {block}")
             break
         else:
-            tokens.fail(f"unexpected statement {keyword} in MACRO {name}")
+            tokens.fail(f"unexpected statement {keyword} in {block}")
     if macro.size is None:
-        raise InputError(f"{tokens.path}: MACRO {name} has no SIZE")
+        tokens.fail(f"{block} has no SIZE")
     return macro
 
 
 def _pin(tokens, name):
     pin = Pin(name)
+    seen = set()
     while True:
         keyword = tokens.next()
+        if keyword in ("DIRECTION", "USE"):
+            tokens.once(seen, keyword, f"PIN {name}")
         if keyword == "DIRECTION":
             pin.direction = " ".join(tokens.statement())
         elif keyword == "USE":
@@ -173,7 +201,7 @@ def _pin(tokens, name):
 
 
 def _geometry(tokens, block):
-    """(layer, x1, y1, x2, y2) of the RECTs in a PORT or OBS block"""
+    """(layer, left, bottom, right, top) of the RECTs in a PORT or OBS block"""
     rects = []
     layer = None
     while True:
@@ -181,12 +209,15 @@ def _geometry(tokens, block):
         if keyword == "LAYER":
             values = tokens.statement()
             if len(values) != 1:
-                tokens.fail(f"LAYER {' '.join(values)} names more than one layer")
+                tokens.fail(f"LAYER {' '.join(values)} names more than one layer" if values else "LAYER names no layer")
             layer = values[0]
         elif keyword == "RECT":
             if layer is None:
                 tokens.fail(f"RECT before any LAYER in {block}")
-            rects.append((layer,) + tokens.numbers("RECT", 4))
+            x1, y1, x2, y2 = tokens.numbers("RECT", 4)
+
+            # order the corners, since LEF gives any two opposite ones
+            rects.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
         elif keyword == "END":
             return rects
         else:
@@ -273,7 +304,14 @@ def _name(layout, index):
 
 # template rules
 
-def rule_outline(shapes, macro, bias):
+@dataclass
+class Expected:
+    """What the checked cell is held to beyond the template: its ports, and whether it has a bias track"""
+    ports: tuple
+    bias: bool = True
+
+
+def rule_outline(shapes, macro, expected):
     failures = []
     boundary = shapes.region("prBoundary")
     polygons = list(boundary.each())
@@ -302,10 +340,47 @@ def rule_outline(shapes, macro, bias):
         failures.append(f"LEF ORIGIN {macro.origin[0]:g} {macro.origin[1]:g} is not 0 0")
     if macro.cls != "BLOCK":
         failures.append(f"LEF CLASS {macro.cls} is not BLOCK")
-    return failures, f"{shapes.to_um(shapes.width)} x {shapes.to_um(shapes.height)} um at the origin, LEF agrees"
+
+    # Allow a flip about the y axis only, since one about the x axis swaps VDD and VSS and moves the bias track.
+    if macro.symmetry is None:
+        failures.append("LEF has no SYMMETRY statement; the template allows SYMMETRY Y only")
+    elif macro.symmetry != ("Y",):
+        failures.append(f"LEF SYMMETRY {' '.join(macro.symmetry) or '(empty)'} is not Y")
+    return failures, (f"{shapes.to_um(shapes.width)} x {shapes.to_um(shapes.height)} um at the origin, "
+                      f"LEF agrees, SYMMETRY Y")
 
 
-def rule_rails(shapes, macro, bias):
+def rule_ports(shapes, macro, expected):
+    failures = []
+    names = [name for name, _, _ in expected.ports]
+
+    # compare the expected ports
+    for name, direction, use in expected.ports:
+        pin = macro.pins.get(name)
+        if pin is None:
+            failures.append(f"PIN {name} is missing; the cell has port {name} ({direction} {use})")
+            continue
+        if pin.direction != direction:
+            failures.append(f"PIN {name} DIRECTION {pin.direction or '(none)'}, the port is {direction}")
+        if pin.use != use:
+            failures.append(f"PIN {name} USE {pin.use or '(none)'}, the port is {use}")
+
+    # refuse pins the cell does not have
+    for name, pin in macro.pins.items():
+        if name not in names:
+            failures.append(f"PIN {name} is not a port of the cell (ports {', '.join(names)})")
+
+    # refuse values LEF does not know
+    for name, pin in macro.pins.items():
+        if pin.use is not None and pin.use not in LEF_USES:
+            failures.append(f"PIN {name} USE {pin.use} is not a LEF USE ({', '.join(LEF_USES)})")
+        if pin.direction is not None and pin.direction not in LEF_DIRECTIONS:
+            failures.append(f"PIN {name} DIRECTION {pin.direction} is not a LEF DIRECTION "
+                            f"({', '.join(LEF_DIRECTIONS)})")
+    return failures, f"pins {', '.join(names)} with the ports' DIRECTION and USE, no others"
+
+
+def rule_rails(shapes, macro, expected):
     failures = []
     metal = shapes.region("Metal1")
     for name, span in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
@@ -315,7 +390,7 @@ def rule_rails(shapes, macro, bias):
     return failures, "Metal1 VSS and VDD rails over the full width"
 
 
-def rule_shadows(shapes, macro, bias):
+def rule_shadows(shapes, macro, expected):
     failures = []
     metal = shapes.region(template.SHADOW_LAYER)
     for name, span in (("VSS", template.VSS_RAIL), ("VDD", template.VDD_RAIL)):
@@ -325,7 +400,7 @@ def rule_shadows(shapes, macro, bias):
     return failures, f"{template.SHADOW_LAYER} shadows over both rails, full width"
 
 
-def rule_stacks(shapes, macro, bias):
+def rule_stacks(shapes, macro, expected):
     failures = []
     counts = []
     largest = 0
@@ -386,7 +461,7 @@ def rule_stacks(shapes, macro, bias):
     return failures, f"stacks {', '.join(counts)}, largest gap {shapes.to_um(largest)} um"
 
 
-def rule_taps(shapes, macro, bias):
+def rule_taps(shapes, macro, expected):
     failures = []
     inset = shapes.to_dbu(template.TAP_INSET)
     activ, psd, cont, nwell = (shapes.region(name) for name in ("Activ", "pSD", "Cont", "NWell"))
@@ -413,7 +488,7 @@ def rule_taps(shapes, macro, bias):
     return failures, "ptap under VSS with pSD, ntap under VDD in NWell"
 
 
-def rule_nwell(shapes, macro, bias):
+def rule_nwell(shapes, macro, expected):
     failures = []
     nwell = shapes.region("NWell")
     edge = shapes.to_dbu(template.NWELL_EDGE_WIDTH)
@@ -424,7 +499,7 @@ def rule_nwell(shapes, macro, bias):
     return failures, f"NWell band at both edges, {template.NWELL_EDGE_WIDTH} um wide or more"
 
 
-def rule_bias(shapes, macro, bias):
+def rule_bias(shapes, macro, expected):
     failures = []
     metal = shapes.region(template.BIAS_TRACK_LAYER)
     track = shapes.strip(template.BIAS_TRACK)
@@ -438,7 +513,7 @@ def rule_bias(shapes, macro, bias):
                             f"is not clear of the {name} rail y {span[0]:g}..{span[1]:g}")
 
     # check the drawn track
-    if bias:
+    if expected.bias:
         missing = track - metal
         if not missing.is_empty():
             failures.append(f"bias track lacks {template.BIAS_TRACK_LAYER} at {shapes.place(missing)}")
@@ -458,12 +533,12 @@ def rule_bias(shapes, macro, bias):
             failures.append(f"{template.SHADOW_LAYER} at {shapes.place(spill)} joins the {name} shadow")
         if not joined.interacting(rail).is_empty():
             failures.append(f"bias track merges with the {name} shadow")
-    if bias:
+    if expected.bias:
         return failures, f"bias track y {template.BIAS_TRACK[0]:g}..{template.BIAS_TRACK[1]:g}, apart from both shadows"
     return failures, "no bias track required, shadows apart from other Metal3"
 
 
-def rule_pins(shapes, macro, bias):
+def rule_pins(shapes, macro, expected):
     failures = []
     width_um = shapes.width * shapes.dbu
     tracks = template.pin_tracks(width_um)
@@ -472,14 +547,14 @@ def rule_pins(shapes, macro, bias):
     span = tuple(shapes.to_dbu(value) for value in template.PIN_SPAN)
     track_low, track_high = (shapes.to_dbu(value) for value in template.BIAS_TRACK)
     count = 0
-    for pin in _signal_pins(macro):
+    for pin in _signal_pins(macro, expected.ports):
         count += 1
         if not pin.rects:
             failures.append(f"{pin.name} has no PORT geometry")
         for layer, *corners in pin.rects:
             x1, y1, x2, y2 = (shapes.to_dbu(value) for value in corners)
             where = f"({' '.join(f'{value:g}' for value in corners)})"
-            if layer == template.BIAS_TRACK_LAYER:
+            if layer == template.BIAS_TRACK_LAYER and pin.name == template.BIAS_NET:
                 if y1 < track_low or y2 > track_high:
                     failures.append(f"{pin.name}: {layer} {where} is not on the bias track")
                 continue
@@ -507,7 +582,7 @@ def rule_pins(shapes, macro, bias):
     return failures, f"{count} signal pins on pin tracks"
 
 
-def rule_pairs(shapes, macro, bias):
+def rule_pairs(shapes, macro, expected):
     failures = []
     pairs = []
     pitch = shapes.to_dbu(template.PITCH)
@@ -540,7 +615,7 @@ def rule_pairs(shapes, macro, bias):
     return failures, "no differential pairs"
 
 
-def rule_keepout(shapes, macro, bias):
+def rule_keepout(shapes, macro, expected):
     failures = []
     rails = (template.VSS_RAIL, template.VDD_RAIL)
     taps = (template.PTAP_ACTIV, template.NTAP_ACTIV)
@@ -575,7 +650,7 @@ def rule_keepout(shapes, macro, bias):
     return failures, f"only rails, taps, NWell, shadows and bias track within {template.SIDE_KEEPOUT} um of the sides"
 
 
-def rule_metals(shapes, macro, bias):
+def rule_metals(shapes, macro, expected):
     failures = []
     metal = shapes.region(template.SHADOW_LAYER)
     slice_band = shapes.band(template.SLICE_METAL3)
@@ -598,23 +673,54 @@ def rule_metals(shapes, macro, bias):
     return failures, f"{', '.join(template.CELL_METALS)} only, {template.SHADOW_LAYER} on shadows and bias track"
 
 
-def _signal_pins(macro):
-    return [pin for pin in macro.pins.values() if (pin.use or "SIGNAL") in SIGNAL_USES]
+def _signal_pins(macro, ports):
+    """LEF pins held to the pin rules: all but the supplies, judged by the expected port and not by the LEF USE"""
+    uses = {name: use for name, _, use in ports}
+    return [pin for pin in macro.pins.values() if uses.get(pin.name, pin.use) not in SUPPLY_USES]
+
+
+def library_ports(name):
+    """Ports of a library cell from jetsam.ports"""
+    if name not in PORTS:
+        raise InputError(f"jetsam.ports has no ports for cell {name} (it has {', '.join(sorted(PORTS))}); "
+                         f"pass the cell's ports, or --ports CELL to use those of a library cell")
+    return PORTS[name]
+
+
+def _check_ports(ports):
+    if isinstance(ports, (str, bytes)) or not hasattr(ports, "__iter__"):
+        raise InputError(f"ports {ports!r} are not (name, direction, use) tuples")
+    seen = set()
+    for port in ports:
+        if not isinstance(port, (tuple, list)) or len(port) != 3 or not all(isinstance(item, str) for item in port):
+            raise InputError(f"port {port!r} is not a (name, direction, use) tuple of strings")
+        name, direction, use = port
+        if name in seen:
+            raise InputError(f"port {name} is listed twice")
+        seen.add(name)
+        if direction not in LEF_DIRECTIONS:
+            raise InputError(f"port {name}: direction {direction} is not a LEF DIRECTION")
+        if use not in LEF_USES:
+            raise InputError(f"port {name}: use {use} is not a LEF USE")
+    if not seen:
+        raise InputError("no ports given")
+    return tuple(tuple(port) for port in ports)
 
 
 CHECKS = {name: globals()["rule_" + name] for name in RULES}
 
 
-def results(gds_path, lef_path, cell=None, bias=True):
-    """Yield (rule, ok, message) as each rule is checked"""
+def results(gds_path, lef_path, cell=None, bias=True, ports=None):
+    """Yield (rule, ok, message) as each rule is checked; ports None takes the checked cell's from jetsam.ports"""
     layout, found = read_gds(gds_path, cell)
     macros = read_lef(lef_path)
     macro = macros.get(found.name)
     if macro is None:
         raise InputError(f"{lef_path} has no MACRO {found.name} (it has {', '.join(sorted(macros))})")
+    expected = Expected(_check_ports(library_ports(found.name) if ports is None else ports), bias)
     shapes = Geometry(layout, found)
     for rule in RULES:
-        failures, summary = CHECKS[rule](shapes, macro, bias)
+        failures, summary = CHECKS[rule](shapes, macro, expected)
         if failures:
             for message in failures:
                 yield rule, False, message
@@ -622,9 +728,9 @@ def results(gds_path, lef_path, cell=None, bias=True):
             yield rule, True, summary
 
 
-def check(gds_path, lef_path, cell=None, bias=True):
+def check(gds_path, lef_path, cell=None, bias=True, ports=None):
     """Every rule's findings as (rule, ok, message); InputError if the files cannot be checked"""
-    return list(results(gds_path, lef_path, cell, bias))
+    return list(results(gds_path, lef_path, cell, bias, ports))
 
 
 def main(argv=None):
@@ -636,12 +742,15 @@ def main(argv=None):
     parser.add_argument("lef")
     parser.add_argument("--cell", help="cell to check; by default the only top cell")
     parser.add_argument("--no-bias", action="store_true", help="the cell has no tail bias and may omit the bias track")
+    parser.add_argument("--ports", metavar="CELL",
+                        help="hold the cell to the ports of library cell CELL; by default the checked cell's own")
     args = parser.parse_args(argv)
 
     print(f"template check of {args.gds} and {args.lef}", flush=True)
     failed = []
     try:
-        for rule, ok, message in results(args.gds, args.lef, args.cell, not args.no_bias):
+        ports = None if args.ports is None else library_ports(args.ports)
+        for rule, ok, message in results(args.gds, args.lef, args.cell, not args.no_bias, ports):
             print(f"  {'PASS' if ok else 'FAIL'} {rule}: {message}", flush=True)
             if not ok and rule not in failed:
                 failed.append(rule)

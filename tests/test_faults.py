@@ -47,10 +47,13 @@ def template_check(copy):
     return checked.returncode, failed
 
 
-def test_patches_say_they_are_deliberate():
-    for patch in sorted(FAULTS.glob("*.patch")):
-        print(f"head of {patch.name}")
-        assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_patch_is_marked_and_applies_exactly(patch):
+    print(f"head of {patch}, and a dry run on the tree")
+    assert "deliberate test bug" in (FAULTS / patch).read_text().splitlines()[0].lower()
+    dry = run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(FAULTS / patch)], ROOT)
+    assert dry.returncode == 0
+    assert "offset" not in dry.stdout and "fuzz" not in dry.stdout
 
 
 @pytest.mark.parametrize("fault, code, rules", [

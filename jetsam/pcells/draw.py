@@ -232,7 +232,7 @@ def outline(sketch, width, bias=True):
     if bias:
         track = sketch.box(template.BIAS_TRACK_LAYER, 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
         sketch.box(template.BIAS_TRACK_LAYER + ".pin", track.left, track.bottom, track.right, track.top)
-        sketch.label(template.BIAS_TRACK_LAYER, "VBN", track.center().x, track.center().y)
+        sketch.label(template.BIAS_TRACK_LAYER, template.BIAS_NET, track.center().x, track.center().y)
 
     sketch.box("prBoundary", 0, 0, width, height)
 
