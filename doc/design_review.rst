@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture gave the ten findings below. Each has its failing case, its severity, the fix that the design carries, and the test or run of this project that covers it. A finding whose part is not built yet names the issue that builds it.
+The design review of the architecture gave the ten findings below, and later reviews gave the cases and repairs that follow them. Each has its failing case, its severity, the fix that the design carries, and the test or run of this project that covers it. A finding whose part is not built yet names the issue that builds it.
 
 Findings of the first review
 ----------------------------
@@ -91,3 +91,65 @@ These cases were found by reading the plan and the specification. Each was held 
      - The npn13G2 collector-current limit of 3.5 mA per emitter is stated but never measured. A 0.6 V edge in 60 ps into 0.5 pF already needs 5 mA, carried mostly by Q2.
      - Every Schmitt bench reports the peak collector current per emitter of Q1 and Q2 over every transient, including the heaviest load and the ff corner, and fails above 3.5 mA.
      - Open, brief:case:npn-collector-current.
+
+Repairs from the review of the first cells
+------------------------------------------
+
+The first two cells were tried as a new user would, on a clean clone, and read file by file. Each item below was repaired at its cause, and each names the test that now covers it. Tests live in tests/ and run in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Item
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC1
+     - high
+     - ``CmlLatch(itail="200u", rload="3k", w="2.0")`` raised a TypeError, because ``CmlLatch`` was the PCell declaration. A bad parameter given through the PCell gave an empty cell. ``import jetsam`` worked only from the project root, so a bare ``pytest`` failed at collection.
+     - ``from jetsam import Bias, CmlLatch`` gives constructors that check the parameters, draw the cell, print as the parameter set and write GDS, CDL and LEF into a named folder. A bad parameter raises the message that ``python -m jetsam.cell`` prints. The PCell declarations are now BiasPCell and CmlLatchPCell. .ci/run installs the package editable into its venv.
+     - test_cell.py: test_api_example, test_api_defaults_and_names, test_api_refuses_with_the_command_message, test_api_refuses_unknown_parameter_and_views, test_package_imports_from_any_folder.
+   * - FC5
+     - medium
+     - Both LEFs said ``SYMMETRY X Y``, so a placer could flip a cell about x, which swaps VDD and VSS and moves VBN to y = 12.60 µm.
+     - jetsam/lef.py writes ``SYMMETRY Y``, and the template check's outline rule fails any other symmetry or a missing statement.
+     - test_lef.py: test_header_and_size. test_template_check.py: test_outline_symmetry (Y passes; X Y, X, Y R90 and none fail).
+   * - FC2
+     - high
+     - Four loops of kit loads run together failed 2 to 3 times in 80, once silently, because the kit writes fixed files into the system's temporary folder and jetsam/kit.py swallowed its output before the kit called sys.exit.
+     - Each load runs in a private temporary folder, with the kit's output captured. A failed load raises KitError carrying the kit's own text.
+     - test_kit.py: test_parallel_loads_all_succeed (4 processes, 20 loads each), test_load_that_exits_raises_with_its_text, test_load_that_raises_names_the_error, test_silent_exit_says_nothing_was_printed, test_load_uses_a_private_folder.
+   * - FC3
+     - medium
+     - The bias fault was built with GDS only and checked beside the clean build's LEF, and it moved the template constant that the check also reads.
+     - Every fault is built with ``make cells``, which writes every view. Both bias faults now move the line that draw.outline draws. The line moved onto the VDD rail puts the VBN pin inside the VDD pin, so the LEF writer refuses the build, and that refusal is the catch. A second fault draws the line one Metal3 track too high, builds cleanly and fails the template check on bias, pins, keepout and metals. The patches apply with no offset. ``make layouts`` is gone.
+     - test_faults.py: test_template_check_catches_fault, test_build_refuses_bias_on_vdd_rail, test_patch_is_marked_and_applies_exactly. ``signoff run --only faults``.
+   * - FC4
+     - medium
+     - A LEF with PIN D deleted, or with an unknown USE, passed the template check. A RECT holding nan stopped with a ValueError and no file or line. Many of the check's messages were reached by no test.
+     - A ports rule compares the LEF's pins, DIRECTION and USE with jetsam/ports.py. Pins are held to the pin rules by their port, whatever their USE, and only VBN may be pinned on the bias track. Numbers must be finite, and every LEF parse error names its file and line.
+     - test_template_check.py: test_ports_missing_pin, test_ports_extra_pin, test_ports_wrong_statement, test_pin_rules_hold_whatever_the_use, test_signal_pin_on_the_bias_track_fails, test_outline_not_one_box, test_outline_lef_origin, test_stack_vias_off_metal2, test_rail_without_stack, test_tap_without_cont, test_psd_over_ntap_fails, test_pin_without_geometry, test_pin_vertical, test_pair_pin_on_two_tracks, test_lef_parse_error, test_nwell_band_bottom, test_last_pin_track.
+   * - N1
+     - medium
+     - ``python -m jetsam.cell --name "bad name"`` wrote ``.subckt bad name`` and exited 0, and ``--name ../../escaped`` wrote outside build/.
+     - A name must be a legal cell name (letters, digits and _, not starting with a digit), checked before anything is drawn or written. Garbled ``--views`` are refused the same way.
+     - test_cell.py: test_build_refuses_and_writes_nothing, test_build_takes_a_legal_name, and the limit cases test_bias_filter_longest (4.25k and 4.26k), test_bias_filter_least_length, test_latch_load_least_length and test_latch_zero_tail_and_load.
+   * - N2
+     - low
+     - template_check.py and lef.py took the layer table from the drawing helpers, so loading the check loaded the code that it checks. Unused code remained.
+     - The layer table is jetsam/layers.py and the port table jetsam/ports.py, beside template.py. units.spice, template.METAL3_PITCH and the nwell_full option are gone.
+     - test_imports.py: test_checks_load_without_the_generators. test_template_check.py: test_checker_leaves_the_generators_out.
+   * - N3
+     - low
+     - The pending list had no row for the next release, for the hand formula of jd_schm_imode's upper threshold, or for Verilog specify delays from Liberty.
+     - Rows brief:release:xor, brief:release:div3-prescaler, brief:release:mismatch-monte-carlo, brief:case:imode-hand-formula and brief:view:verilog-specify.
+     - ``make pending`` prints them.
+   * - N4
+     - medium
+     - Nothing said how a slice meets the kit's rows. Four kit rows have VSS at both edges, so a cell abutted to them shorts its VDD rail to a kit VSS rail and breaks NW.c, NW.d, NW.f and pSD.a.
+     - The README's template section says that a slice is placed as a macro with a halo and never inside the kit's rows. The routed block's proof of it stands under brief:block:refdiv.
+     - Not yet covered by a run: the routed refdiv block is not built.
+
+Note that the architecture's fault table expects the bias line moved onto the VDD rail to fail the template check. With every view built from the faulted source, the LEF writer refuses the cell first, so the template check never sees it. The finding stands in signoff/pending as brief:fault:bias_on_vdd_rail-catcher.

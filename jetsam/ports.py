@@ -1,5 +1,8 @@
 """Ports of the library's cells, as (name, direction, use) in pin order"""
 
+DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
+USES = ("SIGNAL", "ANALOG", "CLOCK", "POWER", "GROUND")
+
 SUPPLIES = (("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND"))
 
 PORTS = {
@@ -8,3 +11,28 @@ PORTS = {
                         ("CKN", "INPUT", "SIGNAL"), ("Q", "OUTPUT", "SIGNAL"), ("QN", "OUTPUT", "SIGNAL"),
                         ("VBN", "INPUT", "ANALOG")) + SUPPLIES,
 }
+
+
+class PortError(ValueError):
+    pass
+
+
+def validate(ports):
+    """The ports as a tuple of (name, direction, use), refusing anything LEF cannot state"""
+    if isinstance(ports, (str, bytes)) or not hasattr(ports, "__iter__"):
+        raise PortError(f"ports {ports!r} are not (name, direction, use) tuples")
+    seen = set()
+    for port in ports:
+        if not isinstance(port, (tuple, list)) or len(port) != 3 or not all(isinstance(item, str) for item in port):
+            raise PortError(f"port {port!r} is not a (name, direction, use) tuple of strings")
+        name, direction, use = port
+        if name in seen:
+            raise PortError(f"port {name} is listed twice")
+        seen.add(name)
+        if direction not in DIRECTIONS:
+            raise PortError(f"port {name}: direction {direction} is not one of {', '.join(DIRECTIONS)}")
+        if use not in USES:
+            raise PortError(f"port {name}: use {use} is not one of {', '.join(USES)}")
+    if not seen:
+        raise PortError("no ports given")
+    return tuple(tuple(port) for port in ports)

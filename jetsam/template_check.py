@@ -9,16 +9,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from jetsam import ports as ports_table
 from jetsam import template
 from jetsam.layers import LAYERS
-from jetsam.ports import PORTS
 
 RULES = ("outline", "ports", "rails", "shadows", "stacks", "taps", "nwell", "bias", "pins", "pairs", "keepout",
          "metals")
 UPPER_LAYERS = {49: "Via3", 50: "Metal4", 66: "Via4", 67: "Metal5",
                 125: "TopVia1", 126: "TopMetal1", 133: "TopVia2", 134: "TopMetal2"}
-LEF_USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
-LEF_DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
 SUPPLY_USES = ("POWER", "GROUND")
 TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -372,11 +370,11 @@ def rule_ports(shapes, macro, expected):
 
     # refuse values LEF does not know
     for name, pin in macro.pins.items():
-        if pin.use is not None and pin.use not in LEF_USES:
-            failures.append(f"PIN {name} USE {pin.use} is not a LEF USE ({', '.join(LEF_USES)})")
-        if pin.direction is not None and pin.direction not in LEF_DIRECTIONS:
+        if pin.use is not None and pin.use not in ports_table.USES:
+            failures.append(f"PIN {name} USE {pin.use} is not a LEF USE ({', '.join(ports_table.USES)})")
+        if pin.direction is not None and pin.direction not in ports_table.DIRECTIONS:
             failures.append(f"PIN {name} DIRECTION {pin.direction} is not a LEF DIRECTION "
-                            f"({', '.join(LEF_DIRECTIONS)})")
+                            f"({', '.join(ports_table.DIRECTIONS)})")
     return failures, f"pins {', '.join(names)} with the ports' DIRECTION and USE, no others"
 
 
@@ -681,30 +679,17 @@ def _signal_pins(macro, ports):
 
 def library_ports(name):
     """Ports of a library cell from jetsam.ports"""
-    if name not in PORTS:
-        raise InputError(f"jetsam.ports has no ports for cell {name} (it has {', '.join(sorted(PORTS))}); "
+    if name not in ports_table.PORTS:
+        raise InputError(f"jetsam.ports has no ports for cell {name} (it has {', '.join(sorted(ports_table.PORTS))}); "
                          f"pass the cell's ports, or --ports CELL to use those of a library cell")
-    return PORTS[name]
+    return ports_table.PORTS[name]
 
 
 def _check_ports(ports):
-    if isinstance(ports, (str, bytes)) or not hasattr(ports, "__iter__"):
-        raise InputError(f"ports {ports!r} are not (name, direction, use) tuples")
-    seen = set()
-    for port in ports:
-        if not isinstance(port, (tuple, list)) or len(port) != 3 or not all(isinstance(item, str) for item in port):
-            raise InputError(f"port {port!r} is not a (name, direction, use) tuple of strings")
-        name, direction, use = port
-        if name in seen:
-            raise InputError(f"port {name} is listed twice")
-        seen.add(name)
-        if direction not in LEF_DIRECTIONS:
-            raise InputError(f"port {name}: direction {direction} is not a LEF DIRECTION")
-        if use not in LEF_USES:
-            raise InputError(f"port {name}: use {use} is not a LEF USE")
-    if not seen:
-        raise InputError("no ports given")
-    return tuple(tuple(port) for port in ports)
+    try:
+        return ports_table.validate(ports)
+    except ports_table.PortError as error:
+        raise InputError(str(error)) from error
 
 
 CHECKS = {name: globals()["rule_" + name] for name in RULES}
