@@ -125,7 +125,7 @@ The first two cells were tried as a new user would, on a clean clone, and read f
      - medium
      - The bias fault was built with GDS only and checked beside the clean build's LEF, and it moved the template constant that the check also reads.
      - Every fault is built with ``make cells``, which writes every view. Both bias faults now move the line that draw.outline draws. The line moved onto the VDD rail puts the VBN pin inside the VDD pin, so the LEF writer refuses the build, and that refusal is the catch. A second fault draws the line one Metal3 track too high, builds cleanly and fails the template check on bias, pins, keepout and metals. The patches apply with no offset. ``make layouts`` is gone.
-     - test_faults.py: test_template_check_catches_fault, test_build_refuses_bias_on_vdd_rail, test_patch_is_marked_and_applies_exactly. ``signoff run --only faults``.
+     - test_faults.py: test_template_check_catches_fault, test_build_refuses_bias_on_vdd_rail, test_patch_is_marked_and_applies_exactly. ``signoff run --only faults``. test_template.py holds every template constant to the README's table, so moving BIAS_TRACK_Y (to 3.36 µm, say) fails there although generator and check would agree.
    * - FC4
      - medium
      - A LEF with PIN D deleted, or with an unknown USE, passed the template check. A RECT holding nan stopped with a ValueError and no file or line. Many of the check's messages were reached by no test.
