@@ -233,11 +233,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     params = {key: getattr(args, key) for key in ("itail", "rload", "w", "rfilter") if getattr(args, key) is not None}
-    if args.cell in CELLS:
-        unknown = [key for key in params if key not in CELLS[args.cell].defaults]
-        if unknown:
-            say(f"{args.cell} takes no {', '.join('--' + key for key in unknown)}")
-            return 2
     try:
         build(args.cell, params, args.name, args.build, tuple(args.views.split(",")))
     except (BuildError, units.ParameterError, kit.KitError, lef.LefError) as error:
