@@ -1,0 +1,208 @@
+"""Waveform figures of the project's benches"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read the waveform table ({error.strerror})") from None
+    lines = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: the waveform table is empty")
+    names = lines[0][1].split()
+    if len(names) < 2 or len(set(names)) != len(names):
+        raise MeasureError(f"{path}, line {lines[0][0]}: the header must name the scale and each vector once")
+    columns = {name: [] for name in names}
+    for number, line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}, line {number}: {len(fields)} fields, the header names {len(names)}")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}, line {number}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}, line {number}: {field!r} is not finite")
+            columns[name].append(value)
+    time = columns[names[0]]
+    if len(time) < 2:
+        raise MeasureError(f"{path}: the waveform table holds fewer than two points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: the scale {names[0]} does not increase on every line")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"the waveform table has no vector {name}; it has {', '.join(table)}")
+    return table[name]
+
+
+# crossings by linear interpolation
+
+def crossings(time, values, level=0.0, sense=0):
+    """Times at which values pass level, with +1 for upward and -1 for downward"""
+    found = []
+    for i in range(1, len(time)):
+        before, after = values[i - 1] - level, values[i] - level
+        if before < 0 <= after:
+            direction = 1
+        elif before > 0 >= after:
+            direction = -1
+        else:
+            continue
+        if after == 0 and i + 1 < len(time) and (values[i + 1] - level) * before > 0:
+            continue
+        if sense and direction != sense:
+            continue
+        fraction = before / (before - after)
+        found.append((time[i - 1] + fraction * (time[i] - time[i - 1]), direction))
+    return found
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    return values[low] + (values[high] - values[low]) * (when - time[low]) / span
+
+
+def extremes(time, values, start, stop):
+    inside = [v for t, v in zip(time, values) if start <= t <= stop]
+    inside += [value_at(time, values, start), value_at(time, values, stop)]
+    return min(inside), max(inside)
+
+
+def difference(first, second):
+    return [a - b for a, b in zip(first, second)]
+
+
+# clock edges and output half-periods
+
+def rising_edges(time, clock, start, level=0.0):
+    edges = [t for t, _ in crossings(time, clock, level, sense=1) if t >= start]
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising clock edges after {start:.4g} s; at least 3 are needed")
+    return edges
+
+
+def differential_swing(time, true, complement, edges):
+    """Least half peak-to-peak of true - complement over two adjacent output half-periods"""
+    diff = difference(true, complement)
+    swings = []
+    for first, middle, last in zip(edges, edges[1:], edges[2:]):
+        low, high = extremes(time, diff, first, last)
+        swings.append((high - low) / 2)
+    if not swings:
+        raise MeasureError("fewer than two whole output half-periods to measure a swing in")
+    return min(swings)
+
+
+def edge_delays(time, reference, output, edges, reference_level=0.0, output_level=0.0):
+    """Delay from each reference crossing near an edge to the next output crossing, by output sense"""
+    delays = {1: [], -1: []}
+    for edge, next_edge in zip(edges, edges[1:]):
+        window = [(t, s) for t, s in crossings(time, reference, reference_level, sense=1)
+                  if abs(t - edge) < (next_edge - edge) / 2]
+        if not window:
+            raise MeasureError(f"the reference does not cross {reference_level:.4g} near the edge at {edge:.4g} s")
+        start = window[0][0]
+        after = [(t, s) for t, s in crossings(time, output, output_level) if start < t < next_edge]
+        if not after:
+            raise MeasureError(f"the output does not switch between the edges at {edge:.4g} and {next_edge:.4g} s")
+        when, sense = after[0]
+        delays[sense].append(when - start)
+    for sense, name in ((1, "rising"), (-1, "falling")):
+        if not delays[sense]:
+            raise MeasureError(f"no {name} output edge follows a clock edge")
+    return max(delays[1]), max(delays[-1])
+
+
+def settled_mid(time, values, edges):
+    """Midpoint between the settled high and low levels read just before each edge"""
+    levels = [value_at(time, values, edge) for edge in edges[1:]]
+    mean = sum(levels) / len(levels)
+    high = [v for v in levels if v > mean]
+    low = [v for v in levels if v <= mean]
+    if not high or not low:
+        raise MeasureError("the output holds one level; it has no midpoint")
+    return (sum(high) / len(high) + sum(low) / len(low)) / 2
+
+
+# figures of each bench
+
+def latch_x1(table, start=3.5e-9):
+    time = column(table, "time")
+    ck, ckn = column(table, "v(ck)"), column(table, "v(ckn)")
+    q, qn = column(table, "v(q)"), column(table, "v(qn)")
+    clock = difference(ck, ckn)
+    edges = rising_edges(time, clock, start)
+    output = difference(q, qn)
+
+    # swing and delay from the differential waveforms
+    swing = differential_swing(time, q, qn, edges)
+    rise, fall = edge_delays(time, clock, output, edges)
+
+    # delay from one side of the clock and one side of the output
+    ck_mid = settled_mid(time, ck, edges[:1] + [edge + (b - edge) / 2 for edge, b in zip(edges, edges[1:])])
+    q_mid = settled_mid(time, q, edges)
+    side_rise, side_fall = edge_delays(time, ck, q, edges, ck_mid, q_mid)
+
+    return {
+        "swing_mv": swing * 1e3,
+        "clk_q_ps": max(rise, fall) * 1e12,
+        "clk_q_rise_ps": rise * 1e12,
+        "clk_q_fall_ps": fall * 1e12,
+        "clk_q_side_ps": max(side_rise, side_fall) * 1e12,
+        "clk_q_side_rise_ps": side_rise * 1e12,
+        "clk_q_side_fall_ps": side_fall * 1e12,
+    }
+
+
+BENCHES = {"latch_x1": latch_x1}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES or len(argv) > 2:
+        print(f"usage: python -m jetsam.measure {{{','.join(BENCHES)}}} [TABLE]", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    if len(argv) == 2:
+        path = argv[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.txt")
+    else:
+        print("jetsam.measure: name the table, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[bench](read_table(path))
+    except MeasureError as error:
+        print(f"jetsam.measure: {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
