@@ -137,14 +137,14 @@ def edge_delays(time, reference, output, edges, reference_level=0.0, output_leve
     return max(delays[1]), max(delays[-1])
 
 
-def settled_mid(time, values, edges):
-    """Midpoint between the settled high and low levels read just before each edge"""
-    levels = [value_at(time, values, edge) for edge in edges[1:]]
+def settled_mid(time, values, samples):
+    """Midpoint between the mean high and mean low of values read at the sample times"""
+    levels = [value_at(time, values, when) for when in samples]
     mean = sum(levels) / len(levels)
     high = [v for v in levels if v > mean]
     low = [v for v in levels if v <= mean]
     if not high or not low:
-        raise MeasureError("the output holds one level; it has no midpoint")
+        raise MeasureError("the waveform holds one level at every sample; it has no midpoint")
     return (sum(high) / len(high) + sum(low) / len(low)) / 2
 
 
@@ -162,9 +162,10 @@ def latch_x1(table, start=3.5e-9):
     swing = differential_swing(time, q, qn, edges)
     rise, fall = edge_delays(time, clock, output, edges)
 
-    # delay from one side of the clock and one side of the output
-    ck_mid = settled_mid(time, ck, edges[:1] + [edge + (b - edge) / 2 for edge, b in zip(edges, edges[1:])])
-    q_mid = settled_mid(time, q, edges)
+    # delay from one side of the clock and one side of the output, each crossing its own midpoint
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    ck_mid = settled_mid(time, ck, [edge + sign * period / 4 for edge in edges[1:] for sign in (-1, 1)])
+    q_mid = settled_mid(time, q, [edge - period / 10 for edge in edges[1:]])
     side_rise, side_fall = edge_delays(time, ck, q, edges, ck_mid, q_mid)
 
     return {
