@@ -79,6 +79,7 @@ wrdata latch_x1.txt v(ck) v(ckn) v(q) v(qn)
 let headroom_tail_v = 10
 let headroom_clock_v = 10
 let headroom_switch_v = 10
+let clock_vds_v = 10
 foreach sample 7.99n 8.49n 8.99n 9.49n
   setplot $tranplot
   meas tran nt find v(xdut.t) at=$sample
@@ -98,6 +99,8 @@ foreach sample 7.99n 8.49n 8.99n 9.49n
   let gateb = open * ndn + (1 - open) * nqn
   let switchgate = (gatea gt gateb) * gatea + (gatea le gateb) * gateb
   let switchdrain = (nq lt nqn) * nq + (nq ge nqn) * nqn
+  let vds = source - nt
+  let clock_vds_v = (vds lt clock_vds_v) * vds + (vds ge clock_vds_v) * clock_vds_v
   alter vreptaild dc = nt
   alter vreptailg dc = nbias
   alter vrepclockd dc = source
@@ -129,8 +132,10 @@ meas tran resq find v(rq) at=9.5n
 meas tran resqn find v(rqn) at=9.5n
 let rload_ohm = (supply - resq) / 200e-6
 let rload_n_ohm = (supply - resqn) / 200e-6
+let switch_vgs_v = supply - src_v
 
 print itail_ua supply_ua tail_v tail_min_v src_v swing_settled_mv q_high_v q_low_v
+print clock_vds_v switch_vgs_v
 print headroom_v headroom_tail_v headroom_clock_v headroom_switch_v rload_ohm rload_n_ohm
 .endc
 

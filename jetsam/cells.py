@@ -13,6 +13,7 @@ class Cell:
     generator: object
     defaults: dict
     ports: tuple
+    benches: tuple
 
     def sizes(self, params):
         merged = dict(self.defaults)
@@ -22,8 +23,8 @@ class Cell:
 
 CELLS = {
     "jd_bias": Cell(name="jd_bias", pcell="Bias", generator=jd_bias,
-                    defaults={"rfilter": "4k"}, ports=PORTS["jd_bias"]),
+                    defaults={"rfilter": "4k"}, ports=PORTS["jd_bias"], benches=("bias",)),
     "jd_cml_latch_x1": Cell(name="jd_cml_latch_x1", pcell="CmlLatch", generator=jd_cml_latch,
                             defaults={"itail": "200u", "rload": "1.5k", "w": "12.0"},
-                            ports=PORTS["jd_cml_latch_x1"]),
+                            ports=PORTS["jd_cml_latch_x1"], benches=("latch_x1",)),
 }

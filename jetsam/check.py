@@ -1,0 +1,347 @@
+"""Build, sign off and measure one cell"""
+
+import argparse
+import csv
+import datetime
+import importlib.util
+import json
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from jetsam import crosscheck
+from jetsam.cells import CELLS
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/jetsam.toml"
+LIMITS = "signoff/jetsam.limits.toml"
+PENDING = "signoff/pending"
+CORNERS = ("tt", "ss")
+CELL_CHECKS = ("drc", "lvs", "pex", "lef", "original", "logic")
+TOOLS = ("signoff", "ngspice")
+PARAMETERS = ("itail", "rload", "w", "rfilter")
+
+# figures of each bench that the table shows: name, meaning, unit
+FIGURES = {
+    "bias": [
+        ("itail_ua", "tail current of one x1 tail device held at 0.30 V", "uA"),
+        ("vbn_v", "VBN", "V"),
+    ],
+    "latch_x1": [
+        ("swing_mv", "swing, half the peak-to-peak of V(Q) - V(QN) per output half-period", "mV"),
+        ("swing_settled_mv", "swing, settled high less settled low at the end of the transparent phase", "mV"),
+        ("itail_ua", "tail current, mean over six clock cycles", "uA"),
+        ("supply_ua", "supply current, mean over six clock cycles", "uA"),
+        ("clk_q_ps", "clock to output, slower edge", "ps"),
+        ("clk_q_rise_ps", "clock to output, Q rising", "ps"),
+        ("clk_q_fall_ps", "clock to output, Q falling", "ps"),
+        ("q_high_v", "output high level", "V"),
+        ("q_low_v", "output low level", "V"),
+        ("tail_v", "tail node, mean", "V"),
+        ("tail_min_v", "tail node, least", "V"),
+        ("src_v", "data-pair source, transparent", "V"),
+        ("clock_vds_v", "clock pair drain-source voltage, least", "V"),
+        ("switch_vgs_v", "data pair gate-source voltage, transparent", "V"),
+        ("headroom_v", "stack headroom, least VDS - VDSsat", "V"),
+        ("headroom_tail_v", "stack headroom of the tail device", "V"),
+        ("headroom_clock_v", "stack headroom of the clock pair", "V"),
+        ("headroom_switch_v", "stack headroom of the data and hold pairs", "V"),
+        ("rload_ohm", "load resistance at 200 uA", "ohm"),
+    ],
+}
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"jetsam.check: {text}", flush=True)
+
+
+def run(command, what):
+    say(f"{what}: {' '.join(str(part) for part in command)}")
+    try:
+        done = subprocess.run([str(part) for part in command], cwd=ROOT, text=True, capture_output=True)
+    except OSError as error:
+        raise CheckError(f"{what}: cannot start {command[0]} ({error.strerror})") from None
+    for line in (done.stdout + done.stderr).splitlines():
+        print(f"    {line}", flush=True)
+    return done
+
+
+# tools, names and parameters
+
+def find_tools():
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if importlib.util.find_spec("klayout") is None:
+        missing.append("the klayout Python module")
+    if missing:
+        raise CheckError(f"missing tool: {', '.join(missing)}")
+
+
+def parameter_tag(params):
+    return "-".join(f"{key}{params[key]}" for key in sorted(params))
+
+
+def library_params(cell, params):
+    defaults = CELLS[cell].defaults
+    return all(key in defaults and params[key] == defaults[key] for key in params)
+
+
+def git_state():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, text=True,
+                                capture_output=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, text=True,
+                                 capture_output=True).stdout.strip()
+    except OSError:
+        return "unknown", False
+    return commit or "unknown", bool(changes)
+
+
+# the specification's rows that a cell's benches measure
+
+def spec_rows(benches):
+    with open(ROOT / LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    rows = []
+    for row in limits.get("spec", []):
+        bench = row["figure"].split(".")[0]
+        if bench in benches:
+            rows.append(row)
+    return rows
+
+
+def pending_keys():
+    keys = set()
+    for line in (ROOT / PENDING).read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0])
+    return keys
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) or "stretch"
+
+
+# read the signoff run
+
+def read_report(folder):
+    path = folder / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise CheckError(f"{path}: cannot read the report ({error})") from None
+    if not isinstance(report.get("checks"), dict):
+        raise CheckError(f"{path}: the report has no checks")
+    return report
+
+
+def cell_items(report, cell, checks):
+    items = []
+    for check in checks:
+        if check not in report["checks"]:
+            raise CheckError(f"the report has no {check} check")
+        mine = [item for item in report["checks"][check].get("items", [])
+                if item.get("name") == cell or str(item.get("name", "")).startswith(cell + "/")]
+        if not mine and check != "logic":
+            raise CheckError(f"the report's {check} check has no item for {cell}")
+        items.extend((check, item) for item in mine)
+    return items
+
+
+def row_values(folder):
+    path = folder / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the measured values ({error.strerror})") from None
+    values = {}
+    for row in rows:
+        try:
+            values[(row["row"], row["where"])] = float(row["value"])
+        except (KeyError, TypeError, ValueError):
+            raise CheckError(f"{path}: garbled line {row}") from None
+    return values
+
+
+def bench_figures(folder, bench, corner):
+    run_folder = folder / "spec" / bench / corner
+    try:
+        figures = crosscheck.read_figures(run_folder)
+    except crosscheck.CrossCheckError as error:
+        raise CheckError(str(error)) from None
+    table = {}
+    for name, _, _ in FIGURES[bench]:
+        try:
+            table[name] = crosscheck.figure(figures, name)
+        except crosscheck.CrossCheckError as error:
+            raise CheckError(f"{bench} at {corner}: {error}") from None
+    return table, run_folder
+
+
+# the whole check
+
+def check(cell, params, build_dir, out, corners=CORNERS):
+    if cell not in CELLS:
+        raise KeyError(cell)
+    entry = CELLS[cell]
+    library = library_params(cell, params)
+    commit, changed = git_state()
+    tag = cell if library else f"{cell}-{parameter_tag(params)}"
+    run_name = f"check-{tag}-{datetime.date.today():%Y%m%d}-{commit}{'+changes' if changed else ''}"
+    say(f"{cell}: run {run_name}")
+    find_tools()
+    failures = []
+
+    # build every library cell, this one with its parameters
+    for name in CELLS:
+        command = [sys.executable, "-m", "jetsam.cell", name, "--build", build_dir]
+        if name == cell:
+            for key, value in params.items():
+                command += [f"--{key}", value]
+        if run(command, f"build {name}").returncode != 0:
+            raise CheckError(f"building {name} failed")
+
+    # extract, then the checks that judge the cell and the benches at each corner
+    variables = ["-D", f"build={build_dir}"]
+    extracted = out / "extracted"
+    if run(["signoff", "extract", CONFIG, cell, *variables, "--out", out / "extract", "--to", extracted],
+           "extract").returncode != 0:
+        raise CheckError(f"signoff extract failed for {cell}")
+    checks = list(CELL_CHECKS) + ["spec"] + (["rebuilt"] if library else [])
+    done = run(["signoff", "run", CONFIG, *variables, "--out", out / "signoff", "--only", ",".join(checks)],
+               "signoff")
+    if done.returncode not in (0, 1):
+        raise CheckError(f"signoff run ended with exit code {done.returncode}")
+    report = read_report(out / "signoff")
+
+    # the cell's own items
+    results = []
+    for check_name, item in cell_items(report, cell, CELL_CHECKS):
+        results.append({"check": check_name, "name": item["name"], "status": item.get("status"),
+                        "text": item.get("text", "")})
+        if item.get("status") not in ("pass", "n/a"):
+            failures.append(f"{check_name} {item['name']}: {item.get('text', '')}")
+
+    # the committed views against the ones just built
+    if library:
+        rebuilt = report["checks"].get("rebuilt")
+        if rebuilt is None:
+            raise CheckError("the report has no rebuilt check")
+        for item in rebuilt.get("items", []):
+            if cell in str(item.get("name", "")):
+                results.append({"check": "rebuilt", "name": item["name"], "status": item.get("status"),
+                                "text": item.get("text", "")})
+                if item.get("status") != "pass":
+                    failures.append(f"rebuilt {item['name']}: {item.get('text', '')}")
+
+    # rows and figures of the cell's benches
+    benches = entry.benches
+    rows = spec_rows(benches)
+    values = row_values(out / "signoff")
+    pending = pending_keys()
+    row_results = []
+    for row in rows:
+        for corner in corners:
+            value = values.get((row["name"], corner))
+            status = "not measured" if value is None else "met"
+            if value is not None and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"])):
+                status = "missed"
+            if row.get("stretch"):
+                status = "stretch"
+            open_row = f"jetsam:spec:{row['name']}" in pending
+            row_results.append({"row": row["name"], "figure": row["figure"], "corner": corner, "value": value,
+                                "unit": row.get("unit", ""), "limit": limit_text(row), "status": status,
+                                "pending": open_row})
+            if status in ("missed", "not measured") and not open_row:
+                failures.append(f"row {row['name']} at {corner}: {status}")
+
+    figures = {}
+    cross = {}
+    for bench in benches:
+        for corner in corners:
+            table, run_folder = bench_figures(out / "signoff", bench, corner)
+            figures.setdefault(corner, {}).update({f"{bench}.{name}": value for name, value in table.items()})
+            results_here = crosscheck.run(bench, run_folder)
+            cross.setdefault(corner, []).extend({"verdict": v, "text": t} for v, t in results_here)
+            failures.extend(f"cross-check at {corner}: {t}" for v, t in results_here if v != "PASS")
+
+    area = report.get("figures", {}).get(f"{cell}.area_um2")
+    record = {
+        "run": run_name,
+        "command": "python -m jetsam.check " + " ".join([cell] + [f"--{k} {v}" for k, v in params.items()]),
+        "cell": cell, "params": dict(entry.defaults, **params), "library_params": library,
+        "commit": commit, "changed": changed, "date": f"{datetime.date.today():%Y-%m-%d}",
+        "signoff": report.get("version"), "verdict_checks": checks,
+        "area_um2": area, "checks": results, "rows": row_results, "figures": figures, "crosschecks": cross,
+        "failures": failures,
+    }
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "record.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def print_table(record):
+    print(f"== {record['cell']} {record['params']}, run {record['run']}")
+    print("== checks")
+    for item in record["checks"]:
+        print(f"{item['status'].upper():5} {item['check']:9} {item['name']}: {item['text']}")
+    print("== specification rows, extracted netlist")
+    for row in record["rows"]:
+        value = "-" if row["value"] is None else f"{row['value']:.4g}"
+        note = " (open in signoff/pending)" if row["pending"] and row["status"] != "met" else ""
+        print(f"{row['row']:16} {row['corner']:3} {value:>10} {row['unit']:6} {row['limit']:28} {row['status']}{note}")
+    print("== measured, extracted netlist")
+    corners = list(record["figures"])
+    print(f"{'figure':28} " + " ".join(f"{corner:>10}" for corner in corners))
+    for name in record["figures"][corners[0]]:
+        print(f"{name:28} " + " ".join(f"{record['figures'][corner][name]:>10.4g}" for corner in corners))
+    print("== cross-checks")
+    for corner, results in record["crosschecks"].items():
+        for result in results:
+            print(f"{result['verdict']:5} {corner} {result['text']}")
+    if record["area_um2"] is not None:
+        print(f"== area {record['area_um2']:.2f} um2")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jetsam.check", description="Build, sign off and measure a cell")
+    parser.add_argument("cell", help="cell name, for example jd_cml_latch_x1")
+    for key in PARAMETERS:
+        parser.add_argument(f"--{key}", help=f"generator parameter {key}")
+    parser.add_argument("--build", help="build folder (default build/, or build/variants/... for other parameters)")
+    parser.add_argument("--out", help="folder for the run (default build/check/CELL...)")
+    args = parser.parse_args(argv)
+
+    if args.cell not in CELLS:
+        say(f"error: unknown cell {args.cell}; the library has {', '.join(CELLS)}")
+        return 2
+    params = {key: getattr(args, key) for key in PARAMETERS if getattr(args, key) is not None}
+    library = library_params(args.cell, params)
+    tag = args.cell if library else f"{args.cell}-{parameter_tag(params)}"
+    build_dir = Path(args.build) if args.build else ROOT / ("build" if library else f"build/variants/{tag}")
+    out = Path(args.out) if args.out else ROOT / "build" / "check" / tag
+    try:
+        record = check(args.cell, params, build_dir.resolve(), out.resolve())
+    except CheckError as error:
+        say(f"error: {error}")
+        return 1
+    print_table(record)
+    for failure in record["failures"]:
+        say(f"failed: {failure}")
+    say(f"record written to {out / 'record.json'}")
+    return 1 if record["failures"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+"""Cross-checks of bench figures against hand values and second methods"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+IREF_UA = 20.0
+MIRROR_RATIO = 10
+
+# The peak reading holds the data input's feedthrough while the latch holds, about 10% at 1 GHz.
+SWING_OVER_IR = (0.90, 1.20)
+SETTLED_OVER_IR = (0.90, 1.02)
+
+# The tail's drain sits below the diode's, so the copy falls short of 10 x IREF, never above it.
+TAIL_OVER_MIRROR = (0.85, 1.02)
+
+# The common kick moves one side's crossing early on one edge and late on the other, so the mean of
+# both edges agrees closely and the slower edge loosely.
+DELAY_MEAN_AGREEMENT = 0.10
+DELAY_SLOWER_AGREEMENT = 0.25
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+LOGS = ("run.log", "post.log")
+
+
+class CrossCheckError(ValueError):
+    pass
+
+
+# figures printed by one bench run
+
+def read_figures(folder):
+    """Each name = number line of the run's deck and post logs, with every value printed under it"""
+    folder = Path(folder)
+    figures = {}
+    for log in LOGS:
+        path = folder / log
+        if log == "run.log" and not path.is_file():
+            raise CrossCheckError(f"{path}: no such run log")
+        if not path.is_file():
+            continue
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, text = match.groups()
+            if not NUMBER.match(text):
+                raise CrossCheckError(f"{path}, line {number}: {name} = {text!r} is not a number")
+            value = float(text)
+            if not math.isfinite(value):
+                raise CrossCheckError(f"{path}, line {number}: {name} = {text!r} is not finite")
+            figures.setdefault(name, []).append(value)
+    return figures
+
+
+def figure(figures, name):
+    values = figures.get(name)
+    if not values:
+        raise CrossCheckError(f"the run printed no figure {name}")
+    if len(set(values)) != 1:
+        raise CrossCheckError(f"the run printed {name} {len(values)} times with different values")
+    return values[0]
+
+
+# one comparison
+
+def within(what, value, reference, bounds):
+    low, high = bounds
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0:
+        raise CrossCheckError(f"{what}: cannot compare {value!r} with {reference!r}")
+    ratio = value / reference
+    verdict = "PASS" if low <= ratio <= high else "FAIL"
+    return verdict, f"{what}: {value:.4g} against {reference:.4g}, ratio {ratio:.3f} (from {low} to {high})"
+
+
+def agree(what, first, second, tolerance):
+    if not all(math.isfinite(v) and v > 0 for v in (first, second)):
+        raise CrossCheckError(f"{what}: cannot compare {first!r} with {second!r}")
+    apart = abs(first - second) / first
+    verdict = "PASS" if apart <= tolerance else "FAIL"
+    return verdict, f"{what}: {first:.4g} and {second:.4g}, {apart:.1%} apart (at most {tolerance:.0%})"
+
+
+# checks of each bench
+
+def swing_against_ir(figures):
+    current = figure(figures, "itail_ua") * 1e-6 * figure(figures, "rload_ohm") * 1e3
+    return [within("swing against itail x rload", figure(figures, "swing_mv"), current, SWING_OVER_IR),
+            within("settled swing against itail x rload", figure(figures, "swing_settled_mv"), current,
+                   SETTLED_OVER_IR)]
+
+
+def tail_against_mirror(figures):
+    return [within("tail current against 10 x IREF", figure(figures, "itail_ua"), MIRROR_RATIO * IREF_UA,
+                   TAIL_OVER_MIRROR)]
+
+
+def delay_two_ways(figures):
+    differential = [figure(figures, "clk_q_rise_ps"), figure(figures, "clk_q_fall_ps")]
+    side = [figure(figures, "clk_q_side_rise_ps"), figure(figures, "clk_q_side_fall_ps")]
+    if figure(figures, "clk_q_ps") != max(differential) or figure(figures, "clk_q_side_ps") != max(side):
+        raise CrossCheckError("the reported clock-to-output delay is not the slower of its two edges")
+    return [agree("clock-to-output delay, mean of both edges, differential against one side",
+                  sum(differential) / 2, sum(side) / 2, DELAY_MEAN_AGREEMENT),
+            agree("clock-to-output delay, slower edge, differential against one side",
+                  max(differential), max(side), DELAY_SLOWER_AGREEMENT)]
+
+
+CHECKS = {
+    "bias": [tail_against_mirror],
+    "latch_x1": [swing_against_ir, tail_against_mirror, delay_two_ways],
+}
+
+
+def run(bench, folder):
+    if bench not in CHECKS:
+        raise CrossCheckError(f"no cross-checks for bench {bench!r}; known: {', '.join(CHECKS)}")
+    figures = read_figures(folder)
+    results = []
+    for check in CHECKS[bench]:
+        results.extend(check(figures))
+    return results
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print(f"usage: python -m jetsam.crosscheck {{{','.join(CHECKS)}}} RUN_FOLDER...", file=sys.stderr)
+        return 2
+    bench, folders = argv[0], argv[1:]
+    status = 0
+    for folder in folders:
+        print(f"jetsam.crosscheck: {bench} in {folder}")
+        try:
+            results = run(bench, folder)
+        except CrossCheckError as error:
+            print(f"FAIL {error}")
+            status = 1
+            continue
+        for verdict, text in results:
+            print(f"{verdict} {text}")
+            if verdict != "PASS":
+                status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
