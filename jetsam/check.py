@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import importlib.util
 import json
 import shutil
@@ -13,6 +14,7 @@ from pathlib import Path
 
 from jetsam import crosscheck
 from jetsam.cells import CELLS
+from jetsam.pcells import describe
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/jetsam.toml"
@@ -22,6 +24,11 @@ CORNERS = ("tt", "ss")
 CELL_CHECKS = ("drc", "lvs", "pex", "lef", "original", "logic")
 TOOLS = ("signoff", "ngspice")
 PARAMETERS = ("itail", "rload", "w", "rfilter")
+
+# exit codes: the cell misses a check, row or cross-check; bad usage; a step could not run
+CELL_FAILED = 1
+USAGE = 2
+STEP_FAILED = 3
 
 # figures of each bench that the table shows: name, meaning, unit
 FIGURES = {
@@ -51,6 +58,11 @@ FIGURES = {
         ("rload_ohm", "load resistance at 200 uA", "ohm"),
     ],
 }
+
+
+# sources that decide a cell's measured figures, besides its own generator and schematic
+SHARED_SOURCES = ("jetsam/pcells/draw.py", "jetsam/template.py", "jetsam/measure.py",
+                  "jetsam/pcells/jd_bias.py", "schematics/jd_bias.sch")
 
 
 class CheckError(RuntimeError):
@@ -102,6 +114,14 @@ def git_state():
     return commit or "unknown", bool(changes)
 
 
+def sources(cell):
+    """Digests of the files that decide the cell's figures"""
+    entry = CELLS[cell]
+    paths = [Path(entry.generator.__file__).relative_to(ROOT).as_posix(), f"schematics/{cell}.sch"]
+    paths += [f"benches/{bench}.sp" for bench in entry.benches] + list(SHARED_SOURCES)
+    return {path: hashlib.sha256((ROOT / path).read_bytes()).hexdigest() for path in sorted(set(paths))}
+
+
 # the specification's rows that a cell's benches measure
 
 def spec_rows(benches):
@@ -130,6 +150,17 @@ def limit_text(row):
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
     return ", ".join(parts) or "stretch"
+
+
+def judge(row, value):
+    """met, missed, stretch or not measured, for one row's value at one corner"""
+    if row.get("stretch"):
+        return "stretch"
+    if value is None:
+        return "not measured"
+    if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+        return "missed"
+    return "met"
 
 
 # read the signoff run
@@ -201,6 +232,7 @@ def check(cell, params, build_dir, out, corners=CORNERS):
     run_name = f"check-{tag}-{datetime.date.today():%Y%m%d}-{commit}{'+changes' if changed else ''}"
     say(f"{cell}: run {run_name}")
     find_tools()
+    (out / "record.json").unlink(missing_ok=True)
     failures = []
 
     # build every library cell, this one with its parameters
@@ -254,11 +286,7 @@ def check(cell, params, build_dir, out, corners=CORNERS):
     for row in rows:
         for corner in corners:
             value = values.get((row["name"], corner))
-            status = "not measured" if value is None else "met"
-            if value is not None and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"])):
-                status = "missed"
-            if row.get("stretch"):
-                status = "stretch"
+            status = judge(row, value)
             open_row = f"jetsam:spec:{row['name']}" in pending
             row_results.append({"row": row["name"], "figure": row["figure"], "corner": corner, "value": value,
                                 "unit": row.get("unit", ""), "limit": limit_text(row), "status": status,
@@ -272,15 +300,20 @@ def check(cell, params, build_dir, out, corners=CORNERS):
         for corner in corners:
             table, run_folder = bench_figures(out / "signoff", bench, corner)
             figures.setdefault(corner, {}).update({f"{bench}.{name}": value for name, value in table.items()})
-            results_here = crosscheck.run(bench, run_folder)
+            try:
+                results_here = crosscheck.run(bench, run_folder)
+            except crosscheck.CrossCheckError as error:
+                raise CheckError(f"cross-checks of {bench} at {corner}: {error}") from None
             cross.setdefault(corner, []).extend({"verdict": v, "text": t} for v, t in results_here)
             failures.extend(f"cross-check at {corner}: {t}" for v, t in results_here if v != "PASS")
 
     area = report.get("figures", {}).get(f"{cell}.area_um2")
+    merged, sizes = entry.sizes(params)
     record = {
         "run": run_name,
         "command": "python -m jetsam.check " + " ".join([cell] + [f"--{k} {v}" for k, v in params.items()]),
-        "cell": cell, "params": dict(entry.defaults, **params), "library_params": library,
+        "cell": cell, "params": merged, "parameter_set": describe(entry.pcell, merged), "sizes": sizes,
+        "library_params": library, "sources": sources(cell),
         "commit": commit, "changed": changed, "date": f"{datetime.date.today():%Y-%m-%d}",
         "signoff": report.get("version"), "verdict_checks": checks,
         "area_um2": area, "checks": results, "rows": row_results, "figures": figures, "crosschecks": cross,
@@ -325,7 +358,7 @@ def main(argv=None):
 
     if args.cell not in CELLS:
         say(f"error: unknown cell {args.cell}; the library has {', '.join(CELLS)}")
-        return 2
+        return USAGE
     params = {key: getattr(args, key) for key in PARAMETERS if getattr(args, key) is not None}
     library = library_params(args.cell, params)
     tag = args.cell if library else f"{args.cell}-{parameter_tag(params)}"
@@ -335,12 +368,12 @@ def main(argv=None):
         record = check(args.cell, params, build_dir.resolve(), out.resolve())
     except CheckError as error:
         say(f"error: {error}")
-        return 1
+        return STEP_FAILED
     print_table(record)
     for failure in record["failures"]:
         say(f"failed: {failure}")
     say(f"record written to {out / 'record.json'}")
-    return 1 if record["failures"] else 0
+    return CELL_FAILED if record["failures"] else 0
 
 
 if __name__ == "__main__":

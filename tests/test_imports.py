@@ -9,7 +9,8 @@ import pytest
 GENERATORS = ("jetsam.pcells", "jetsam.cells", "jetsam.cell", "jetsam.kit")
 
 
-@pytest.mark.parametrize("module", ["jetsam.template_check", "jetsam.lef", "jetsam.ports", "jetsam.layers", "jetsam"])
+@pytest.mark.parametrize("module", ["jetsam.template_check", "jetsam.lef", "jetsam.ports", "jetsam.layers", "jetsam",
+                                    "jetsam.measure", "jetsam.crosscheck"])
 def test_checks_load_without_the_generators(module):
     print(f"import {module}")
     probe = (f"import sys, {module}; "
