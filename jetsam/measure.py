@@ -17,6 +17,8 @@ def read_table(path):
             lines = handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read the waveform table ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: the waveform table is not text") from None
     lines = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: the waveform table is empty")
@@ -55,20 +57,22 @@ def column(table, name):
 def crossings(time, values, level=0.0, sense=0):
     """Times at which values pass level, with +1 for upward and -1 for downward"""
     found = []
-    for i in range(1, len(time)):
-        before, after = values[i - 1] - level, values[i] - level
-        if before < 0 <= after:
-            direction = 1
-        elif before > 0 >= after:
-            direction = -1
-        else:
+    last = None
+    for i, value in enumerate(values):
+        offset = value - level
+        if offset == 0:
             continue
-        if after == 0 and i + 1 < len(time) and (values[i + 1] - level) * before > 0:
-            continue
-        if sense and direction != sense:
-            continue
-        fraction = before / (before - after)
-        found.append((time[i - 1] + fraction * (time[i] - time[i - 1]), direction))
+        if last is not None and (values[last] - level < 0) != (offset < 0):
+            direction = 1 if offset > 0 else -1
+            if last == i - 1:
+                before = values[last] - level
+                when = time[last] + before / (before - offset) * (time[i] - time[last])
+            else:
+                # The samples between sit on the level; the crossing is where they begin.
+                when = time[last + 1]
+            if not sense or direction == sense:
+                found.append((when, direction))
+        last = i
     return found
 
 
@@ -164,7 +168,7 @@ def latch_x1(table, start=3.5e-9):
 
     # delay from one side of the clock and one side of the output, each crossing its own midpoint
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
-    ck_mid = settled_mid(time, ck, [edge + sign * period / 4 for edge in edges[1:] for sign in (-1, 1)])
+    ck_mid = settled_mid(time, ck, [edge + period / 4 for edge in edges[:-1]] + [edge - period / 4 for edge in edges[1:]])
     q_mid = settled_mid(time, q, [edge - period / 10 for edge in edges[1:]])
     side_rise, side_fall = edge_delays(time, ck, q, edges, ck_mid, q_mid)
 
@@ -198,7 +202,8 @@ def main(argv=None):
     try:
         figures = BENCHES[bench](read_table(path))
     except MeasureError as error:
-        print(f"jetsam.measure: {bench}: {error}", file=sys.stderr)
+        text = str(error) if str(error).startswith(path) else f"{path}: {error}"
+        print(f"jetsam.measure: {bench}: {text}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
