@@ -4,7 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := jd_bias jd_cml_latch_x1
 
-.PHONY: cells template-check pytest signoff pending test clean
+NARROW := --itail 200u --rload 3k --w 2.0
+NARROW_TAG := jd_cml_latch_x1-itail200u-rload3k-w2.0
+
+.PHONY: cells template-check pytest signoff pending test datasheets clean
 
 # build every cell into build/
 cells:
@@ -38,6 +41,20 @@ test:
 	$(MAKE) --no-print-directory pending; \
 	echo "== stage times"; printf "$$times"; \
 	exit $$status
+
+# measure every cell after extraction, keep the run records and write the datasheets from them
+# The narrow-pair example misses its tail-current row by design, so its exit code 1 is accepted and 3 is not.
+datasheets:
+	@mkdir -p doc/datasheets/runs
+	@for cell in $(CELLS); do \
+		$(PYTHON) -m jetsam.check $$cell || exit 1; \
+		cp build/check/$$cell/record.json doc/datasheets/runs/$$cell.json; \
+	done
+	@$(PYTHON) -m jetsam.check jd_cml_latch_x1 $(NARROW); test $$? -le 1
+	@cp build/check/$(NARROW_TAG)/record.json doc/datasheets/runs/$(NARROW_TAG).json
+	$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/jd_bias.json --out doc/datasheets/jd_bias.md
+	$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/jd_cml_latch_x1.json \
+		--side doc/datasheets/runs/$(NARROW_TAG).json --out doc/datasheets/jd_cml_latch_x1.md
 
 clean:
 	rm -rf build

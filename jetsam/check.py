@@ -6,6 +6,7 @@ import datetime
 import hashlib
 import importlib.util
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -156,7 +157,7 @@ def judge(row, value):
     """met, missed, stretch or not measured, for one row's value at one corner"""
     if row.get("stretch"):
         return "stretch"
-    if value is None:
+    if value is None or not math.isfinite(value):
         return "not measured"
     if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
         return "missed"
@@ -171,7 +172,7 @@ def read_report(folder):
         report = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise CheckError(f"{path}: cannot read the report ({error})") from None
-    if not isinstance(report.get("checks"), dict):
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
         raise CheckError(f"{path}: the report has no checks")
     return report
 
@@ -199,9 +200,12 @@ def row_values(folder):
     values = {}
     for row in rows:
         try:
-            values[(row["row"], row["where"])] = float(row["value"])
+            value = float(row["value"])
         except (KeyError, TypeError, ValueError):
             raise CheckError(f"{path}: garbled line {row}") from None
+        if not math.isfinite(value):
+            raise CheckError(f"{path}: {row['row']} at {row['where']} is {row['value']}, not a finite number")
+        values[(row["row"], row["where"])] = value
     return values
 
 

@@ -126,7 +126,7 @@ def run(bench, folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2:
+    if len(argv) < 2 or argv[0] not in CHECKS:
         print(f"usage: python -m jetsam.crosscheck {{{','.join(CHECKS)}}} RUN_FOLDER...", file=sys.stderr)
         return 2
     bench, folders = argv[0], argv[1:]

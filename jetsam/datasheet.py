@@ -55,8 +55,10 @@ def load(path):
         record = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise DatasheetError(f"{path}: cannot read the run record ({error})") from None
+    if not isinstance(record, dict):
+        raise DatasheetError(f"{path}: the run record is not a table of keys")
     for key in ("run", "cell", "params", "parameter_set", "sizes", "figures", "rows", "checks", "crosschecks",
-                "commit", "date", "signoff", "command", "area_um2", "sources"):
+                "commit", "changed", "date", "signoff", "command", "area_um2", "sources"):
         if key not in record:
             raise DatasheetError(f"{path}: the run record has no {key}")
     for corner in ("tt", "ss"):
@@ -149,10 +151,10 @@ def budget_table(record):
             verdict = "for comparison"
         elif (least is not None and value < least) or (greatest is not None and value > greatest):
             verdict = "missed"
-            misses.append(f"{quantity} is {value:.3g} {figure_unit} at ss against a budget of {budget}")
+            misses.append(f"{quantity} is {number(value)} {figure_unit} at ss against a budget of {budget}")
         else:
             verdict = "met"
-        lines.append(f"| {quantity} | {budget} | {value:.3g} {figure_unit} ({key}) | {verdict} |")
+        lines.append(f"| {quantity} | {budget} | {number(value)} {figure_unit} ({key}) | {verdict} |")
     return lines, misses
 
 
@@ -178,7 +180,7 @@ def unmet(record):
             found.append(f"Row {row['row']} is {row['status']} at {row['corner']}: {number(row['value'])} "
                          f"{unit(row['unit'])} against {row['limit']}.")
     for item in record["checks"]:
-        if item["status"] != "pass":
+        if item["status"] not in ("pass", "n/a"):
             found.append(f"Check {item['check']} fails for {item['name']}: {item['text']}.")
     for corner in ("tt", "ss"):
         for result in record["crosschecks"].get(corner, []):

@@ -1,0 +1,311 @@
+"""Tests of jetsam.check's steps"""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from jetsam import check
+from jetsam.check import CheckError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "crosscheck"
+LATCH = "jd_cml_latch_x1"
+
+AT_LEAST = {"name": "bias_itail", "min": 170, "unit": "uA"}
+AT_MOST = {"name": "bias_itail", "max": 230, "unit": "uA"}
+WINDOW = {"name": "bias_itail", "min": 170, "max": 230, "unit": "uA"}
+STRETCH = {"name": "div2_fmax_ss", "stretch": True, "unit": "GHz"}
+
+
+# row judgement
+
+@pytest.mark.parametrize("row, value, expected", [
+    (AT_LEAST, 169.99, "missed"),
+    (AT_LEAST, 170, "met"),
+    (AT_LEAST, None, "not measured"),
+    (AT_MOST, 230, "met"),
+    (AT_MOST, 230.01, "missed"),
+    (WINDOW, 169.99, "missed"),
+    (WINDOW, 200, "met"),
+    (WINDOW, 230.01, "missed"),
+    (WINDOW, None, "not measured"),
+    (STRETCH, 1.4, "stretch"),
+    (STRETCH, None, "stretch"),
+])
+def test_judge(row, value, expected):
+    print(f"{check.limit_text(row)}: {value} is {expected}")
+    assert check.judge(row, value) == expected
+
+
+@pytest.mark.parametrize("row", [AT_LEAST, AT_MOST, WINDOW], ids=["min", "max", "both"])
+def test_judge_nan_is_not_met(row):
+    assert check.judge(row, math.nan) != "met"
+
+
+@pytest.mark.parametrize("row, expected", [
+    (AT_LEAST, "at least 170"),
+    (AT_MOST, "at most 230"),
+    (WINDOW, "at least 170, at most 230"),
+    ({"name": "div2_fmax", "min": 2.0}, "at least 2"),
+    (STRETCH, "stretch"),
+    ({"name": "bias_itail"}, "stretch"),
+])
+def test_limit_text(row, expected):
+    assert check.limit_text(row) == expected
+
+
+# names and parameters
+
+@pytest.mark.parametrize("params, expected", [
+    ({}, ""),
+    ({"itail": "200u"}, "itail200u"),
+    ({"w": "2.0", "rload": "3k", "itail": "200u"}, "itail200u-rload3k-w2.0"),
+])
+def test_parameter_tag(params, expected):
+    assert check.parameter_tag(params) == expected
+
+
+@pytest.mark.parametrize("cell, params, expected", [
+    (LATCH, {}, True),
+    (LATCH, {"itail": "200u", "rload": "1.5k", "w": "12.0"}, True),
+    (LATCH, {"itail": "400u"}, False),
+    (LATCH, {"rfilter": "4k"}, False),
+    ("jd_bias", {"rfilter": "4k"}, True),
+    ("jd_bias", {"itail": "200u"}, False),
+])
+def test_library_params(cell, params, expected):
+    assert check.library_params(cell, params) is expected
+
+
+# tools
+
+def test_tools_found():
+    check.find_tools()
+
+
+@pytest.mark.parametrize("missing", [("signoff",), ("ngspice",), ("signoff", "ngspice")])
+def test_tool_missing(monkeypatch, missing):
+    which = shutil.which
+    monkeypatch.setattr(check.shutil, "which", lambda tool: None if tool in missing else which(tool))
+    with pytest.raises(CheckError, match=f"missing tool: {', '.join(missing)}$"):
+        check.find_tools()
+
+
+def test_klayout_module_missing(monkeypatch):
+    find_spec = check.importlib.util.find_spec
+    monkeypatch.setattr(check.importlib.util, "find_spec", lambda name: None if name == "klayout" else find_spec(name))
+    with pytest.raises(CheckError, match="missing tool: the klayout Python module"):
+        check.find_tools()
+
+
+# command line
+
+def test_unknown_cell(capsys):
+    assert check.main(["nocell"]) == check.USAGE == 2
+    out = capsys.readouterr().out
+    print(out, end="")
+    assert "unknown cell nocell" in out
+    for cell in check.CELLS:
+        assert cell in out
+
+
+@pytest.mark.parametrize("argv", [[], ["jd_bias", "--length", "2u"], [LATCH, "--itail"]],
+                         ids=["no cell", "unknown parameter", "parameter without value"])
+def test_bad_arguments(capsys, argv):
+    with pytest.raises(SystemExit) as stopped:
+        check.main(argv)
+    assert stopped.value.code == 2
+    assert "usage: python -m jetsam.check" in capsys.readouterr().err
+
+
+def test_missing_tool_stops_before_build(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    git = shutil.which("git")
+    if git:
+        (tools / "git").symlink_to(git)
+    environment = dict(os.environ, PATH=str(tools))
+    command = [os.path.abspath(sys.executable), "-m", "jetsam.check", "jd_bias",
+               "--build", str(tmp_path / "build"), "--out", str(tmp_path / "out")]
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    print(done.stdout, end="")
+    print(done.stderr, end="", file=sys.stderr)
+    assert done.returncode == check.STEP_FAILED == 3
+    assert "missing tool: signoff, ngspice" in done.stdout
+    assert not (tmp_path / "build").exists()
+    assert not (tmp_path / "out").exists()
+
+
+# the signoff report
+
+def item(name, status="pass"):
+    return {"name": name, "status": status, "text": ""}
+
+
+def good_report():
+    names = {
+        "drc": ["jd_bias", LATCH, "jd_cml_latch_x10"],
+        "lvs": ["jd_bias", "jd_bias/port_order", LATCH, f"{LATCH}/port_order"],
+        "pex": ["jd_bias", LATCH],
+        "lef": ["jd_bias/pins", f"{LATCH}/cover", f"{LATCH}/pins", f"{LATCH}/size"],
+        "original": ["jd_bias", LATCH],
+        "logic": [f"{LATCH}/tt/verilog/Q", f"{LATCH}/ss/verilog/QN", "jd_bias/bench", "corners"],
+    }
+    return {"version": "test", "checks": {check_name: {"items": [item(name) for name in items]}
+                                          for check_name, items in names.items()}}
+
+
+def write_report(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the report"),
+    ("", "cannot read the report"),
+    ("{checks: drc}", "cannot read the report"),
+    ('{"version": "test"}', "the report has no checks"),
+    ('{"checks": []}', "the report has no checks"),
+], ids=["missing", "empty", "not JSON", "no checks", "checks not a table"])
+def test_read_report_refuses(tmp_path, text, message):
+    if text is not None:
+        write_report(tmp_path, text)
+    with pytest.raises(CheckError, match=message):
+        check.read_report(tmp_path)
+
+
+def test_read_report_refuses_list(tmp_path):
+    write_report(tmp_path, "[]")
+    with pytest.raises(CheckError):
+        check.read_report(tmp_path)
+
+
+def test_read_report_good(tmp_path):
+    write_report(tmp_path, json.dumps(good_report()))
+    assert set(check.read_report(tmp_path)["checks"]) == set(check.CELL_CHECKS)
+
+
+def test_cell_items_good():
+    found = [(check_name, entry["name"]) for check_name, entry in check.cell_items(good_report(), LATCH, check.CELL_CHECKS)]
+    print("\n".join(f"{check_name} {name}" for check_name, name in found))
+    assert found == [("drc", LATCH), ("lvs", LATCH), ("lvs", f"{LATCH}/port_order"), ("pex", LATCH),
+                     ("lef", f"{LATCH}/cover"), ("lef", f"{LATCH}/pins"), ("lef", f"{LATCH}/size"),
+                     ("original", LATCH), ("logic", f"{LATCH}/tt/verilog/Q"), ("logic", f"{LATCH}/ss/verilog/QN")]
+
+
+def test_cell_items_logic_may_be_empty():
+    report = good_report()
+    report["checks"]["logic"]["items"] = [item("corners")]
+    assert [check_name for check_name, _ in check.cell_items(report, LATCH, check.CELL_CHECKS)].count("logic") == 0
+
+
+def test_cell_items_check_missing():
+    report = good_report()
+    del report["checks"]["pex"]
+    with pytest.raises(CheckError, match="the report has no pex check"):
+        check.cell_items(report, LATCH, check.CELL_CHECKS)
+
+
+@pytest.mark.parametrize("check_name", ["drc", "lvs", "lef"])
+def test_cell_items_no_item_for_cell(check_name):
+    report = good_report()
+    report["checks"][check_name]["items"] = [item("jd_bias"), item("jd_cml_latch_x10")]
+    with pytest.raises(CheckError, match=f"the report's {check_name} check has no item for {LATCH}"):
+        check.cell_items(report, LATCH, check.CELL_CHECKS)
+
+
+# measured values
+
+VALUES = """row,where,value,unit,netlist
+bias_itail,tt,185.11966138,uA,layout
+latch_x1_swing,tt,315.179,mV,layout
+latch_x1_swing,ss,317.075,mV,layout
+"""
+
+
+def write_values(folder, text):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text(text)
+
+
+def test_row_values_good(tmp_path):
+    write_values(tmp_path, VALUES)
+    assert check.row_values(tmp_path) == {("bias_itail", "tt"): 185.11966138, ("latch_x1_swing", "tt"): 315.179,
+                                          ("latch_x1_swing", "ss"): 317.075}
+
+
+def test_row_values_missing(tmp_path):
+    with pytest.raises(CheckError, match="cannot read the measured values"):
+        check.row_values(tmp_path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("315.179", "abc"),
+    ("315.179", ""),
+    (",315.179,mV,layout", ""),
+    ("row,where,value", "row,where,figure"),
+], ids=["not a number", "empty value", "short line", "no value column"])
+def test_row_values_garbled(tmp_path, old, new):
+    write_values(tmp_path, VALUES.replace(old, new))
+    with pytest.raises(CheckError, match="garbled line"):
+        check.row_values(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["nan", "inf"])
+def test_row_values_not_finite(tmp_path, text):
+    write_values(tmp_path, VALUES.replace("315.179", text))
+    with pytest.raises(CheckError):
+        check.row_values(tmp_path)
+
+
+# bench figures
+
+def bench_folder(tmp_path, case, bench, corner="tt"):
+    signoff = tmp_path / "signoff"
+    shutil.copytree(CASES / case, signoff / "spec" / bench / corner)
+    return signoff
+
+
+@pytest.mark.parametrize("case, bench", [("latch_x1_tt", "latch_x1"), ("bias_tt", "bias")])
+def test_bench_figures_good(tmp_path, case, bench):
+    signoff = bench_folder(tmp_path, case, bench)
+    table, run_folder = check.bench_figures(signoff, bench, "tt")
+    print(", ".join(f"{name} {value:.4g}" for name, value in table.items()))
+    assert list(table) == [name for name, _, _ in check.FIGURES[bench]]
+    assert table["itail_ua"] == {"latch_x1": 190.2973, "bias": 185.11966138}[bench]
+    assert run_folder == signoff / "spec" / bench / "tt"
+
+
+@pytest.mark.parametrize("log, line, name", [
+    ("run.log", "headroom_clock_v = 3.5982601302e-03\n", "headroom_clock_v"),
+    ("run.log", "rload_ohm = 1.4917135000e+03\n", "rload_ohm"),
+    ("post.log", "clk_q_rise_ps = 110.161\n", "clk_q_rise_ps"),
+])
+def test_bench_figures_missing_figure(tmp_path, log, line, name):
+    signoff = bench_folder(tmp_path, "latch_x1_tt", "latch_x1")
+    path = signoff / "spec" / "latch_x1" / "tt" / log
+    text = path.read_text()
+    assert line in text
+    path.write_text(text.replace(line, ""))
+    with pytest.raises(CheckError, match=f"latch_x1 at tt: the run printed no figure {name}"):
+        check.bench_figures(signoff, "latch_x1", "tt")
+
+
+def test_bench_figures_post_log_missing(tmp_path):
+    signoff = bench_folder(tmp_path, "latch_x1_tt", "latch_x1")
+    (signoff / "spec" / "latch_x1" / "tt" / "post.log").unlink()
+    with pytest.raises(CheckError, match="no figure swing_mv"):
+        check.bench_figures(signoff, "latch_x1", "tt")
+
+
+def test_bench_figures_run_missing(tmp_path):
+    signoff = bench_folder(tmp_path, "latch_x1_tt", "latch_x1")
+    with pytest.raises(CheckError, match="no such run log"):
+        check.bench_figures(signoff, "latch_x1", "ss")
