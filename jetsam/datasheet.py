@@ -40,6 +40,7 @@ BUDGET = {
         ("latch_x1.src_v", "data-pair source, pair fully switched", "about 0.51 to 0.57 V", 0.51, 0.57, "V"),
         ("latch_x1.tail_v", "tail node", "at least 0.27 V", 0.27, None, "V"),
         ("latch_x1.clock_vds_v", "clock pair drain-source voltage", "at least 0.15 V", 0.15, None, "V"),
+        ("latch_x1.headroom_v", "stack headroom (least VDS - VDSsat)", "at least 0 V, every device saturated", 0.0, None, "V"),
         ("latch_x1.itail_ua", "tail current (16 µm pairs, no layout)", "186 µA", None, None, "µA"),
         ("latch_x1.swing_settled_mv", "swing (16 µm pairs, no layout)", "273 mV", None, None, "mV"),
     ],
