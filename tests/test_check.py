@@ -15,6 +15,14 @@ from jetsam.check import CheckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crosscheck"
+
+
+def run_folder(case, destination):
+    """A copy of a hand-made run, its logs named as signoff names them"""
+    destination.mkdir(parents=True, exist_ok=True)
+    for source in (CASES / case).glob("*.txt"):
+        shutil.copy(source, destination / f"{source.stem}.log")
+    return destination
 LATCH = "jd_cml_latch_x1"
 
 AT_LEAST = {"name": "bias_itail", "min": 170, "unit": "uA"}
@@ -269,7 +277,7 @@ def test_row_values_not_finite(tmp_path, text):
 
 def bench_folder(tmp_path, case, bench, corner="tt"):
     signoff = tmp_path / "signoff"
-    shutil.copytree(CASES / case, signoff / "spec" / bench / corner)
+    run_folder(case, signoff / "spec" / bench / corner)
     return signoff
 
 

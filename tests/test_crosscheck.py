@@ -15,6 +15,14 @@ from jetsam.crosscheck import CrossCheckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crosscheck"
+
+
+def run_folder(case, destination):
+    """A copy of a hand-made run, its logs named as signoff names them"""
+    destination.mkdir(parents=True, exist_ok=True)
+    for source in (CASES / case).glob("*.txt"):
+        shutil.copy(source, destination / f"{source.stem}.log")
+    return destination
 CORNERS = ("tt", "ss")
 
 # a latch_x1 run by hand: itail x rload is 300 mV, both delay methods give 100 ps rising and 120 ps falling
@@ -120,17 +128,17 @@ def test_reported_delay_not_slower_edge(reported, order):
 
 # hand-made run logs
 
-def test_case_logs_pass(capsys):
-    assert crosscheck.main(["latch_x1", str(CASES / "latch_x1_tt")]) == 0
-    assert crosscheck.main(["bias", str(CASES / "bias_tt")]) == 0
+def test_case_logs_pass(tmp_path, capsys):
+    assert crosscheck.main(["latch_x1", str(run_folder("latch_x1_tt", tmp_path / "latch"))]) == 0
+    assert crosscheck.main(["bias", str(run_folder("bias_tt", tmp_path / "bias"))]) == 0
     out = capsys.readouterr().out
     print(out, end="")
     assert out.count("PASS ") == 6
     assert "FAIL" not in out
 
 
-def test_lines_that_are_not_figures_are_ignored():
-    figures = crosscheck.read_figures(CASES / "latch_x1_tt")
+def test_lines_that_are_not_figures_are_ignored(tmp_path):
+    figures = crosscheck.read_figures(run_folder("latch_x1_tt", tmp_path / "tt"))
     print(f"figures read: {', '.join(sorted(figures))}")
     assert not {"Doing", "TEMP", "TNOM", "itail", "isupply", "Node", "Note"} & set(figures)
     assert figures["itail_ua"] == [190.2973]
@@ -149,7 +157,7 @@ def test_meas_line_does_not_shadow_printed_figure(tmp_path):
 
 
 def test_same_value_printed_twice_is_one_figure(tmp_path):
-    folder = shutil.copytree(CASES / "latch_x1_tt", tmp_path / "tt")
+    folder = run_folder("latch_x1_tt", tmp_path / "tt")
     with open(folder / "post.log", "a") as handle:
         handle.write("swing_mv = 315.179\n")
     assert judged(crosscheck.swing_against_ir, crosscheck.read_figures(folder)) == ["PASS", "PASS"]
@@ -197,7 +205,7 @@ BROKEN = {
 @pytest.mark.parametrize("case", BROKEN)
 def test_broken_log_fails(tmp_path, capsys, case):
     edit, message = BROKEN[case]
-    folder = shutil.copytree(CASES / "latch_x1_tt", tmp_path / "tt")
+    folder = run_folder("latch_x1_tt", tmp_path / "tt")
     edit(folder)
     print(f"case: {case}")
     with pytest.raises(CrossCheckError, match=message):
@@ -208,7 +216,10 @@ def test_broken_log_fails(tmp_path, capsys, case):
 
 
 def test_one_broken_folder_fails_the_command(tmp_path, capsys):
-    assert crosscheck.main(["latch_x1", str(CASES / "latch_x1_tt"), str(tmp_path)]) == 1
+    good = run_folder("latch_x1_tt", tmp_path / "good")
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert crosscheck.main(["latch_x1", str(good), str(empty)]) == 1
     out = capsys.readouterr().out
     print(out, end="")
     assert out.count("PASS ") == 5
@@ -221,8 +232,8 @@ def test_usage(capsys, argv):
     assert "usage: python -m jetsam.crosscheck" in capsys.readouterr().err
 
 
-def test_unknown_bench_is_usage(capsys):
-    assert crosscheck.main(["latch_x2", str(CASES / "latch_x1_tt")]) == 2
+def test_unknown_bench_is_usage(tmp_path, capsys):
+    assert crosscheck.main(["latch_x2", str(run_folder("latch_x1_tt", tmp_path / "tt"))]) == 2
 
 
 # a factor of two or a swapped sense in the hand-made tt run
@@ -259,8 +270,8 @@ MISTAKES = [
 
 @pytest.mark.parametrize("case, changes, check, expected", MISTAKES,
                          ids=[f"{case}, {check.__name__}" for case, _, check, _ in MISTAKES])
-def test_mistake_is_caught(case, changes, check, expected):
-    figures = crosscheck.read_figures(CASES / "latch_x1_tt")
+def test_mistake_is_caught(tmp_path, case, changes, check, expected):
+    figures = crosscheck.read_figures(run_folder("latch_x1_tt", tmp_path / "tt"))
     print(f"case: {case}")
     assert judged(check, figures) == ["PASS"] * len(expected)
     for name, change in changes.items():
