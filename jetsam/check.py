@@ -99,6 +99,11 @@ def parameter_tag(params):
     return "-".join(f"{key}{params[key]}" for key in sorted(params))
 
 
+def run_tag(cell, params):
+    """The cell's name, with its parameters when they are not the library's"""
+    return cell if library_params(cell, params) else f"{cell}-{parameter_tag(params)}"
+
+
 def library_params(cell, params):
     defaults = CELLS[cell].defaults
     return all(key in defaults and params[key] == defaults[key] for key in params)
@@ -232,8 +237,7 @@ def check(cell, params, build_dir, out, corners=CORNERS):
     entry = CELLS[cell]
     library = library_params(cell, params)
     commit, changed = git_state()
-    tag = cell if library else f"{cell}-{parameter_tag(params)}"
-    run_name = f"check-{tag}-{datetime.date.today():%Y%m%d}-{commit}{'+changes' if changed else ''}"
+    run_name = f"check-{run_tag(cell, params)}-{datetime.date.today():%Y%m%d}-{commit}{'+changes' if changed else ''}"
     say(f"{cell}: run {run_name}")
     find_tools()
     (out / "record.json").unlink(missing_ok=True)
@@ -364,9 +368,8 @@ def main(argv=None):
         say(f"error: unknown cell {args.cell}; the library has {', '.join(CELLS)}")
         return USAGE
     params = {key: getattr(args, key) for key in PARAMETERS if getattr(args, key) is not None}
-    library = library_params(args.cell, params)
-    tag = args.cell if library else f"{args.cell}-{parameter_tag(params)}"
-    build_dir = Path(args.build) if args.build else ROOT / ("build" if library else f"build/variants/{tag}")
+    tag = run_tag(args.cell, params)
+    build_dir = Path(args.build) if args.build else ROOT / ("build" if tag == args.cell else f"build/variants/{tag}")
     out = Path(args.out) if args.out else ROOT / "build" / "check" / tag
     try:
         record = check(args.cell, params, build_dir.resolve(), out.resolve())

@@ -12,17 +12,9 @@ import pytest
 
 from jetsam import check
 from jetsam.check import CheckError
+from runs import run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "crosscheck"
-
-
-def run_folder(case, destination):
-    """A copy of a hand-made run, its logs named as signoff names them"""
-    destination.mkdir(parents=True, exist_ok=True)
-    for source in (CASES / case).glob("*.txt"):
-        shutil.copy(source, destination / f"{source.stem}.log")
-    return destination
 LATCH = "jd_cml_latch_x1"
 
 AT_LEAST = {"name": "bias_itail", "min": 170, "unit": "uA"}

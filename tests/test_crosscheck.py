@@ -2,7 +2,6 @@
 
 import json
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -12,17 +11,9 @@ import pytest
 
 from jetsam import crosscheck
 from jetsam.crosscheck import CrossCheckError
+from runs import run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "crosscheck"
-
-
-def run_folder(case, destination):
-    """A copy of a hand-made run, its logs named as signoff names them"""
-    destination.mkdir(parents=True, exist_ok=True)
-    for source in (CASES / case).glob("*.txt"):
-        shutil.copy(source, destination / f"{source.stem}.log")
-    return destination
 CORNERS = ("tt", "ss")
 
 # a latch_x1 run by hand: itail x rload is 300 mV, both delay methods give 100 ps rising and 120 ps falling
