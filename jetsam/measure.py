@@ -113,7 +113,7 @@ def differential_swing(time, true, complement, edges):
     """Least half peak-to-peak of true - complement over two adjacent output half-periods"""
     diff = difference(true, complement)
     swings = []
-    for first, middle, last in zip(edges, edges[1:], edges[2:]):
+    for first, last in zip(edges, edges[2:]):
         low, high = extremes(time, diff, first, last)
         swings.append((high - low) / 2)
     if not swings:
@@ -124,13 +124,14 @@ def differential_swing(time, true, complement, edges):
 def edge_delays(time, reference, output, edges, reference_level=0.0, output_level=0.0):
     """Delay from each reference crossing near an edge to the next output crossing, by output sense"""
     delays = {1: [], -1: []}
+    references = [t for t, _ in crossings(time, reference, reference_level, sense=1)]
+    outputs = crossings(time, output, output_level)
     for edge, next_edge in zip(edges, edges[1:]):
-        window = [(t, s) for t, s in crossings(time, reference, reference_level, sense=1)
-                  if abs(t - edge) < (next_edge - edge) / 2]
+        window = [t for t in references if abs(t - edge) < (next_edge - edge) / 2]
         if not window:
             raise MeasureError(f"the reference does not cross {reference_level:.4g} near the edge at {edge:.4g} s")
-        start = window[0][0]
-        after = [(t, s) for t, s in crossings(time, output, output_level) if start < t < next_edge]
+        start = window[0]
+        after = [(t, s) for t, s in outputs if start < t < next_edge]
         if not after:
             raise MeasureError(f"the output does not switch between the edges at {edge:.4g} and {next_edge:.4g} s")
         when, sense = after[0]
