@@ -113,8 +113,9 @@ def git_state():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, text=True,
                                 capture_output=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, text=True,
-                                 capture_output=True).stdout.strip()
+        # Leave doc/ out, because writing the datasheets and their records changes nothing measured.
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                                 cwd=ROOT, text=True, capture_output=True).stdout.strip()
     except OSError:
         return "unknown", False
     return commit or "unknown", bool(changes)

@@ -309,3 +309,27 @@ def test_bench_figures_run_missing(tmp_path):
     signoff = bench_folder(tmp_path, "latch_x1_tt", "latch_x1")
     with pytest.raises(CheckError, match="no such run log"):
         check.bench_figures(signoff, "latch_x1", "ss")
+
+
+# the run's commit and its changes
+
+def test_git_state_leaves_doc_out(tmp_path, monkeypatch):
+    def git(*arguments):
+        subprocess.run(["git", "-c", "user.name=jetsam", "-c", "user.email=jetsam@localhost", *arguments],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "sheet.md").write_text("measured\n")
+    (tmp_path / "bench.sp").write_text("bench\n")
+    git("add", "-A")
+    git("commit", "-q", "-m", "start")
+    monkeypatch.setattr(check, "ROOT", tmp_path)
+
+    print("a clean tree, then a changed datasheet, then a changed bench")
+    commit, changed = check.git_state()
+    assert len(commit) == 7 and not changed
+    (tmp_path / "doc" / "sheet.md").write_text("rewritten\n")
+    assert check.git_state() == (commit, False)
+    (tmp_path / "bench.sp").write_text("edited\n")
+    assert check.git_state() == (commit, True)
