@@ -19,12 +19,12 @@ Findings of the first review
      - high
      - With 2 µm switching pairs the kit's sg13_lv_nmos needs 0.82 V (tt) and 0.87 V (ss) of gate-source voltage at 200 µA, so at ss the tail node falls to about 0.09 V, the tail carries about 118 µA and the swing is about 142 mV.
      - jd_cml_latch_x1 is drawn with 12 µm pairs (six 2 µm fingers) under a 1:10 tail mirror of 2 µm by 0.5 µm fingers. The tail node is budgeted at 0.27 V or more.
-     - Run check-jd_cml_latch_x1-20261220-2c32d2e (``python -m jetsam.check jd_cml_latch_x1``, extracted netlist): latch_x1_itail is 190.3 µA at tt and 177.0 µA at ss, latch_x1_swing 315 and 317 mV, the tail node 0.351 V at tt and 0.240 V at ss, and the stack headroom 3.6 mV at tt and -16 mV at ss. The rows hold, but the tail node misses the 0.27 V budget at ss and the clock pair sits at the edge of saturation, so both stay open in signoff/pending (brief:budget:latch-tail-node-ss, brief:budget:latch-stack-ss). Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-2c32d2e shows the failing case itself: 112 µA and a 0.087 V tail node at ss with 2 µm pairs. Both runs are tabled in the datasheet of jd_cml_latch_x1. bias_itail holds at 185.1 µA (tt) and 184.3 µA (ss), run check-jd_bias-20261220-2c32d2e.
+     - Run check-jd_cml_latch_x1-20261220-db85690 (``python -m jetsam.check jd_cml_latch_x1``, extracted netlist): latch_x1_itail is 190.3 µA at tt and 177.0 µA at ss, latch_x1_swing 315 and 317 mV, the tail node 0.351 V at tt and 0.240 V at ss, and the stack headroom 3.6 mV at tt and -16 mV at ss. The rows hold, but the tail node misses the 0.27 V budget at ss and the clock pair sits at the edge of saturation, so both stay open in signoff/pending (brief:budget:latch-tail-node-ss, brief:budget:latch-stack-ss). Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 shows the failing case itself: 112 µA and a 0.087 V tail node at ss with 2 µm pairs. Both runs are tabled in the datasheet of jd_cml_latch_x1. bias_itail holds at 185.1 µA (tt) and 184.3 µA (ss), run check-jd_bias-20261220-db85690.
    * - DR2
      - high
      - CmlLatch(itail="200u", rload="3k") swings 600 mV, not 300 mV, and a halved tail mirror then still gives about 300 mV. With 2 µm pairs the pair gain at ss is below 1, so the hold pair cannot regenerate.
      - x1 cells use 1.5 kΩ loads and pairs of at least 8 µm. The swing minimum of 200 mV lies between the faulted and the clean value at ss. The example parameter set still builds a cell.
-     - The planted fault tail_mirror_halved draws and netlists 1 µm tail fingers, and ``signoff run signoff/jetsam.toml`` at commit de0fb79 catches it by latch_x1_swing at 144.9 mV (tt) and 145.3 mV (ss), against 315 and 317 mV for the clean cell (run check-jd_cml_latch_x1-20261220-2c32d2e). The logic check holds the clean latch's state at ss. The example parameter set builds, and run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-2c32d2e shows the narrow pair losing its state at ss in the logic check (11 of 48 steps differ) with a 112 µA tail. tests/test_crosscheck.py compares the swing with itail x rload and the tail with 10 x IREF on a real run at tt and ss, and tests/test_measure.py holds the swing reading to a synthetic waveform with a common 40 mV kick in both edge orders.
+     - The planted fault tail_mirror_halved draws and netlists 1 µm tail fingers, and ``signoff run signoff/jetsam.toml`` at commit de0fb79 catches it by latch_x1_swing at 144.9 mV (tt) and 145.3 mV (ss), against 315 and 317 mV for the clean cell (run check-jd_cml_latch_x1-20261220-db85690). The logic check holds the clean latch's state at ss. The example parameter set builds, and run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 shows the narrow pair losing its state at ss in the logic check (11 of 48 steps differ) with a 112 µA tail. tests/test_crosscheck.py compares the swing with itail x rload and the tail with 10 x IREF on a real run at tt and ss, and tests/test_measure.py holds the swing reading to a synthetic waveform with a common 40 mV kick in both edge orders.
    * - DR3
      - high
      - Nothing turned the Schmitt trigger's single-ended output into the differential input of the buffer; tying AN to a fixed level collapses the tail for half of each cycle.
@@ -169,13 +169,13 @@ The latch bench after extraction gave three findings beyond the rows. Each is op
      - Status
    * - M1
      - The swing reading, half the peak-to-peak of V(Q) - V(QN) per output half-period, cancels the common kick but not the data input's feedthrough while the latch holds. It reads 315 mV at tt and 317 mV at ss against a settled 279 and 281 mV. The swing row still separates the clean cell from the halved tail (145 mV) by a wide margin.
-     - check-jd_cml_latch_x1-20261220-2c32d2e
+     - check-jd_cml_latch_x1-20261220-db85690
      - Open, brief:case:swing-data-feedthrough. The datasheet gives both readings.
    * - M2
      - At ss the tail node averages 0.240 V and dips to 0.202 V, the tail carries 177 µA, and the clock pair's headroom is -16 mV. The data pair needs 0.639 V of gate-source voltage, not the budget's 0.51 to 0.55 V, which pulls the data-pair source down to 0.441 V.
-     - check-jd_cml_latch_x1-20261220-2c32d2e
+     - check-jd_cml_latch_x1-20261220-db85690
      - Open, brief:budget:latch-tail-node-ss and brief:budget:latch-stack-ss.
    * - M3
      - The two ways of reading the clock-to-output delay differ by 13% on the slower edge (110 against 124 ps at tt), because the common kick moves one side's crossing early on one edge and late on the other. Their means over both edges agree within 2.4%.
-     - check-jd_cml_latch_x1-20261220-2c32d2e
+     - check-jd_cml_latch_x1-20261220-db85690
      - Covered by tests/test_crosscheck.py, which bounds the means at 10% and the slower edges at 25%.
