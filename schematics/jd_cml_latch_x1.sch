@@ -28,8 +28,8 @@ C {lab_pin.sym} 360 -90 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 360 -120 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -280 0 0 {name=MCK
 l=\{l_pair\}
-w=\{w_pair\}
-ng=\{ng_pair\}
+w=\{w_clock\}
+ng=\{ng_clock\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -40,8 +40,8 @@ C {lab_pin.sym} 240 -250 0 1 {name=l7 lab=T}
 C {lab_pin.sym} 240 -280 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -280 0 0 {name=MCKN
 l=\{l_pair\}
-w=\{w_pair\}
-ng=\{ng_pair\}
+w=\{w_clock\}
+ng=\{ng_clock\}
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

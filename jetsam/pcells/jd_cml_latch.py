@@ -16,9 +16,35 @@ TAIL_FINGERS_MAX = 40
 LOAD_WIDTH = 1.0
 SWING_MAX = 0.6
 
-# contact offset from a device's Activ edge, clear of its outer strip
-CONTACT_OFFSET = 0.30
-BAR_HALF = 0.15
+# Give the clock pair twice the fingers of a switching device, so that its row spans the data row
+# strip for strip, and fingers this much shorter; the wider pair lifts the tail node at ss.
+CLOCK_FINGER_SCALE = 1.0
+
+# finger pitch and strip offset of the kit's nmos at L = 0.13 um, and the tail's at L = 0.5 um
+PITCH_PAIR = 0.51
+PITCH_TAIL = 0.88
+STRIP_OFFSET = 0.07
+STRIP_WIDTH = 0.16
+GATE_OFFSET = 0.34
+GATE_EXTENSION = 0.18
+
+# metal around vias
+VIA1_PAD = 0.21
+VIA1_PAD_LONG = 0.29
+TRACK_WIDTH = 0.22
+VIA_PITCH = 0.41
+VIA_EDGE = 0.145
+
+# gate zones above and below a pair row, measured from its Activ edge
+PAD_LEVEL = (0.18, 0.50)
+BAR_LEVEL = (0.22, 0.48)
+COMB_LEVEL = (0.68, 0.98)
+CLOCK_COMB_LEVEL = (0.36, 0.66)
+
+# the Q and QN wires run between the data row and the loads
+LEAD_Y = 12.45
+LEAD_HALF = 0.13
+PIN_TOP = 12.0
 
 
 def check(params):
@@ -48,6 +74,7 @@ def check(params):
         if abs(finger / template.GRID - round(finger / template.GRID)) < 1e-6:
             break
         count += 1
+    clock_finger = max(draw.snap(finger * CLOCK_FINGER_SCALE), FINGER_MIN)
 
     # loads: rppd 1 um wide
     if rload <= 0:
@@ -62,6 +89,7 @@ def check(params):
     return {"itail": itail, "rload": rload,
             "ng_tail": fingers, "w_tail": draw.snap(TAIL_FINGER * fingers), "l_tail": TAIL_LENGTH,
             "ng_pair": count, "w_pair": width, "finger": draw.snap(width / count), "l_pair": PAIR_LENGTH,
+            "ng_clock": 2 * count, "w_clock": draw.snap(2 * count * clock_finger), "clock_finger": clock_finger,
             "w_load": LOAD_WIDTH, "l_load": length}
 
 
@@ -69,191 +97,354 @@ def netlist_values(sizes):
     """Placeholders of the schematic netlist with their values"""
     return {"w_tail": f"{sizes['w_tail']}u", "l_tail": f"{sizes['l_tail']}u", "ng_tail": str(sizes["ng_tail"]),
             "w_pair": f"{sizes['w_pair']:g}u", "l_pair": f"{sizes['l_pair']}u", "ng_pair": str(sizes["ng_pair"]),
+            "w_clock": f"{sizes['w_clock']:g}u", "ng_clock": str(sizes["ng_clock"]),
             "w_load": f"{sizes['w_load']}u", "l_load": f"{sizes['l_load']}u"}
 
 
-def track_at_or_below(x):
-    k = math.floor((x - template.PIN_TRACK_OFFSET) / template.PITCH + 1e-9)
-    return template.pin_track_x(k)
+# nets of the strips and gates of each row, dummies included
+
+def data_nets(count):
+    """Strip and gate nets of the data row: MD, MH1, MH2 and MDN repeated, so every pair interleaves"""
+    cycle = ("S1", "QN", "S2", "Q")
+    strips = ["S1"] + [cycle[i % 4] for i in range(4 * count + 1)] + ["S1"]
+    gates = ["S1"] + ["D", "Q", "QN", "DN"] * count + ["S1"]
+    return strips, gates
 
 
-def track_at_or_above(x):
-    k = math.ceil((x - template.PIN_TRACK_OFFSET) / template.PITCH - 1e-9)
-    return template.pin_track_x(k)
+def clock_nets(count):
+    """Strip and gate nets of the clock row: MCK, MCKN, MCKN, MCK repeated, common-centroid for even counts"""
+    cycle = ("S1", "T", "S2", "T")
+    active = [cycle[i % 4] for i in range(2 * count + 1)]
+    pattern = ("CK", "CKN", "CKN", "CK")
+    gates = [pattern[i % 4] for i in range(2 * count)]
+    return [active[0]] + active + [active[-1]], [active[0]] + gates + [active[-1]]
 
 
-def strap(sketch, strips, bar):
-    """Extend strips to a Metal1 bar spanning them, between y = bar[0] and bar[1]"""
-    for strip in strips:
-        if bar[0] >= strip.top:
-            sketch.box("Metal1", strip.left, strip.top - 0.05, strip.right, bar[1])
+def tail_nets(count):
+    """Strip and gate nets of the tail row: sources on VSS, drains on T"""
+    active = ["VSS" if i % 2 == 0 else "T" for i in range(count + 1)]
+    gates = ["VBN"] * count
+    return [active[0]] + active + [active[-1]], [active[0]] + gates + [active[-1]]
+
+
+class Row:
+    """A row of fingers from one kit PCell, its strips and gates named by net"""
+
+    def __init__(self, sketch, name, x, y, fingers, finger, length, nets):
+        self.device = sketch.device(name, "nmos", x, y, w=f"{draw.snap(finger * fingers):g}u", l=f"{length}u",
+                                    ng=str(fingers))
+        self.strip_nets, self.gate_nets = nets
+        strips = sorted(self.device.strips, key=lambda b: b.left)
+        gates = sorted(self.device.gates, key=lambda b: b.left)
+        if len(strips) != len(self.strip_nets) or len(gates) != len(self.gate_nets):
+            raise draw.DrawError(f"{name}: the kit drew {len(strips)} strips and {len(gates)} gates, "
+                                 f"not {len(self.strip_nets)} and {len(self.gate_nets)}")
+        self.strips, self.gates = strips, gates
+        self.bottom, self.top = self.device.activ.bottom, self.device.activ.top
+
+    def strips_of(self, net):
+        return [s for s, n in zip(self.strips, self.strip_nets) if n == net]
+
+    def gates_of(self, net):
+        return [g for g, n in zip(self.gates[1:-1], self.gate_nets[1:-1]) if n == net]
+
+
+def centre(box):
+    return (box.left + box.right) / 2
+
+
+def strip_via(sketch, strip, y):
+    """Via1 on a source or drain strip, with the strip widened to hold it"""
+    x = centre(strip)
+    sketch.box("Metal1", x - VIA1_PAD / 2, y - VIA1_PAD_LONG / 2, x + VIA1_PAD / 2, y + VIA1_PAD_LONG / 2)
+    sketch.square("Via1", x, y, draw.VIA)
+
+
+def via_landing(sketch, x, y):
+    """Via1 on a narrow Metal1 landing, long along x to hold the Metal1 minimum area"""
+    sketch.square("Via1", x, y, draw.VIA)
+    sketch.box("Metal1", x - 0.225, y - VIA1_PAD / 2, x + 0.225, y + VIA1_PAD / 2)
+    sketch.box("Metal2", x - VIA1_PAD / 2, y - VIA1_PAD_LONG / 2, x + VIA1_PAD / 2, y + VIA1_PAD_LONG / 2)
+
+
+def via_pair(sketch, x, y, horizontal=True):
+    """Two Via1 side by side, with Metal1 and Metal2 pads around both"""
+    step = VIA_PITCH / 2
+    first, second = ((x - step, y), (x + step, y)) if horizontal else ((x, y - step), (x, y + step))
+    for vx, vy in (first, second):
+        sketch.square("Via1", vx, vy, draw.VIA)
+    half_long = step + draw.VIA / 2 + draw.METAL_END
+    half_short = draw.VIA / 2 + 0.035
+    for layer in ("Metal1", "Metal2"):
+        if horizontal:
+            sketch.box(layer, x - half_long, y - half_short, x + half_long, y + half_short)
         else:
-            sketch.box("Metal1", strip.left, bar[0], strip.right, strip.bottom + 0.05)
-    left = min(strip.left for strip in strips)
-    right = max(strip.right for strip in strips)
-    return sketch.box("Metal1", left, bar[0], right, bar[1])
+            sketch.box(layer, x - half_short, y - half_long, x + half_short, y + half_long)
 
 
-def gate_bar(sketch, device, poly, contact_x):
-    """Join a device's gates above its Activ and run the bar out to a poly contact"""
-    left = min(gate.left for gate in device.gates)
-    right = max(gate.right for gate in device.gates)
-    left = min(left, contact_x - draw.CONT / 2 - draw.POLY_ENCLOSURE)
-    right = max(right, contact_x + draw.CONT / 2 + draw.POLY_ENCLOSURE)
-    sketch.box("GatPoly", left, poly[0], right, poly[1])
-    sketch.poly_contact(contact_x, (poly[0] + poly[1]) / 2)
+def comb(sketch, gates, level, edge, above):
+    """Join gates by a GatPoly bar at level from the Activ edge, each gate run out to it"""
+    sign = 1 if above else -1
+    near, far = edge + sign * level[0], edge + sign * level[1]
+    for gate in gates:
+        sketch.box("GatPoly", gate.left, edge + sign * (GATE_EXTENSION - 0.01), gate.right, far)
+    left = min(g.left for g in gates)
+    right = max(g.right for g in gates)
+    return sketch.box("GatPoly", left, near, right, far)
 
 
-def input_pins(sketch, pins, poly):
-    """Metal2 pin stubs hanging from the gate contacts of a poly bar"""
-    top = (poly[0] + poly[1]) / 2 + 0.145
-    for name, x in pins:
-        sketch.via1(x, top - 0.145)
-        sketch.pin("Metal2", name, x - template.PIN_WIDTH / 2, top - 1.10, x + template.PIN_WIDTH / 2, top)
+def gate_contact(sketch, x, y):
+    """Cont on GatPoly with a Metal1 pad long along x"""
+    sketch.square("Cont", x, y, draw.CONT)
+    half = draw.CONT / 2 + draw.POLY_ENCLOSURE
+    sketch.box("GatPoly", x - half, y - half, x + half, y + half)
+    sketch.box("Metal1", x - draw.CONT / 2 - draw.METAL_END, y - draw.CONT / 2,
+               x + draw.CONT / 2 + draw.METAL_END, y + draw.CONT / 2)
+
+
+def gate_pads(sketch, gates, edge, above):
+    """A contact on each gate just past the Activ edge; returns the contact height"""
+    sign = 1 if above else -1
+    y = edge + sign * (PAD_LEVEL[0] + PAD_LEVEL[1]) / 2 + sign * 0.01
+    for gate in gates:
+        x = centre(gate)
+        sketch.box("GatPoly", gate.left, edge + sign * (GATE_EXTENSION - 0.01), gate.right, y)
+        gate_contact(sketch, x, y)
+    return y
+
+
+def tracks(sketch, row, nets, left_ends, right_ends):
+    """Metal2 tracks over a row's Activ, one per net in nets from the bottom, with two vias on every strip"""
+    span = row.top - row.bottom - 2 * VIA_EDGE
+    step = span / (len(nets) - 1)
+    heights = [draw.snap(row.bottom + VIA_EDGE + k * step) for k in range(len(nets))]
+    for y, net in zip(heights, nets):
+        for strip in row.strips_of(net):
+            strip_via(sketch, strip, y)
+        sketch.box("Metal2", left_ends[net] - VIA_EDGE, y - TRACK_WIDTH / 2, right_ends[net] + VIA_EDGE,
+                   y + TRACK_WIDTH / 2)
+    return heights
 
 
 def build(sketch, params):
     sizes = check(params)
-    finger = sizes["finger"]
-    pair = {"w": f"{sizes['w_pair']:g}u", "l": f"{sizes['l_pair']}u", "ng": str(sizes["ng_pair"])}
-    tail = {"w": f"{sizes['w_tail']}u", "l": f"{sizes['l_tail']}u", "ng": str(sizes["ng_tail"])}
-    pair_width = sketch.measure("nmos", **pair).width()
-    tail_width = sketch.measure("nmos", **tail).width()
+    count = sizes["ng_pair"]
+    finger, clock_finger = sizes["finger"], sizes["clock_finger"]
+    tail_count = sizes["ng_tail"]
 
-    # tiers from the bottom: tail, clock pair, data and hold pairs, loads
+    # rows: data and clock share their finger pitch and count, the tail sits under them
+    data_fingers = 4 * count + 2
+    clock_fingers = 2 * sizes["ng_clock"] + 2
+    tail_fingers = tail_count + 2
+    data_span = round(data_fingers * PITCH_PAIR + 0.30, 3)
+    tail_span = round(tail_fingers * PITCH_TAIL + 0.30, 3)
+    if clock_fingers != data_fingers:
+        raise draw.DrawError("the clock row must match the data row finger for finger")
+
+    # ends of the data row: S1 on the end strips, S2 and the Q or QN riser outside them
+    s2_offset = draw.snap(0.18 + 0.15 + (VIA1_PAD - STRIP_WIDTH) / 2)
+    riser_offset = 0.845
+    end = riser_offset + 0.13
+
+    # loads: rppd bodies and heads of this length
+    l_load = sizes["l_load"]
+    load_span = round(l_load + 0.43 + 0.43 + 0.36, 3)
+
+    # width: an even count of pitches, so that two pin tracks straddle the axis
+    inner = max(data_span + 2 * end, tail_span, 2 * (load_span + 0.35))
+    width = template.snap_width(inner + 2 * template.SIDE_KEEPOUT)
+    if round(width / template.PITCH) % 2:
+        width = round(width + template.PITCH, 3)
+    axis = width / 2
+    draw.outline(sketch, width)
+    track = round(width / template.PITCH) // 2 - 1
+    pin_q, pin_qn = template.pin_track_x(track), template.pin_track_x(track + 1)
+    pin_d, pin_dn = template.pin_track_x(track - 2), template.pin_track_x(track - 1)
+
+    # heights from the bottom: tail comb, tail, T bar, clock row, data row
     tail_y = 1.30
     tail_top = tail_y + TAIL_FINGER
-    tail_poly = (tail_top + 0.18, tail_top + 0.48)
-    t_bar = (tail_top + 0.68, tail_top + 0.98)
-    clock_y = t_bar[1] + 0.22
-    clock_top = clock_y + finger
-    clock_poly = (clock_top + 0.18, clock_top + 0.48)
-    s_bar = (clock_top + 0.68, clock_top + 0.98)
-    pair_y = draw.snap(s_bar[1] + max(0.22, 0.97 - finger))
-    pair_top = pair_y + finger
-    pair_poly = (pair_top + 0.18, pair_top + 0.48)
-    d_bar = (pair_top + 0.68, pair_top + 0.98)
-    qn_line = (d_bar[1] + 0.22, d_bar[1] + 0.52)
-    load_y = qn_line[1] + 0.40
+    tail_comb = (tail_top + GATE_EXTENSION, tail_top + GATE_EXTENSION + 0.30)
+    t_bar = (tail_comb[1] + 0.135, tail_comb[1] + 0.395)
+    clock_y = draw.snap(t_bar[1] + 0.18 + (CLOCK_COMB_LEVEL[0] + CLOCK_COMB_LEVEL[1]) / 2 + VIA1_PAD / 2)
+    clock_top = clock_y + clock_finger
+    data_y = draw.snap(clock_top + CLOCK_COMB_LEVEL[1] + 0.18 + COMB_LEVEL[1])
+    data_top = data_y + finger
+    if data_top + COMB_LEVEL[1] > PIN_TOP:
+        raise draw.DrawError("the rows do not fit under the loads")
 
-    # pairs from the left: MH1, MD, contacts of D and DN, MDN, MH2; move right until load R1 fits
-    l_load = sizes["l_load"]
-    head = 0.28
-    for first in range(1, 400):
-        contact_h1 = template.pin_track_x(first)
-        x_h1 = draw.snap(contact_h1 + CONTACT_OFFSET)
-        x_d = draw.snap(x_h1 + pair_width + 0.50)
-        contact_d = track_at_or_above(x_d + pair_width + CONTACT_OFFSET)
-        contact_dn = round(contact_d + template.PITCH, 3)
-        r1_right = draw.snap(contact_d - head)
-        r1_left = draw.snap(r1_right - l_load)
-        if r1_left - head - 0.15 - 0.18 >= template.NWELL_EDGE_WIDTH + 0.31:
-            break
-    x_dn = draw.snap(contact_dn + CONTACT_OFFSET)
-    x_h2 = draw.snap(x_dn + pair_width + 0.50)
-    contact_h2 = track_at_or_above(x_h2 + pair_width + CONTACT_OFFSET)
+    # place the rows, centred on the axis
+    x_data = draw.snap(axis - data_span / 2)
+    x_tail = draw.snap(axis - tail_span / 2)
+    data = Row(sketch, "data", x_data, data_y, data_fingers, finger, PAIR_LENGTH, data_nets(count))
+    clock = Row(sketch, "clock", x_data, clock_y, clock_fingers, clock_finger, PAIR_LENGTH,
+                clock_nets(sizes["ng_clock"]))
+    tail = Row(sketch, "tail", x_tail, tail_y, tail_fingers, TAIL_FINGER, TAIL_LENGTH, tail_nets(tail_count))
+    left_end, right_end = data.strips[0], data.strips[-1]
+    x_s2 = (draw.snap(left_end.left - s2_offset), draw.snap(right_end.right + s2_offset))
+    x_riser = (draw.snap(x_data - riser_offset), draw.snap(x_data + data.device.activ.width() + riser_offset))
 
-    # clock pair: MCKN under MH2, MCK to its left across the CK and CKN contacts
-    x_ckn = x_h2
-    contact_ckn = track_at_or_below(x_ckn - CONTACT_OFFSET)
-    contact_ck = round(contact_ckn - template.PITCH, 3)
-    x_ck = draw.snap(contact_ck - CONTACT_OFFSET - pair_width)
-    if x_ck < x_d:
-        raise draw.DrawError("the clock pair does not fit under the data pair")
+    # tail: sources to VSS, drains up across the comb to the T bar, gates to VBN
+    for strip in tail.strips_of("VSS"):
+        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.top)
+    for strip in tail.strips_of("T"):
+        sketch.box("Metal1", strip.left, strip.bottom, strip.right, t_bar[1])
+    active = tail.gates[1:-1]
+    sketch.box("GatPoly", active[0].left, tail_comb[0], active[-1].right, tail_comb[1])
 
-    # tail under the clock pair, its gate contact to its left
-    span = (x_ck + x_ckn + pair_width) / 2
-    x_tail = draw.snap(max(span - tail_width / 2, template.pin_track_x(1) + CONTACT_OFFSET))
-    contact_tail = track_at_or_below(x_tail - CONTACT_OFFSET)
+    # tail dummies tied to their end strip's net, VSS below the row or T above it
+    tie_y = draw.snap(tail_y - 0.22)
+    comb_y = (tail_comb[0] + tail_comb[1]) / 2
+    for dummy, outer, net in ((tail.gates[0], tail.strips[0], tail.strip_nets[0]),
+                              (tail.gates[-1], tail.strips[-1], tail.strip_nets[-1])):
+        x = centre(dummy)
+        if net == "VSS":
+            sketch.box("GatPoly", dummy.left, tie_y, dummy.right, dummy.bottom + 0.01)
+            gate_contact(sketch, x, tie_y)
+            sketch.box("Metal1", min(outer.left, x - 0.13), template.VSS_RAIL[1] - 0.1, max(outer.right, x + 0.13),
+                       tie_y + 0.08)
+        else:
+            sketch.box("GatPoly", dummy.left, dummy.top - 0.01, dummy.right, comb_y)
+            gate_contact(sketch, x, comb_y)
+            sketch.box("Metal1", x - 0.08, comb_y, x + 0.08, t_bar[1])
+            sketch.box("Metal1", outer.left, outer.top - 0.05, outer.right, t_bar[1])
 
-    # loads: R1 (Q) left of the D contact track, R2 (QN) right of the DN track
-    r2_left = draw.snap(contact_dn + template.PITCH * 2 + head)
-    r2_right = draw.snap(r2_left + l_load)
+    # VBN: contact on the comb over a source column between two tail fingers, down to the bias track
+    inner = [s for i, s in enumerate(tail.strips) if tail.strip_nets[i] == "VSS" and 1 < i < len(tail.strips) - 2]
+    bias_x = centre(inner[0]) if inner else centre(active[0])
+    gate_contact(sketch, bias_x, comb_y)
+    via_landing(sketch, bias_x, comb_y)
+    sketch.via2(bias_x, template.BIAS_TRACK_Y, horizontal=False)
+    sketch.box("Metal2", bias_x - 0.13, template.BIAS_TRACK_Y - 0.145, bias_x + 0.13, comb_y + 0.145)
+    drains = tail.strips_of("T")
 
-    right_edge = max(contact_h2 + 0.145, x_tail + tail_width, r2_right + head + 0.15 + 0.18 + 0.31 + template.NWELL_EDGE_WIDTH - template.SIDE_KEEPOUT)
-    width = template.snap_width(right_edge + template.SIDE_KEEPOUT)
-    width = max(width, template.snap_width(x_h2 + pair_width + 0.31 + template.NWELL_EDGE_WIDTH))
-    draw.outline(sketch, width)
+    # T bar across the tail drains and the clock row's sources
+    t_strips = drains + clock.strips_of("T")
+    sketch.box("Metal1", min(s.left for s in t_strips), t_bar[0], max(s.right for s in t_strips), t_bar[1])
+    for strip in clock.strips_of("T"):
+        sketch.box("Metal1", strip.left, t_bar[0], strip.right, strip.bottom + 0.05)
 
-    # place the devices
-    mt = sketch.device("MT", "nmos", x_tail, tail_y, **tail)
-    mck = sketch.device("MCK", "nmos", x_ck, clock_y, **pair)
-    mckn = sketch.device("MCKN", "nmos", x_ckn, clock_y, **pair)
-    mh1 = sketch.device("MH1", "nmos", x_h1, pair_y, **pair)
-    md = sketch.device("MD", "nmos", x_d, pair_y, **pair)
-    mdn = sketch.device("MDN", "nmos", x_dn, pair_y, **pair)
-    mh2 = sketch.device("MH2", "nmos", x_h2, pair_y, **pair)
-    r1 = sketch.device("R1", "rppd", r1_right, load_y, rotate=1,
-                       w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
-    r2 = sketch.device("R2", "rppd", r2_right, load_y, rotate=1,
-                       w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
+    # clock row: CK comb above, CKN comb below, S1 and S2 on Metal2 tracks
+    ck_bar = comb(sketch, clock.gates_of("CK"), CLOCK_COMB_LEVEL, clock.top, True)
+    ckn_bar = comb(sketch, clock.gates_of("CKN"), CLOCK_COMB_LEVEL, clock.bottom, False)
+    s_left = {"S1": centre(left_end), "S2": x_s2[0]}
+    s_right = {"S1": centre(right_end), "S2": x_s2[1]}
+    clock_tracks = tracks(sketch, clock, ("S1", "S2", "S2", "S1"), s_left, s_right)
 
-    # tail: sources to VSS, drains to the T bar, gate to VBN
-    for strip in mt.sources:
-        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.bottom + 0.05)
-    strap(sketch, mt.drains + mck.sources + mckn.sources, t_bar)
-    gate_bar(sketch, mt, tail_poly, contact_tail)
-    tail_contact_y = (tail_poly[0] + tail_poly[1]) / 2
-    sketch.via1(contact_tail, tail_contact_y)
-    sketch.via2(contact_tail, template.BIAS_TRACK_Y, horizontal=False)
-    sketch.box("Metal2", contact_tail - 0.13, template.BIAS_TRACK_Y - 0.145, contact_tail + 0.13, tail_contact_y + 0.145)
+    # clock dummies tied to S1 above the row
+    ck_y = (ck_bar.bottom + ck_bar.top) / 2
+    for dummy, outer in ((clock.gates[0], clock.strips[0]), (clock.gates[-1], clock.strips[-1])):
+        sketch.box("GatPoly", dummy.left, clock.top + GATE_EXTENSION - 0.01, dummy.right, ck_y)
+        gate_contact(sketch, centre(dummy), ck_y)
+        sketch.box("Metal1", min(outer.left, centre(dummy) - 0.13), ck_y - 0.08,
+                   max(outer.right, centre(dummy) + 0.13), ck_y + 0.08)
+        sketch.box("Metal1", outer.left, outer.top - 0.05, outer.right, ck_y + 0.08)
 
-    # clock pair: drains to S1 and S2, gates to CK and CKN
-    s1 = strap(sketch, md.sources + mdn.sources + mck.drains, s_bar)
-    s2a = strap(sketch, mh1.sources, s_bar)
-    s2b = strap(sketch, mh2.sources + mckn.drains, s_bar)
-    gate_bar(sketch, mck, clock_poly, contact_ck)
-    gate_bar(sketch, mckn, clock_poly, contact_ckn)
-    input_pins(sketch, (("CK", contact_ck), ("CKN", contact_ckn)), clock_poly)
+    # CK: contact at the S1 column nearest its pin track, a Metal1 jog and the pin
+    columns = [centre(s) for s in clock.strips_of("S1")[1:-1]] or [centre(clock.strips[0])]
+    ck_x = min(columns, key=lambda x: abs(x - pin_q))
+    gate_contact(sketch, ck_x, ck_y)
+    sketch.box("Metal1", min(ck_x, pin_q) - 0.13, ck_y - 0.08, max(ck_x, pin_q) + 0.13, ck_y + 0.08)
+    sketch.via1(pin_q, ck_y)
+    ck_pin = (max(clock_tracks[-1] + TRACK_WIDTH / 2 + 0.23, ck_y - 0.5), None)
+    sketch.pin("Metal2", "CK", pin_q - 0.13, ck_pin[0], pin_q + 0.13, ck_pin[0] + 1.0)
 
-    # S2 across the data pair on Metal2
-    s_mid = (s_bar[0] + s_bar[1]) / 2
-    left_via = draw.snap((s2a.left + s2a.right) / 2)
-    right_via = draw.snap((s2b.left + s2b.right) / 2)
-    sketch.via1(left_via, s_mid, across=BAR_HALF)
-    sketch.via1(right_via, s_mid, across=BAR_HALF)
-    sketch.box("Metal2", left_via - 0.145, s_mid - 0.13, right_via + 0.145, s_mid + 0.13)
+    # CKN: contact at the S2 column nearest its pin track, a Metal2 jog and the pin
+    ckn_y = (ckn_bar.bottom + ckn_bar.top) / 2
+    columns = [centre(s) for s in clock.strips_of("S2")]
+    ckn_x = min(columns, key=lambda x: abs(x - pin_qn))
+    gate_contact(sketch, ckn_x, ckn_y)
+    via_landing(sketch, ckn_x, ckn_y)
+    sketch.box("Metal2", min(ckn_x, pin_qn) - 0.13, ckn_y - 0.13, max(ckn_x, pin_qn) + 0.13, ckn_y + 0.13)
+    sketch.pin("Metal2", "CKN", pin_qn - 0.13, ckn_y + 0.13 - 1.0, pin_qn + 0.13, ckn_y + 0.13)
 
-    # data and hold pairs: drains to Q and QN
-    qn_bar = strap(sketch, mh1.drains + md.drains, d_bar)
-    q_bar = strap(sketch, mdn.drains + mh2.drains, d_bar)
-    for device, x in ((mh1, contact_h1), (md, contact_d), (mdn, contact_dn), (mh2, contact_h2)):
-        gate_bar(sketch, device, pair_poly, x)
-    input_pins(sketch, (("D", contact_d), ("DN", contact_dn)), pair_poly)
-    pair_contact_y = (pair_poly[0] + pair_poly[1]) / 2
+    # data row: S1 and S2 on Metal2 tracks, two vias on every source strip
+    data_tracks = tracks(sketch, data, ("S1", "S2", "S2", "S1"), s_left, s_right)
 
-    # Q on Metal2 over the drain bars, out to MH1's gate
-    d_mid = (d_bar[0] + d_bar[1]) / 2
-    q_via = draw.snap((mdn.drains[0].left + mdn.drains[0].right) / 2)
-    sketch.via1(q_via, d_mid, across=BAR_HALF)
-    sketch.box("Metal2", contact_h1 - 0.13, d_mid - 0.13, q_via + 0.145, d_mid + 0.13)
-    sketch.via1(contact_h1, pair_contact_y)
-    sketch.box("Metal2", contact_h1 - 0.13, pair_contact_y - 0.145, contact_h1 + 0.13, d_mid + 0.13)
+    # S1 down the end strips, S2 down just outside them
+    for outer in (left_end, right_end):
+        sketch.box("Metal1", outer.left, clock.top - 0.05, outer.right, data.bottom + 0.05)
+        sketch.box("Metal1", outer.left, clock.bottom, outer.right, clock.top)
+    for x in x_s2:
+        sketch.box("Metal1", x - 0.15, clock_tracks[1] - VIA1_PAD_LONG / 2, x + 0.15, data_tracks[2] + VIA1_PAD_LONG / 2)
+        for y in (clock_tracks[1], clock_tracks[2], data_tracks[1], data_tracks[2]):
+            sketch.square("Via1", x, y, draw.VIA)
 
-    # QN on Metal1 above the drain bars, out to MH2's gate
-    qn_up = mh1.drains[0]
-    sketch.box("Metal1", qn_up.left, d_bar[1] - 0.05, qn_up.right, qn_line[1])
-    sketch.box("Metal1", qn_up.left, qn_line[0], contact_h2 + 0.145, qn_line[1])
-    qn_mid = (qn_line[0] + qn_line[1]) / 2
-    sketch.via1(contact_h2, qn_mid, across=BAR_HALF)
-    sketch.via1(contact_h2, pair_contact_y)
-    sketch.box("Metal2", contact_h2 - 0.13, pair_contact_y - 0.145, contact_h2 + 0.13, qn_mid + 0.145)
+    # hold gates: MH1 contacted above onto the Q bar, MH2 below onto the QN bar
+    q_y = gate_pads(sketch, data.gates_of("Q"), data.top, True)
+    qn_y = gate_pads(sketch, data.gates_of("QN"), data.bottom, False)
+    q_strips, qn_strips = data.strips_of("Q"), data.strips_of("QN")
+    for strip in q_strips:
+        sketch.box("Metal1", strip.left, strip.top - 0.05, strip.right, q_y + 0.13)
+    for strip in qn_strips:
+        sketch.box("Metal1", strip.left, qn_y - 0.13, strip.right, strip.bottom + 0.05)
 
-    # loads: outer heads to VDD, R1's inner head down to Q, R2's inner head down to QN
-    r1_heads = sorted(r1.heads, key=lambda b: b.left)
-    r2_heads = sorted(r2.heads, key=lambda b: b.left)
-    for outer in (r1_heads[0], r2_heads[1]):
-        sketch.box("Metal1", outer.left, outer.bottom, outer.right, template.VDD_RAIL[0] + 0.1)
-    q_head = r1_heads[1]
-    head_y = q_head.center().y
-    sketch.via1(contact_d, head_y, horizontal=False)
-    sketch.box("Metal2", contact_d - 0.13, d_mid - 0.13, contact_d + 0.13, head_y + 0.145)
-    sketch.box("Metal2.pin", contact_d - 0.13, d_mid - 0.13, contact_d + 0.13, d_mid + 0.87)
-    sketch.label("Metal2", "Q", contact_d, d_mid + 0.4)
-    qn_head = r2_heads[0]
-    sketch.box("Metal1", qn_head.left, qn_line[0], qn_head.right, qn_head.bottom + 0.05)
-    sketch.via1(contact_dn, qn_mid, across=BAR_HALF)
-    sketch.pin("Metal2", "QN", contact_dn - 0.13, qn_mid - 0.145, contact_dn + 0.13, qn_mid + 0.855)
+    # Q and QN bars, each run to a via pair at its own end of the row
+    reach = draw.snap(right_end.left - 0.18 - VIA_PITCH / 2 - draw.VIA / 2 - draw.METAL_END)
+    q_via_x = draw.snap(width - reach)
+    qn_via_x = reach
+    q_left = q_via_x - VIA_PITCH / 2 - draw.VIA / 2 - draw.METAL_END
+    q_right = max(max(s.right for s in q_strips), max(centre(g) + 0.13 for g in data.gates_of("Q")))
+    sketch.box("Metal1", q_left, q_y - 0.13, q_right, q_y + 0.13)
+    qn_left = min(min(s.left for s in qn_strips), min(centre(g) - 0.13 for g in data.gates_of("QN")))
+    qn_right = qn_via_x + VIA_PITCH / 2 + draw.VIA / 2 + draw.METAL_END
+    sketch.box("Metal1", qn_left, qn_y - 0.13, qn_right, qn_y + 0.13)
+    via_pair(sketch, q_via_x, q_y)
+    via_pair(sketch, qn_via_x, qn_y)
+
+    # data row dummies tied to S1: the left one below, the right one above
+    for dummy, outer, above in ((data.gates[0], left_end, False), (data.gates[-1], right_end, True)):
+        y = q_y if above else qn_y
+        edge = data.top if above else data.bottom
+        sign = 1 if above else -1
+        sketch.box("GatPoly", dummy.left, edge + sign * (GATE_EXTENSION - 0.01), dummy.right, y)
+        gate_contact(sketch, centre(dummy), y)
+        sketch.box("Metal1", min(outer.left, centre(dummy) - 0.13), y - 0.08,
+                   max(outer.right, centre(dummy) + 0.13), y + 0.08)
+        sketch.box("Metal1", outer.left, min(y - 0.08, edge - 0.05), outer.right, max(y + 0.08, edge + 0.05))
+
+    # data combs: D above the Q bar, DN below the QN bar
+    d_bar = comb(sketch, data.gates_of("D"), COMB_LEVEL, data.top, True)
+    dn_bar = comb(sketch, data.gates_of("DN"), COMB_LEVEL, data.bottom, False)
+    d_y = (d_bar.bottom + d_bar.top) / 2
+    dn_y = (dn_bar.bottom + dn_bar.top) / 2
+    gate_contact(sketch, pin_d, d_y)
+    sketch.via1(pin_d, d_y)
+    sketch.pin("Metal2", "D", pin_d - 0.13, PIN_TOP - 1.0, pin_d + 0.13, PIN_TOP)
+    gate_contact(sketch, pin_dn, dn_y)
+    sketch.via1(pin_dn, dn_y)
+    dn_bottom = max(clock_tracks[-1] + TRACK_WIDTH / 2 + 0.23, dn_y - 0.5)
+    sketch.pin("Metal2", "DN", pin_dn - 0.13, dn_bottom, pin_dn + 0.13, dn_bottom + 1.0)
+
+    # risers: Q up the left end from the QN bar's height, QN up the right end, mirror images
+    riser_bottom = qn_y - 0.13
+    for x, via_x, y in ((x_riser[0], q_via_x, q_y), (x_riser[1], qn_via_x, qn_y)):
+        sketch.box("Metal2", x - 0.13, riser_bottom, x + 0.13, LEAD_Y + LEAD_HALF)
+        sketch.box("Metal2", min(x, via_x) - 0.13, y - 0.13, max(x, via_x) + 0.13, y + 0.13)
+
+    # leads along the top to the pins, mirror images
+    sketch.box("Metal2", x_riser[0] - 0.13, LEAD_Y - LEAD_HALF, pin_q + 0.13, LEAD_Y + LEAD_HALF)
+    sketch.box("Metal2", pin_qn - 0.13, LEAD_Y - LEAD_HALF, x_riser[1] + 0.13, LEAD_Y + LEAD_HALF)
+    sketch.pin("Metal2", "Q", pin_q - 0.13, PIN_TOP - 1.0, pin_q + 0.13, PIN_TOP)
+    sketch.pin("Metal2", "QN", pin_qn - 0.13, PIN_TOP - 1.0, pin_qn + 0.13, PIN_TOP)
+    for x in (pin_q, pin_qn):
+        sketch.box("Metal2", x - 0.13, PIN_TOP - 0.05, x + 0.13, LEAD_Y)
+
+    # loads: R1 left of the axis, R2 its mirror image, inner heads on the leads, outer heads to VDD
+    load_y = LEAD_Y + 0.55
+    r1_origin = draw.snap(axis - 0.55 - 0.61)
+    r2_origin = draw.snap(width - r1_origin + l_load)
+    r1 = sketch.device("R1", "rppd", r1_origin, load_y, rotate=1, w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
+    r2 = sketch.device("R2", "rppd", r2_origin, load_y, rotate=1, w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
+    r1_outer, r1_inner = sorted(r1.heads, key=lambda b: b.left)
+    r2_inner, r2_outer = sorted(r2.heads, key=lambda b: b.left)
+    for head in (r1_outer, r2_outer):
+        sketch.box("Metal1", head.left, head.bottom, head.right, template.VDD_RAIL[0] + 0.1)
+    for head, toward in ((r1_inner, -1), (r2_inner, 1)):
+        x = draw.snap(centre(head) + toward * 0.15)
+        sketch.box("Metal1", min(x, centre(head)) - 0.35, LEAD_Y - 0.165, max(x, centre(head)) + 0.35, head.bottom + 0.05)
+        sketch.box("Metal1", head.left, LEAD_Y - 0.165, head.right, head.top)
+        via_pair(sketch, x, LEAD_Y)
 
     # supplies as ports
     draw.supplies(sketch, width)

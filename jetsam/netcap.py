@@ -1,0 +1,220 @@
+"""Wiring capacitance of an extracted netlist"""
+
+import argparse
+import re
+import sys
+from fractions import Fraction
+
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+# Read M as milli and MEG as mega, as SPICE does, and refuse unit letters after the scale (1fF).
+SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+CONTROLS = {".option", ".options", ".global", ".end"}
+TERMINALS = {"r": 2, "l": 2, "v": 2, "i": 2, "d": 2, "q": 3, "j": 3, "m": 4}
+FEMTO = Fraction(10**15)
+GROUND = "0"
+
+
+class NetcapError(ValueError):
+    pass
+
+
+# read one netlist
+
+def farads(text):
+    """A SPICE value as an exact fraction, with an optional scale factor"""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(text)
+    number, scale = match.groups()
+    return Fraction(number) * Fraction(10) ** SCALES.get((scale or "").lower(), 0)
+
+
+def join_continuations(path, text):
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise NetcapError(f"{path}, line {number}: a continuation line opens the netlist")
+            cards[-1] = (cards[-1][0], f"{cards[-1][1]} {line[1:]}")
+        else:
+            cards.append((number, line))
+    return cards
+
+
+def add_nets(names, found):
+    """Keep the first spelling of each net, since SPICE folds case"""
+    for net in found:
+        names.setdefault(net.lower(), net)
+
+
+def read_capacitor(where, fields):
+    if len(fields) != 4:
+        raise NetcapError(f"{where}: {fields[0]} has {len(fields) - 1} fields after its name, "
+                          "a capacitor needs two nets and a value")
+    try:
+        value = farads(fields[3])
+    except ValueError:
+        raise NetcapError(f"{where}: {fields[0]} value {fields[3]!r} is not a number") from None
+    if value < 0:
+        raise NetcapError(f"{where}: {fields[0]} has a negative capacitance {fields[3]}")
+    if fields[1].lower() == fields[2].lower():
+        raise NetcapError(f"{where}: {fields[0]} has both terminals on net {fields[1]}")
+    return fields[1].lower(), fields[2].lower(), value
+
+
+def read_netlist(path):
+    """Each net's total wiring capacitance and every capacitor, in farads, keyed by lower-case net name"""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetcapError(f"{path}: cannot read the netlist ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise NetcapError(f"{path}: the netlist is not text") from None
+    cards = join_continuations(path, text)
+    if not cards:
+        raise NetcapError(f"{path}: the netlist is empty")
+
+    names, capacitors, place = {}, [], "before"
+    for number, card in cards:
+        fields = card.split()
+        first = fields[0].lower()
+        where = f"{path}, line {number}"
+
+        # follow the one cell
+        if first == ".subckt":
+            if place != "before":
+                raise NetcapError(f"{where}: a second .subckt; the netlist must hold exactly one flat cell")
+            place = "inside"
+            add_nets(names, fields[2:])
+            continue
+        if first == ".ends":
+            if place != "inside":
+                raise NetcapError(f"{where}: .ends without an open .subckt")
+            place = "after"
+            continue
+        if first.startswith("."):
+            if first not in CONTROLS:
+                raise NetcapError(f"{where}: {fields[0]} is not read by this report")
+            continue
+        if place != "inside":
+            raise NetcapError(f"{where}: {fields[0]} lies outside the .subckt")
+
+        # read capacitors in full and other elements for their nets only
+        if first.startswith("c"):
+            capacitors.append(read_capacitor(where, fields))
+            add_nets(names, fields[1:3])
+        elif first.startswith("x"):
+            add_nets(names, [field for field in fields[1:] if "=" not in field][:-1])
+        elif first[0] in TERMINALS:
+            add_nets(names, fields[1:1 + TERMINALS[first[0]]])
+
+    if place == "before":
+        raise NetcapError(f"{path}: no .subckt line")
+    if place == "inside":
+        raise NetcapError(f"{path}: the .subckt is not closed by .ends")
+
+    names.pop(GROUND, None)
+    totals = {net: Fraction(0) for net in names}
+    for first, second, value in capacitors:
+        for net in (first, second):
+            if net != GROUND:
+                totals[net] += value
+    return names, totals, capacitors
+
+
+# figures of a pair
+
+def mismatch(first, second):
+    """|A - B| / min(A, B) in percent"""
+    if min(first, second) == 0:
+        raise NetcapError("a net of the pair has no wiring capacitance, so its mismatch is undefined")
+    return abs(first - second) / min(first, second) * 100
+
+
+def coupling(capacitors, pair):
+    return sum((value for first, second, value in capacitors if {first, second} == set(pair)), Fraction(0))
+
+
+def parse_pair(text, names, fields=2):
+    parts = text.split(":")
+    if len(parts) != fields or not all(parts):
+        raise NetcapError(f"{text!r} is not of the form {'A:B:LIMIT' if fields == 3 else 'A:B'}")
+    for net in parts[:2]:
+        if net == GROUND:
+            raise NetcapError(f"{text}: the ground node 0 cannot be one side of a pair")
+        if net.lower() not in names:
+            raise NetcapError(f"{text}: no net {net} in the netlist")
+    pair = tuple(net.lower() for net in parts[:2])
+    if pair[0] == pair[1]:
+        raise NetcapError(f"{text}: a pair needs two different nets")
+    if fields == 2:
+        return pair
+    match = NUMBER.match(parts[2])
+    if not match or match.group(2) or match.group(1).startswith("-"):
+        raise NetcapError(f"{text}: limit {parts[2]!r} is not a plain number at or above zero")
+    return pair, Fraction(match.group(1)), parts[2]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jetsam.netcap",
+                                     description="Wiring capacitance of each net in an extracted netlist")
+    parser.add_argument("netlist")
+    parser.add_argument("--pair", action="append", default=[], metavar="A:B")
+    parser.add_argument("--mismatch-max", action="append", default=[], metavar="A:B:PERCENT")
+    parser.add_argument("--coupling-max", action="append", default=[], metavar="A:B:FF")
+    try:
+        options = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    except SystemExit as stop:
+        return stop.code
+
+    print(f"jetsam.netcap: reading {options.netlist}")
+    try:
+        names, totals, capacitors = read_netlist(options.netlist)
+        print(f"jetsam.netcap: {len(capacitors)} capacitors read on {len(totals)} nets")
+        pairs = [parse_pair(text, names) for text in options.pair]
+        limits = [(kind, text, *parse_pair(text, names, fields=3))
+                  for kind, given in (("mismatch", options.mismatch_max), ("coupling", options.coupling_max))
+                  for text in given]
+
+        # figures kept exact, in fF and percent
+        figures = {frozenset(pair): {"mismatch": mismatch(*(totals[net] for net in pair)),
+                                     "coupling": coupling(capacitors, pair) * FEMTO} for pair in pairs}
+        for kind, text, pair, _, _ in limits:
+            if frozenset(pair) not in figures:
+                raise NetcapError(f"--{kind}-max {text}: the pair is not given with --pair")
+    except NetcapError as error:
+        print(f"jetsam.netcap: {error}", file=sys.stderr)
+        return 2
+
+    # list every net, largest first
+    print(f"{'net':<24} {'wiring fF':>10}")
+    for net in sorted(totals, key=lambda net: (-totals[net], net)):
+        print(f"{names[net]:<24} {float(totals[net] * FEMTO):>10.3f}")
+
+    # list each pair
+    if pairs:
+        print(f"{'pair':<24} {'A fF':>10} {'B fF':>10} {'mismatch %':>11} {'coupling fF':>12}")
+    for first, second in pairs:
+        figure = figures[frozenset((first, second))]
+        print(f"{names[first] + ':' + names[second]:<24} {float(totals[first] * FEMTO):>10.3f} "
+              f"{float(totals[second] * FEMTO):>10.3f} {float(figure['mismatch']):>11.2f} "
+              f"{float(figure['coupling']):>12.3f}")
+
+    # judge each limit
+    status = 0
+    for kind, text, (first, second), limit, written in limits:
+        value = figures[frozenset((first, second))][kind]
+        unit = "%" if kind == "mismatch" else " fF"
+        verdict = "PASS" if value <= limit else "FAIL"
+        print(f"{verdict} {kind} {names[first]}:{names[second]}: {float(value):.6g}{unit} (at most {written}{unit})")
+        if verdict == "FAIL":
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
