@@ -10,7 +10,7 @@ TAIL_FINGER = 2.0
 TAIL_LENGTH = 0.5
 PAIR_LENGTH = 0.13
 FINGER_MAX = 2.0
-FINGER_MIN = 0.3
+FINGER_MIN = 0.75
 PAIR_WIDTH_MAX = 32.0
 TAIL_FINGERS_MAX = 40
 LOAD_WIDTH = 1.0
@@ -34,11 +34,13 @@ VIA1_PAD_LONG = 0.29
 TRACK_WIDTH = 0.22
 VIA_PITCH = 0.41
 VIA_EDGE = 0.145
+TRACK_PITCH = 0.43
 
 # gate zones above and below a pair row, measured from its Activ edge
-PAD_LEVEL = (0.18, 0.50)
-BAR_LEVEL = (0.22, 0.48)
-COMB_LEVEL = (0.68, 0.98)
+PAD_LEVEL = (0.18, 0.48)
+BAR_LEVEL = (0.21, 0.45)
+COMB_LEVEL = (0.66, 0.96)
+PAD_SHIFT = 0.085
 CLOCK_COMB_LEVEL = (0.36, 0.66)
 
 # the Q and QN wires run between the data row and the loads
@@ -153,11 +155,13 @@ def centre(box):
     return (box.left + box.right) / 2
 
 
-def strip_via(sketch, strip, y):
-    """Via1 on a source or drain strip, with the strip widened to hold it"""
+def strip_vias(sketch, strip, heights):
+    """Via1 on a source or drain strip at each height, with the strip widened once to hold them"""
     x = centre(strip)
-    sketch.box("Metal1", x - VIA1_PAD / 2, y - VIA1_PAD_LONG / 2, x + VIA1_PAD / 2, y + VIA1_PAD_LONG / 2)
-    sketch.square("Via1", x, y, draw.VIA)
+    sketch.box("Metal1", x - VIA1_PAD / 2, min(heights) - VIA1_PAD_LONG / 2, x + VIA1_PAD / 2,
+               max(heights) + VIA1_PAD_LONG / 2)
+    for y in heights:
+        sketch.square("Via1", x, y, draw.VIA)
 
 
 def via_landing(sketch, x, y):
@@ -202,27 +206,34 @@ def gate_contact(sketch, x, y):
                x + draw.CONT / 2 + draw.METAL_END, y + draw.CONT / 2)
 
 
-def gate_pads(sketch, gates, edge, above):
-    """A contact on each gate just past the Activ edge; returns the contact height"""
+def gate_pads(sketch, gates, edge, above, shift):
+    """A contact on each gate just past the Activ edge, moved by shift along x; returns the contact height"""
     sign = 1 if above else -1
-    y = edge + sign * (PAD_LEVEL[0] + PAD_LEVEL[1]) / 2 + sign * 0.01
+    y = edge + sign * (PAD_LEVEL[0] + PAD_LEVEL[1]) / 2
     for gate in gates:
-        x = centre(gate)
+        x = centre(gate) + shift
         sketch.box("GatPoly", gate.left, edge + sign * (GATE_EXTENSION - 0.01), gate.right, y)
         gate_contact(sketch, x, y)
     return y
 
 
-def tracks(sketch, row, nets, left_ends, right_ends):
-    """Metal2 tracks over a row's Activ, one per net in nets from the bottom, with two vias on every strip"""
-    span = row.top - row.bottom - 2 * VIA_EDGE
-    step = span / (len(nets) - 1)
-    heights = [draw.snap(row.bottom + VIA_EDGE + k * step) for k in range(len(nets))]
-    for y, net in zip(heights, nets):
-        for strip in row.strips_of(net):
-            strip_via(sketch, strip, y)
+def tracks(sketch, row, left_ends, right_ends):
+    """Metal2 tracks over a row's Activ, S1 below S2, with a via on every source strip at each of its tracks"""
+    height = row.top - row.bottom
+    low, high = row.bottom + VIA_EDGE, row.top - VIA_EDGE
+    if height >= 2 * VIA_EDGE + 2 * TRACK_PITCH + TRACK_WIDTH + 0.21:
+        placed = (("S1", low), ("S1", low + TRACK_PITCH), ("S2", high - TRACK_PITCH), ("S2", high))
+    else:
+        placed = (("S1", low), ("S2", high))
+    heights = {"S1": [], "S2": []}
+    for net, y in placed:
+        y = draw.snap(y)
+        heights[net].append(y)
         sketch.box("Metal2", left_ends[net] - VIA_EDGE, y - TRACK_WIDTH / 2, right_ends[net] + VIA_EDGE,
                    y + TRACK_WIDTH / 2)
+    for net, ys in heights.items():
+        for strip in row.strips_of(net):
+            strip_vias(sketch, strip, ys)
     return heights
 
 
@@ -260,13 +271,14 @@ def build(sketch, params):
     track = round(width / template.PITCH) // 2 - 1
     pin_q, pin_qn = template.pin_track_x(track), template.pin_track_x(track + 1)
     pin_d, pin_dn = template.pin_track_x(track - 2), template.pin_track_x(track - 1)
+    pin_ck, pin_ckn = template.pin_track_x(track - 5), template.pin_track_x(track - 4)
 
     # heights from the bottom: tail comb, tail, T bar, clock row, data row
-    tail_y = 1.30
+    tail_y = 1.55
     tail_top = tail_y + TAIL_FINGER
-    tail_comb = (tail_top + GATE_EXTENSION, tail_top + GATE_EXTENSION + 0.30)
-    t_bar = (tail_comb[1] + 0.135, tail_comb[1] + 0.395)
-    clock_y = draw.snap(t_bar[1] + 0.18 + (CLOCK_COMB_LEVEL[0] + CLOCK_COMB_LEVEL[1]) / 2 + VIA1_PAD / 2)
+    tail_comb = (tail_y - GATE_EXTENSION - 0.30, tail_y - GATE_EXTENSION)
+    t_bar = (tail_top + 0.18, tail_top + 0.42)
+    clock_y = draw.snap(t_bar[1] + 0.18 + draw.CONT / 2 + (CLOCK_COMB_LEVEL[0] + CLOCK_COMB_LEVEL[1]) / 2)
     clock_top = clock_y + clock_finger
     data_y = draw.snap(clock_top + CLOCK_COMB_LEVEL[1] + 0.18 + COMB_LEVEL[1])
     data_top = data_y + finger
@@ -284,39 +296,40 @@ def build(sketch, params):
     x_s2 = (draw.snap(left_end.left - s2_offset), draw.snap(right_end.right + s2_offset))
     x_riser = (draw.snap(x_data - riser_offset), draw.snap(x_data + data.device.activ.width() + riser_offset))
 
-    # tail: sources to VSS, drains up across the comb to the T bar, gates to VBN
+    # tail: sources down across the comb to VSS, drains up to the T bar, gates to VBN below the row
     for strip in tail.strips_of("VSS"):
         sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.top)
     for strip in tail.strips_of("T"):
         sketch.box("Metal1", strip.left, strip.bottom, strip.right, t_bar[1])
     active = tail.gates[1:-1]
+    for gate in active:
+        sketch.box("GatPoly", gate.left, tail_comb[0], gate.right, gate.bottom + 0.01)
     sketch.box("GatPoly", active[0].left, tail_comb[0], active[-1].right, tail_comb[1])
 
-    # tail dummies tied to their end strip's net, VSS below the row or T above it
-    tie_y = draw.snap(tail_y - 0.22)
+    # tail dummies tied to their end strip's net, VSS at the rail or T at the T bar
     comb_y = (tail_comb[0] + tail_comb[1]) / 2
     for dummy, outer, net in ((tail.gates[0], tail.strips[0], tail.strip_nets[0]),
                               (tail.gates[-1], tail.strips[-1], tail.strip_nets[-1])):
         x = centre(dummy)
         if net == "VSS":
-            sketch.box("GatPoly", dummy.left, tie_y, dummy.right, dummy.bottom + 0.01)
-            gate_contact(sketch, x, tie_y)
-            sketch.box("Metal1", min(outer.left, x - 0.13), template.VSS_RAIL[1] - 0.1, max(outer.right, x + 0.13),
-                       tie_y + 0.08)
-        else:
-            sketch.box("GatPoly", dummy.left, dummy.top - 0.01, dummy.right, comb_y)
+            sketch.box("GatPoly", dummy.left, comb_y, dummy.right, dummy.bottom + 0.01)
             gate_contact(sketch, x, comb_y)
-            sketch.box("Metal1", x - 0.08, comb_y, x + 0.08, t_bar[1])
+            sketch.box("Metal1", min(outer.left, x - 0.13), template.VSS_RAIL[1] - 0.1, max(outer.right, x + 0.13),
+                       comb_y + 0.08)
+        else:
+            tie_y = (t_bar[0] + t_bar[1]) / 2
+            sketch.box("GatPoly", dummy.left, dummy.top - 0.01, dummy.right, tie_y)
+            gate_contact(sketch, x, tie_y)
+            sketch.box("Metal1", min(outer.left, x - 0.13), t_bar[0], max(outer.right, x + 0.13), t_bar[1])
             sketch.box("Metal1", outer.left, outer.top - 0.05, outer.right, t_bar[1])
 
-    # VBN: contact on the comb over a source column between two tail fingers, down to the bias track
-    inner = [s for i, s in enumerate(tail.strips) if tail.strip_nets[i] == "VSS" and 1 < i < len(tail.strips) - 2]
-    bias_x = centre(inner[0]) if inner else centre(active[0])
+    # VBN: contact on the comb under a drain column, up to the bias track on Metal2
+    drains = tail.strips_of("T")
+    bias_x = centre(drains[0])
     gate_contact(sketch, bias_x, comb_y)
     via_landing(sketch, bias_x, comb_y)
     sketch.via2(bias_x, template.BIAS_TRACK_Y, horizontal=False)
-    sketch.box("Metal2", bias_x - 0.13, template.BIAS_TRACK_Y - 0.145, bias_x + 0.13, comb_y + 0.145)
-    drains = tail.strips_of("T")
+    sketch.box("Metal2", bias_x - 0.13, comb_y - 0.145, bias_x + 0.13, template.BIAS_TRACK_Y + 0.145)
 
     # T bar across the tail drains and the clock row's sources
     t_strips = drains + clock.strips_of("T")
@@ -329,7 +342,7 @@ def build(sketch, params):
     ckn_bar = comb(sketch, clock.gates_of("CKN"), CLOCK_COMB_LEVEL, clock.bottom, False)
     s_left = {"S1": centre(left_end), "S2": x_s2[0]}
     s_right = {"S1": centre(right_end), "S2": x_s2[1]}
-    clock_tracks = tracks(sketch, clock, ("S1", "S2", "S2", "S1"), s_left, s_right)
+    clock_tracks = tracks(sketch, clock, s_left, s_right)
 
     # clock dummies tied to S1 above the row
     ck_y = (ck_bar.bottom + ck_bar.top) / 2
@@ -342,37 +355,41 @@ def build(sketch, params):
 
     # CK: contact at the S1 column nearest its pin track, a Metal1 jog and the pin
     columns = [centre(s) for s in clock.strips_of("S1")[1:-1]] or [centre(clock.strips[0])]
-    ck_x = min(columns, key=lambda x: abs(x - pin_q))
+    ck_x = min(columns, key=lambda x: abs(x - pin_ck))
     gate_contact(sketch, ck_x, ck_y)
-    sketch.box("Metal1", min(ck_x, pin_q) - 0.13, ck_y - 0.08, max(ck_x, pin_q) + 0.13, ck_y + 0.08)
-    sketch.via1(pin_q, ck_y)
-    ck_pin = (max(clock_tracks[-1] + TRACK_WIDTH / 2 + 0.23, ck_y - 0.5), None)
-    sketch.pin("Metal2", "CK", pin_q - 0.13, ck_pin[0], pin_q + 0.13, ck_pin[0] + 1.0)
+    sketch.box("Metal1", min(ck_x, pin_ck) - 0.13, ck_y - 0.08, max(ck_x, pin_ck) + 0.13, ck_y + 0.08)
+    sketch.via1(pin_ck, ck_y)
+    ck_bottom = max(clock.top - VIA_EDGE + TRACK_WIDTH / 2 + 0.21, ck_y - 0.5)
+    sketch.pin("Metal2", "CK", pin_ck - 0.13, ck_bottom, pin_ck + 0.13, ck_bottom + 1.0)
 
     # CKN: contact at the S2 column nearest its pin track, a Metal2 jog and the pin
     ckn_y = (ckn_bar.bottom + ckn_bar.top) / 2
     columns = [centre(s) for s in clock.strips_of("S2")]
-    ckn_x = min(columns, key=lambda x: abs(x - pin_qn))
+    ckn_x = min(columns, key=lambda x: abs(x - pin_ckn))
     gate_contact(sketch, ckn_x, ckn_y)
-    via_landing(sketch, ckn_x, ckn_y)
-    sketch.box("Metal2", min(ckn_x, pin_qn) - 0.13, ckn_y - 0.13, max(ckn_x, pin_qn) + 0.13, ckn_y + 0.13)
-    sketch.pin("Metal2", "CKN", pin_qn - 0.13, ckn_y + 0.13 - 1.0, pin_qn + 0.13, ckn_y + 0.13)
+    via_landing(sketch, ckn_x, ckn_y + (VIA1_PAD - draw.CONT) / 2)
+    sketch.box("Metal2", min(ckn_x, pin_ckn) - 0.13, ckn_y - 0.13, max(ckn_x, pin_ckn) + 0.13, ckn_y + 0.13)
+    sketch.pin("Metal2", "CKN", pin_ckn - 0.13, ckn_y + 0.13 - 1.0, pin_ckn + 0.13, ckn_y + 0.13)
 
     # data row: S1 and S2 on Metal2 tracks, two vias on every source strip
-    data_tracks = tracks(sketch, data, ("S1", "S2", "S2", "S1"), s_left, s_right)
+    data_tracks = tracks(sketch, data, s_left, s_right)
 
-    # S1 down the end strips, S2 down just outside them
+    # S1 down the end strips, S2 down just outside them, both run on up past the Q bar's height so that
+    # each end of the data row sees the same metal when the row is turned half a turn
+    zone_top = data.top + (PAD_LEVEL[0] + PAD_LEVEL[1]) / 2 + 0.13
     for outer in (left_end, right_end):
         sketch.box("Metal1", outer.left, clock.top - 0.05, outer.right, data.bottom + 0.05)
         sketch.box("Metal1", outer.left, clock.bottom, outer.right, clock.top)
+        sketch.box("Metal1", outer.left, data.top - 0.05, outer.right, zone_top)
     for x in x_s2:
-        sketch.box("Metal1", x - 0.15, clock_tracks[1] - VIA1_PAD_LONG / 2, x + 0.15, data_tracks[2] + VIA1_PAD_LONG / 2)
-        for y in (clock_tracks[1], clock_tracks[2], data_tracks[1], data_tracks[2]):
+        sketch.box("Metal1", x - 0.15, min(clock_tracks["S2"]) - VIA1_PAD_LONG / 2, x + 0.15, zone_top)
+        for y in clock_tracks["S2"] + data_tracks["S2"]:
             sketch.square("Via1", x, y, draw.VIA)
 
     # hold gates: MH1 contacted above onto the Q bar, MH2 below onto the QN bar
-    q_y = gate_pads(sketch, data.gates_of("Q"), data.top, True)
-    qn_y = gate_pads(sketch, data.gates_of("QN"), data.bottom, False)
+    # Move each pad toward the S2 strip beside its gate, away from the other output's drain.
+    q_y = gate_pads(sketch, data.gates_of("Q"), data.top, True, PAD_SHIFT)
+    qn_y = gate_pads(sketch, data.gates_of("QN"), data.bottom, False, -PAD_SHIFT)
     q_strips, qn_strips = data.strips_of("Q"), data.strips_of("QN")
     for strip in q_strips:
         sketch.box("Metal1", strip.left, strip.top - 0.05, strip.right, q_y + 0.13)
@@ -384,9 +401,9 @@ def build(sketch, params):
     q_via_x = draw.snap(width - reach)
     qn_via_x = reach
     q_left = q_via_x - VIA_PITCH / 2 - draw.VIA / 2 - draw.METAL_END
-    q_right = max(max(s.right for s in q_strips), max(centre(g) + 0.13 for g in data.gates_of("Q")))
+    q_right = max(max(s.right for s in q_strips), max(centre(g) + PAD_SHIFT + 0.13 for g in data.gates_of("Q")))
     sketch.box("Metal1", q_left, q_y - 0.13, q_right, q_y + 0.13)
-    qn_left = min(min(s.left for s in qn_strips), min(centre(g) - 0.13 for g in data.gates_of("QN")))
+    qn_left = min(min(s.left for s in qn_strips), min(centre(g) - PAD_SHIFT - 0.13 for g in data.gates_of("QN")))
     qn_right = qn_via_x + VIA_PITCH / 2 + draw.VIA / 2 + draw.METAL_END
     sketch.box("Metal1", qn_left, qn_y - 0.13, qn_right, qn_y + 0.13)
     via_pair(sketch, q_via_x, q_y)
@@ -413,7 +430,7 @@ def build(sketch, params):
     sketch.pin("Metal2", "D", pin_d - 0.13, PIN_TOP - 1.0, pin_d + 0.13, PIN_TOP)
     gate_contact(sketch, pin_dn, dn_y)
     sketch.via1(pin_dn, dn_y)
-    dn_bottom = max(clock_tracks[-1] + TRACK_WIDTH / 2 + 0.23, dn_y - 0.5)
+    dn_bottom = max(clock.top - VIA_EDGE + TRACK_WIDTH / 2 + 0.21, dn_y - 0.5)
     sketch.pin("Metal2", "DN", pin_dn - 0.13, dn_bottom, pin_dn + 0.13, dn_bottom + 1.0)
 
     # risers: Q up the left end from the QN bar's height, QN up the right end, mirror images
@@ -422,13 +439,11 @@ def build(sketch, params):
         sketch.box("Metal2", x - 0.13, riser_bottom, x + 0.13, LEAD_Y + LEAD_HALF)
         sketch.box("Metal2", min(x, via_x) - 0.13, y - 0.13, max(x, via_x) + 0.13, y + 0.13)
 
-    # leads along the top to the pins, mirror images
-    sketch.box("Metal2", x_riser[0] - 0.13, LEAD_Y - LEAD_HALF, pin_q + 0.13, LEAD_Y + LEAD_HALF)
-    sketch.box("Metal2", pin_qn - 0.13, LEAD_Y - LEAD_HALF, x_riser[1] + 0.13, LEAD_Y + LEAD_HALF)
-    sketch.pin("Metal2", "Q", pin_q - 0.13, PIN_TOP - 1.0, pin_q + 0.13, PIN_TOP)
-    sketch.pin("Metal2", "QN", pin_qn - 0.13, PIN_TOP - 1.0, pin_qn + 0.13, PIN_TOP)
-    for x in (pin_q, pin_qn):
-        sketch.box("Metal2", x - 0.13, PIN_TOP - 0.05, x + 0.13, LEAD_Y)
+    # pins: Q up from the Q bar, QN down from the QN bar, each the other turned half a turn about the row
+    for x, y, sign, name in ((pin_q, q_y, 1, "Q"), (pin_qn, qn_y, -1, "QN")):
+        via_pair(sketch, x, y)
+        near, far = y + sign * 0.13, y + sign * (PIN_TOP - 1.0 + 1.0 - q_y)
+        sketch.pin("Metal2", name, x - 0.13, min(near, far), x + 0.13, max(near, far))
 
     # loads: R1 left of the axis, R2 its mirror image, inner heads on the leads, outer heads to VDD
     load_y = LEAD_Y + 0.55
@@ -440,8 +455,9 @@ def build(sketch, params):
     r2_inner, r2_outer = sorted(r2.heads, key=lambda b: b.left)
     for head in (r1_outer, r2_outer):
         sketch.box("Metal1", head.left, head.bottom, head.right, template.VDD_RAIL[0] + 0.1)
-    for head, toward in ((r1_inner, -1), (r2_inner, 1)):
+    for head, toward, riser in ((r1_inner, -1, x_riser[0]), (r2_inner, 1, x_riser[1])):
         x = draw.snap(centre(head) + toward * 0.15)
+        sketch.box("Metal2", min(x, riser) - 0.13, LEAD_Y - LEAD_HALF, max(x, riser) + 0.13, LEAD_Y + LEAD_HALF)
         sketch.box("Metal1", min(x, centre(head)) - 0.35, LEAD_Y - 0.165, max(x, centre(head)) + 0.35, head.bottom + 0.05)
         sketch.box("Metal1", head.left, LEAD_Y - 0.165, head.right, head.top)
         via_pair(sketch, x, LEAD_Y)
