@@ -41,6 +41,9 @@ PAD_LEVEL = (0.18, 0.48)
 BAR_LEVEL = (0.21, 0.45)
 COMB_LEVEL = (0.66, 0.96)
 PAD_SHIFT = 0.085
+
+# room between the clock row and the data row, so that QN sees no more of the clock row than Q sees of the loads
+ROW_GAP = 0.2
 CLOCK_COMB_LEVEL = (0.36, 0.66)
 
 # the Q and QN wires run between the data row and the loads
@@ -280,7 +283,7 @@ def build(sketch, params):
     t_bar = (tail_top + 0.18, tail_top + 0.42)
     clock_y = draw.snap(t_bar[1] + 0.18 + draw.CONT / 2 + (CLOCK_COMB_LEVEL[0] + CLOCK_COMB_LEVEL[1]) / 2)
     clock_top = clock_y + clock_finger
-    data_y = draw.snap(clock_top + CLOCK_COMB_LEVEL[1] + 0.18 + COMB_LEVEL[1])
+    data_y = draw.snap(clock_top + CLOCK_COMB_LEVEL[1] + 0.18 + COMB_LEVEL[1] + ROW_GAP)
     data_top = data_y + finger
     if data_top + COMB_LEVEL[1] > PIN_TOP:
         raise draw.DrawError("the rows do not fit under the loads")
