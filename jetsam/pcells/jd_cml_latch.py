@@ -38,7 +38,9 @@ TRACK_PITCH = 0.43
 
 # gate zones above and below a pair row, measured from its Activ edge
 PAD_LEVEL = (0.18, 0.48)
-BAR_LEVEL = (0.21, 0.45)
+BAR_LEVEL = (0.20, 0.50)
+BAR_HELD = 0.34
+NOTCH_HALF = 0.20
 COMB_LEVEL = (0.66, 0.96)
 PAD_SHIFT = 0.085
 
@@ -49,6 +51,7 @@ CLOCK_COMB_LEVEL = (0.36, 0.66)
 # the Q and QN wires run between the data row and the loads
 LEAD_Y = 12.45
 LEAD_HALF = 0.13
+LOAD_GAP = 1.7
 PIN_TOP = 12.0
 
 
@@ -207,6 +210,19 @@ def gate_contact(sketch, x, y):
     sketch.box("GatPoly", x - half, y - half, x + half, y + half)
     sketch.box("Metal1", x - draw.CONT / 2 - draw.METAL_END, y - draw.CONT / 2,
                x + draw.CONT / 2 + draw.METAL_END, y + draw.CONT / 2)
+
+
+def output_bar(sketch, left, right, edge, sign, facing):
+    """The Q or QN bar beside a row, its near edge held back over the other output's strips"""
+    near, far = edge + sign * BAR_LEVEL[0], edge + sign * BAR_LEVEL[1]
+    held = edge + sign * BAR_HELD
+    sketch.box("Metal1", left, held, right, far)
+    gaps = sorted((centre(s) - NOTCH_HALF, centre(s) + NOTCH_HALF) for s in facing)
+    start = left
+    for gap_left, gap_right in gaps + [(right, right)]:
+        if gap_left > start:
+            sketch.box("Metal1", start, near, gap_left, held)
+        start = max(start, gap_right)
 
 
 def gate_pads(sketch, gates, edge, above, shift):
@@ -405,10 +421,10 @@ def build(sketch, params):
     qn_via_x = reach
     q_left = q_via_x - VIA_PITCH / 2 - draw.VIA / 2 - draw.METAL_END
     q_right = max(max(s.right for s in q_strips), max(centre(g) + PAD_SHIFT + 0.13 for g in data.gates_of("Q")))
-    sketch.box("Metal1", q_left, q_y - 0.13, q_right, q_y + 0.13)
+    output_bar(sketch, q_left, q_right, data.top, 1, qn_strips)
     qn_left = min(min(s.left for s in qn_strips), min(centre(g) - PAD_SHIFT - 0.13 for g in data.gates_of("QN")))
     qn_right = qn_via_x + VIA_PITCH / 2 + draw.VIA / 2 + draw.METAL_END
-    sketch.box("Metal1", qn_left, qn_y - 0.13, qn_right, qn_y + 0.13)
+    output_bar(sketch, qn_left, qn_right, data.bottom, -1, q_strips)
     via_pair(sketch, q_via_x, q_y)
     via_pair(sketch, qn_via_x, qn_y)
 
@@ -429,10 +445,10 @@ def build(sketch, params):
     d_y = (d_bar.bottom + d_bar.top) / 2
     dn_y = (dn_bar.bottom + dn_bar.top) / 2
     gate_contact(sketch, pin_d, d_y)
-    sketch.via1(pin_d, d_y)
+    via_landing(sketch, pin_d, d_y)
     sketch.pin("Metal2", "D", pin_d - 0.13, PIN_TOP - 1.0, pin_d + 0.13, PIN_TOP)
     gate_contact(sketch, pin_dn, dn_y)
-    sketch.via1(pin_dn, dn_y)
+    via_landing(sketch, pin_dn, dn_y)
     dn_bottom = max(clock.top - VIA_EDGE + TRACK_WIDTH / 2 + 0.21, dn_y - 0.5)
     sketch.pin("Metal2", "DN", pin_dn - 0.13, dn_bottom, pin_dn + 0.13, dn_bottom + 1.0)
 
@@ -450,7 +466,7 @@ def build(sketch, params):
 
     # loads: R1 left of the axis, R2 its mirror image, inner heads on the leads, outer heads to VDD
     load_y = LEAD_Y + 0.55
-    r1_origin = draw.snap(axis - 0.55 - 0.61)
+    r1_origin = draw.snap(axis - LOAD_GAP / 2 - 0.61)
     r2_origin = draw.snap(width - r1_origin + l_load)
     r1 = sketch.device("R1", "rppd", r1_origin, load_y, rotate=1, w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
     r2 = sketch.device("R2", "rppd", r2_origin, load_y, rotate=1, w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
