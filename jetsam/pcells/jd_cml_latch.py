@@ -458,11 +458,12 @@ def build(sketch, params):
         sketch.box("Metal2", x - 0.13, riser_bottom, x + 0.13, LEAD_Y + LEAD_HALF)
         sketch.box("Metal2", min(x, via_x) - 0.13, y - 0.13, max(x, via_x) + 0.13, y + 0.13)
 
-    # pins: Q up from the Q bar, QN down from the QN bar, each the other turned half a turn about the row
-    for x, y, sign, name in ((pin_q, q_y, 1, "Q"), (pin_qn, qn_y, -1, "QN")):
+    # pins: Q over the Q bar, QN under the QN bar, each the other turned half a turn about the row
+    middle = data.bottom + data.top
+    for x, y, pin, name in ((pin_q, q_y, (PIN_TOP - 1.0, PIN_TOP), "Q"),
+                            (pin_qn, qn_y, (middle - PIN_TOP, middle - PIN_TOP + 1.0), "QN")):
         via_pair(sketch, x, y)
-        near, far = y + sign * 0.13, y + sign * (PIN_TOP - 1.0 + 1.0 - q_y)
-        sketch.pin("Metal2", name, x - 0.13, min(near, far), x + 0.13, max(near, far))
+        sketch.pin("Metal2", name, x - 0.13, pin[0], x + 0.13, pin[1])
 
     # loads: R1 left of the axis, R2 its mirror image, inner heads on the leads, outer heads to VDD
     load_y = LEAD_Y + 0.55
