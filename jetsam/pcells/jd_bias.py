@@ -11,6 +11,10 @@ RPPD_LENGTH_MAX = 8.0
 DIODE_LENGTH = 0.5
 DIODE_WIDTH = 2.0
 
+# the latch tail row's height and finger pitch
+TAIL_Y = 1.55
+TAIL_PITCH = 0.88
+
 
 def check(params):
     """Parse and check a Bias parameter set; returns the numbers the generator uses"""
@@ -39,48 +43,74 @@ def build(sketch, params):
     width = 10 * template.PITCH
     draw.outline(sketch, width)
 
-    # diode and decoupling device in the lower row
-    row = 1.60
-    diode = sketch.device("diode", "nmos", 0.96, row, w=f"{sizes['wdiode']}u", l=f"{sizes['ldiode']}u", ng="1")
-    cap = sketch.device("cap", "nmos", 2.52, row, w=f"{sizes['wcap']}u", l=f"{sizes['lcap']}u", ng="1")
-    top = diode.activ.top
+    # diode between two dummies, at the tail row's height, so that it sees what a tail finger sees
+    pitch = TAIL_PITCH
+    span = 3 * pitch + 0.30
+    x = draw.snap((width - span) / 2)
+    row = sketch.device("diode", "nmos", x, TAIL_Y, w=f"{draw.snap(3 * sizes['wdiode']):g}u",
+                        l=f"{sizes['ldiode']}u", ng="3")
+    strips = sorted(row.strips, key=lambda b: b.left)
+    gates = sorted(row.gates, key=lambda b: b.left)
+    if len(strips) != 4 or len(gates) != 3:
+        raise draw.DrawError(f"the kit drew {len(strips)} strips and {len(gates)} gates for the diode row")
+    outer_left, source, drain, outer_right = strips
+    dummy_left, gate, dummy_right = gates
+    top, bottom = row.activ.top, row.activ.bottom
 
-    # diode source and decap terminals to VSS
-    for strip in diode.sources + cap.strips:
-        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.bottom + 0.1)
+    # source and the left dummy to VSS below the row
+    tie_y = bottom - 0.33
+    middle = (dummy_left.left + dummy_left.right) / 2
+    sketch.box("GatPoly", dummy_left.left, tie_y, dummy_left.right, bottom)
+    sketch.poly_contact(middle, tie_y)
+    sketch.box("Metal1", outer_left.left, template.VSS_RAIL[1] - 0.1, source.right, tie_y + 0.08)
+    for strip in (outer_left, source):
+        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.top)
 
-    # diode gate to its drain: the IREF node
-    gate = diode.gates[0]
-    contact_y = top + 0.33
-    sketch.box("GatPoly", gate.left, top, gate.right, contact_y + 0.15)
-    sketch.poly_contact(gate.center().x, contact_y)
-    drain = diode.drains[0]
-    sketch.box("Metal1", drain.left, drain.top - 0.1, drain.right, contact_y + 0.12)
-    sketch.box("Metal1", gate.center().x, contact_y - 0.08, drain.right, contact_y + 0.12)
-
-    # IREF up the pin track to the resistor's top head
+    # gate, drain and the right dummy to IREF above the row
     iref_x = template.pin_track_x(4)
-    sketch.via1(iref_x, contact_y + 0.02)
-    sketch.box("Metal1", drain.left, contact_y - 0.08, iref_x + 0.145, contact_y + 0.12)
+    contact_y = top + 0.35
+    for poly in (gate, dummy_right):
+        sketch.box("GatPoly", poly.left, top, poly.right, contact_y + 0.15)
+        sketch.poly_contact((poly.left + poly.right) / 2, contact_y)
+    for strip in (drain, outer_right):
+        sketch.box("Metal1", strip.left, strip.top - 0.05, strip.right, contact_y + 0.08)
+    sketch.box("Metal1", iref_x - 0.145, contact_y - 0.08, outer_right.right, contact_y + 0.08)
 
-    # filter resistor, VBN at the bottom head
+    # decoupling device above the diode, its terminals to VSS down the left side
+    cap_y = draw.snap(contact_y + 0.75)
+    cap = sketch.device("cap", "nmos", template.SIDE_KEEPOUT + 0.20, cap_y, w=f"{sizes['wcap']}u",
+                        l=f"{sizes['lcap']}u", ng="1")
+    rail_x = (template.SIDE_KEEPOUT, template.SIDE_KEEPOUT + 0.16)
+    for strip in cap.strips:
+        sketch.box("Metal1", min(strip.left, rail_x[0]), strip.top - 0.3, strip.right, strip.top)
+    sketch.box("Metal1", rail_x[0], template.VSS_RAIL[1] - 0.1, rail_x[1], cap.activ.top)
+    sketch.box("Metal1", rail_x[0], cap.activ.bottom, cap.strips[0].right, cap.activ.top)
+
+    # filter resistor above the decap's gate contact, its bottom head VBN
     res_x = template.pin_track_x(7)
-    res_y = 4.90
+    res_y = draw.snap(cap_y + 0.20)
     resistor = sketch.device("rfilter", "rppd", res_x - sizes["rwidth"] / 2, res_y,
                              w=f"{sizes['rwidth']}u", l=f"{sizes['rlength']}u", b="0")
     bottom_head, top_head = sorted(resistor.heads, key=lambda b: b.bottom)
+
+    # IREF up the pin track to the resistor's top head
+    sketch.via1(iref_x, contact_y)
     head_y = top_head.center().y
     sketch.via1(iref_x, head_y)
     sketch.box("Metal1", iref_x - 0.145, top_head.bottom, top_head.right, top_head.top)
-    sketch.box("Metal2", iref_x - template.PIN_WIDTH / 2, contact_y - 0.13, iref_x + template.PIN_WIDTH / 2, head_y + 0.15)
-    sketch.pin("Metal2", "IREF", iref_x - template.PIN_WIDTH / 2, template.PIN_SPAN[0] + 1.5,
-               iref_x + template.PIN_WIDTH / 2, template.PIN_SPAN[0] + 3.0)
+    sketch.box("Metal2", iref_x - template.PIN_WIDTH / 2, contact_y - 0.13, iref_x + template.PIN_WIDTH / 2,
+               head_y + 0.15)
+    sketch.pin("Metal2", "IREF", iref_x - template.PIN_WIDTH / 2, head_y - 3.0,
+               iref_x + template.PIN_WIDTH / 2, head_y - 1.5)
 
-    # decap gate to the bottom head
+    # decap gate, contacted under the decap, to the bottom head
     cap_gate = cap.gates[0]
-    sketch.box("GatPoly", cap_gate.left, top, cap_gate.right, contact_y + 0.15)
-    sketch.poly_contact(res_x - 0.20, contact_y)
-    sketch.box("Metal1", res_x - 0.33, contact_y - 0.08, res_x + 0.15, bottom_head.top)
+    gate_y = cap_y - 0.33
+    stub = cap_gate.left + 0.18
+    sketch.box("GatPoly", cap_gate.left, gate_y - 0.15, cap_gate.left + 0.36, cap_y)
+    sketch.poly_contact(stub, gate_y)
+    sketch.box("Metal1", stub - 0.13, gate_y - 0.08, res_x + 0.13, gate_y + 0.08)
+    sketch.box("Metal1", bottom_head.left, gate_y - 0.08, bottom_head.right, bottom_head.top)
 
     # bottom head down to the bias track
     sketch.via2(res_x, template.BIAS_TRACK_Y, horizontal=False)
@@ -89,4 +119,3 @@ def build(sketch, params):
 
     draw.supplies(sketch, width)
     return sizes
-
