@@ -4,16 +4,13 @@ import klayout.db as db
 
 from jetsam import template, units
 from jetsam.pcells import draw
+from jetsam.pcells.jd_cml_latch import PITCH_TAIL, TAIL_Y
 
 RPPD_WIDTH = 0.5
 RPPD_LENGTH_MAX = 8.0
 
 DIODE_LENGTH = 0.5
 DIODE_WIDTH = 2.0
-
-# the latch tail row's height and finger pitch
-TAIL_Y = 1.55
-TAIL_PITCH = 0.88
 
 
 def check(params):
@@ -44,8 +41,7 @@ def build(sketch, params):
     draw.outline(sketch, width)
 
     # diode between two dummies, at the tail row's height, so that it sees what a tail finger sees
-    pitch = TAIL_PITCH
-    span = 3 * pitch + 0.30
+    span = 3 * PITCH_TAIL + 0.30
     x = draw.snap((width - span) / 2)
     row = sketch.device("diode", "nmos", x, TAIL_Y, w=f"{draw.snap(3 * sizes['wdiode']):g}u",
                         l=f"{sizes['ldiode']}u", ng="3")

@@ -8,6 +8,7 @@ from jetsam.pcells import draw
 IREF = 20e-6
 TAIL_FINGER = 2.0
 TAIL_LENGTH = 0.5
+TAIL_Y = 1.55
 PAIR_LENGTH = 0.13
 FINGER_MAX = 2.0
 FINGER_MIN = 0.75
@@ -293,7 +294,7 @@ def build(sketch, params):
     pin_ck, pin_ckn = template.pin_track_x(track - 5), template.pin_track_x(track - 4)
 
     # heights from the bottom: tail comb, tail, T bar, clock row, data row
-    tail_y = 1.55
+    tail_y = TAIL_Y
     tail_top = tail_y + TAIL_FINGER
     tail_comb = (tail_y - GATE_EXTENSION - 0.30, tail_y - GATE_EXTENSION)
     t_bar = (tail_top + 0.18, tail_top + 0.42)
