@@ -153,6 +153,34 @@ def settled_mid(time, values, samples):
     return (sum(high) / len(high) + sum(low) / len(low)) / 2
 
 
+# divide-by-two verdict
+
+# the specification's div2 swing bar, single-ended
+DIV2_SWING = 0.2
+
+
+def toggles_once_per_period(found, edges):
+    """Whether exactly one crossing lies in each period between edges, and the senses alternate"""
+    senses = []
+    for begin, end in zip(edges, edges[1:]):
+        inside = [sense for when, sense in found if begin <= when < end]
+        if len(inside) != 1:
+            return False
+        senses.append(inside[0])
+    return all(first != second for first, second in zip(senses, senses[1:]))
+
+
+def division(time, launch, true, complement, start, periods=8):
+    """1 or 0 for a divide-by-two, its swing and the launching edges it was judged between"""
+    edges = [t for t, _ in crossings(time, launch, sense=1) if t >= start]
+    if len(edges) < periods + 1:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} whole clock periods after {start:.4g} s; "
+                           f"at least {periods} are needed")
+    swing = differential_swing(time, true, complement, edges)
+    toggles = toggles_once_per_period(crossings(time, difference(true, complement)), edges)
+    return int(toggles and swing >= DIV2_SWING), swing, edges
+
+
 # figures of each bench
 
 def latch_x1(table, start=3.5e-9):
@@ -184,7 +212,44 @@ def latch_x1(table, start=3.5e-9):
     }
 
 
-BENCHES = {"latch_x1": latch_x1}
+def divider_waves(table, suffix):
+    """V(CKN) - V(CK), which rises as the slave opens, with V(Q) and V(QN) of one divider"""
+    ck, ckn = column(table, f"v(ck{suffix})"), column(table, f"v(ckn{suffix})")
+    return difference(ckn, ck), column(table, f"v(q{suffix})"), column(table, f"v(qn{suffix})")
+
+
+def latch_x1_div2(table, start=3.5e-9):
+    time = column(table, "time")
+    launch, q, qn = divider_waves(table, "")
+    launch_top, q_top, qn_top = divider_waves(table, "top")
+
+    # verdict, swing and delay at 1 GHz
+    try:
+        divides, swing, edges = division(time, launch, q, qn, start)
+        rise, fall = edge_delays(time, launch, difference(q, qn), edges)
+    except MeasureError as error:
+        raise MeasureError(f"1 GHz divider: {error}") from None
+
+    # verdict and clock rate at the top rate
+    try:
+        divides_top, swing_top, edges_top = division(time, launch_top, q_top, qn_top, start)
+    except MeasureError as error:
+        raise MeasureError(f"top-rate divider: {error}") from None
+    top_ghz = (len(edges_top) - 1) / (edges_top[-1] - edges_top[0]) * 1e-9
+
+    return {
+        "divides_1g": divides,
+        "divides_top": divides_top,
+        "top_ghz": top_ghz,
+        "swing_mv": swing * 1e3,
+        "clk_q_ps": max(rise, fall) * 1e12,
+        "clk_q_rise_ps": rise * 1e12,
+        "clk_q_fall_ps": fall * 1e12,
+        "swing_top_mv": swing_top * 1e3,
+    }
+
+
+BENCHES = {"latch_x1": latch_x1, "latch_x1_div2": latch_x1_div2}
 
 
 def main(argv=None):

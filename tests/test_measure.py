@@ -2,6 +2,7 @@
 
 import bisect
 import math
+import os
 import re
 import subprocess
 import sys
@@ -378,7 +379,7 @@ def test_main_table_argument_wins_over_signoff_dir(tmp_path, monkeypatch, capsys
     print("TABLE given: read; SIGNOFF_DIR holding no table and no TABLE: exit 1")
 
 
-USAGE = "usage: python -m jetsam.measure {latch_x1} [TABLE]\n"
+USAGE = "usage: python -m jetsam.measure {latch_x1,latch_x1_div2} [TABLE]\n"
 NO_TABLE = "jetsam.measure: name the table, or run under signoff with SIGNOFF_DIR set\n"
 
 
@@ -409,3 +410,204 @@ def test_module_runs_as_a_command(tmp_path):
         assert done.returncode == code, done.stderr
         if code == 0:
             assert list(figures_printed(done.stdout)) == FIGURES
+
+
+# the divide-by-two bench: both dividers rise at 0.525 ns + k periods, judged from 3.5 ns to the end at 14 ns
+
+START, END = 3.5 * NS, 14 * NS
+TOP = 0.4 * NS            # the second divider's clock period, 2.5 GHz
+DIV2_FIGURES = ["divides_1g", "divides_top", "top_ghz", "swing_mv", "clk_q_ps", "clk_q_rise_ps", "clk_q_fall_ps",
+                "swing_top_mv"]
+
+
+class Divider:
+    """One divider of the latch_x1_div2 bench by construction: V(Q) - V(QN) starts high and toggles after every
+    falling crossing of V(CK) - V(CKN), rise or fall later; open to edits before waves() samples it"""
+
+    def __init__(self, period, rise=110 * PS, fall=100 * PS, amplitude=SWING):
+        self.period = period
+        self.edges = [FIRST + k * period for k in range(math.ceil((END - FIRST) / period))]
+        self.launches = [edge + period / 2 for edge in self.edges if edge + period / 2 < END]
+        self.toggles = [launch + (fall if k % 2 == 0 else rise) for k, launch in enumerate(self.launches)]
+        self.amplitude = lambda begin: amplitude  # half peak-to-peak of V(Q) - V(QN) in a level that begins then
+        self.stuck = False                        # Q and QN both held at the common mode
+
+    def judged(self):
+        """Indices of the toggles due in the whole clock periods after the start"""
+        return [k for k, launch in enumerate(self.launches[:-1]) if launch >= START]
+
+    def waves(self, suffix):
+        ck, ckn = clock(self.edges, self.period)
+        begins = [0.0] + self.toggles
+        diff = [(-1) ** j * self.amplitude(begin) for j, begin in enumerate(begins)]
+        q = Wave([t - SKEW_Q / 2 for t in self.toggles], [CM + x / 2 for x in diff], RAMP_Q)
+        qn = Wave([t + SKEW_Q / 2 for t in self.toggles], [CM - x / 2 for x in diff], RAMP_Q)
+        if self.stuck:
+            q = qn = lambda t: CM
+        signals = {f"v(ck{suffix})": ck, f"v(ckn{suffix})": ckn, f"v(q{suffix})": q, f"v(qn{suffix})": qn}
+        return signals, ck.knots + ckn.knots + ([] if self.stuck else q.knots + qn.knots)
+
+
+def div2_table(one=None, top=None):
+    one, top = one or Divider(PERIOD), top or Divider(TOP)
+    signals, knots = one.waves("")
+    signals_top, knots_top = top.waves("top")
+    return sample({**signals, **signals_top}, knots + knots_top, 0.0, END, 10 * PS)
+
+
+@pytest.mark.parametrize("rise, fall", [(110 * PS, 100 * PS), (100 * PS, 110 * PS)], ids=["rise slower", "fall slower"])
+def test_divider_clean(tmp_path, rise, fall):
+    table = div2_table(Divider(PERIOD, rise, fall))
+    figures = measure.latch_x1_div2(measure.read_table(write(tmp_path / "latch_x1_div2.txt", table)))
+    print(f"clean: rise {rise / PS:.0f} ps, fall {fall / PS:.0f} ps: {figures}")
+    assert list(figures) == DIV2_FIGURES
+    assert (figures["divides_1g"], figures["divides_top"]) == (1, 1)
+    assert figures["top_ghz"] == pytest.approx(2.5, abs=1e-6)
+    assert_figures(figures, {"swing_mv": SWING / MV, "swing_top_mv": SWING / MV, "clk_q_ps": max(rise, fall) / PS,
+                             "clk_q_rise_ps": rise / PS, "clk_q_fall_ps": fall / PS})
+
+
+def miss(divider, k):
+    del divider.toggles[k]
+
+
+def twice(divider, k):
+    divider.toggles.insert(k + 1, (divider.toggles[k] + divider.launches[k + 1]) / 2)
+
+
+def swing(millivolts):
+    def edit(divider, k):
+        divider.amplitude = lambda begin: millivolts * MV
+    return edit
+
+
+def stuck(divider, k):
+    divider.stuck = True
+
+
+# edit of one judged period, verdict
+CASES = {
+    "divides": (lambda divider, k: None, 1),
+    "misses one toggle": (miss, 0),
+    "toggles twice in one period": (twice, 0),
+    "190 mV swing": (swing(190), 0),
+    "210 mV swing": (swing(210), 1),
+    "stuck": (stuck, 0),
+}
+
+
+@pytest.mark.parametrize("where", ["first", "last"], ids=["first judged period", "last judged period"])
+@pytest.mark.parametrize("edit, verdict", CASES.values(), ids=CASES.keys())
+def test_top_divider_verdict(edit, verdict, where):
+    top = Divider(TOP)
+    judged = top.judged()
+    edit(top, judged[0] if where == "first" else judged[-1])
+    figures = measure.latch_x1_div2(div2_table(top=top))
+    print(f"top-rate divider, {where} judged period: divides_top {figures['divides_top']}, "
+          f"swing {figures['swing_top_mv']:.3f} mV")
+    assert (figures["divides_1g"], figures["divides_top"]) == (1, verdict)
+
+
+@pytest.mark.parametrize("edit, verdict", CASES.values(), ids=CASES.keys())
+def test_one_gigahertz_divider_verdict(edit, verdict):
+    one = Divider(PERIOD)
+    k = one.judged()[3]
+    edit(one, k)
+    if edit in (miss, stuck):
+        # A period without a toggle leaves no clock-to-output delay to read, so the bench fails.
+        with pytest.raises(MeasureError, match="^1 GHz divider: the output does not switch between the edges at"):
+            measure.latch_x1_div2(div2_table(one))
+        print("1 GHz divider without a toggle in a period: no delay, MeasureError")
+        return
+    figures = measure.latch_x1_div2(div2_table(one))
+    print(f"1 GHz divider: divides_1g {figures['divides_1g']}, swing {figures['swing_mv']:.3f} mV")
+    assert (figures["divides_1g"], figures["divides_top"]) == (verdict, 1)
+
+
+def test_miss_before_the_start_is_not_judged():
+    one, top = Divider(PERIOD), Divider(TOP)
+    for divider in (one, top):
+        miss(divider, 1)
+    figures = measure.latch_x1_div2(div2_table(one, top))
+    print(f"a toggle missed at {one.launches[1] / NS:.3f} and {top.launches[1] / NS:.3f} ns: {figures}")
+    assert (figures["divides_1g"], figures["divides_top"]) == (1, 1)
+
+
+@pytest.mark.parametrize("smaller", ["first", "last"])
+def test_least_swing_decides(smaller):
+    # the first judged window runs from 4.025 to 6.025 ns, the last from 11.025 to 13.025 ns
+    one = Divider(PERIOD)
+    small, large = 190 * MV, SWING
+    one.amplitude = (lambda begin: small if begin < 6 * NS else large) if smaller == "first" else \
+                    (lambda begin: small if begin > 10 * NS else large)
+    figures = measure.latch_x1_div2(div2_table(one))
+    print(f"190 mV in the {smaller} judged periods: swing {figures['swing_mv']:.3f} mV, "
+          f"divides_1g {figures['divides_1g']}")
+    assert figures["swing_mv"] == pytest.approx(190, abs=0.5)
+    assert figures["divides_1g"] == 0
+
+
+@pytest.mark.parametrize("shift, periods", [(-1 * PS, 8), (1 * PS, 7)], ids=["8 periods", "7 periods"])
+def test_eight_whole_periods_are_needed(shift, periods):
+    table = div2_table()
+    time, launch, q, qn = table["time"], *measure.divider_waves(table, "")
+    start = Divider(PERIOD).launches[-9] + shift
+    print(f"start {start / NS:.3f} ns: {periods} whole clock periods after it")
+    if periods == 8:
+        divides, _, edges = measure.division(time, launch, q, qn, start)
+        assert (divides, len(edges)) == (1, 9)
+    else:
+        with pytest.raises(MeasureError, match="only 7 whole clock periods after .* at least 8 are needed"):
+            measure.division(time, launch, q, qn, start)
+        with pytest.raises(MeasureError, match="^1 GHz divider: only 7 whole clock periods"):
+            measure.latch_x1_div2(table, start=start)
+
+
+@pytest.mark.parametrize("found, result", [
+    pytest.param([(1.5, 1), (2.5, -1), (3.5, 1)], True, id="once each, alternating"),
+    pytest.param([(1.5, 1), (2.5, 1), (3.5, -1)], False, id="same sense twice"),
+    pytest.param([(1.5, 1), (2.0, -1), (3.5, 1)], True, id="on an edge, in the later period"),
+    pytest.param([(1.5, 1), (3.5, -1)], False, id="one period empty"),
+    pytest.param([(1.5, 1), (2.2, -1), (2.7, 1), (3.5, -1)], False, id="two in one period"),
+])
+def test_toggles_once_per_period(found, result):
+    print(f"crossings {found} between edges 1, 2, 3 and 4")
+    assert measure.toggles_once_per_period(found, [1.0, 2.0, 3.0, 4.0]) is result
+
+
+@pytest.mark.parametrize("vector", ["v(ck)", "v(qn)", "v(ckntop)", "v(qtop)"])
+def test_div2_table_missing_a_vector_fails(tmp_path, capsys, vector):
+    table = div2_table()
+    del table[vector]
+    path = write(tmp_path / "latch_x1_div2.txt", table)
+    assert measure.main(["latch_x1_div2", str(path)]) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert err.startswith(f"jetsam.measure: latch_x1_div2: {path}: the waveform table has no vector {vector}; ")
+
+
+@pytest.mark.parametrize("text, fragment", [
+    pytest.param(None, ": cannot read the waveform table", id="missing file"),
+    pytest.param("time v(ck)\n0 0.7\n", ": the waveform table holds fewer than two points", id="one row"),
+    pytest.param("time v(ck) v(ckn)\n0 0.7 1.0\n1e-12 0.7 oops\n", ", line 3: 'oops' is not a number",
+                 id="garbled field"),
+])
+def test_div2_unreadable_table_fails(tmp_path, capsys, text, fragment):
+    path = tmp_path / "latch_x1_div2.txt"
+    if text is not None:
+        path.write_text(text)
+    assert measure.main(["latch_x1_div2", str(path)]) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert err.startswith(f"jetsam.measure: latch_x1_div2: {path}{fragment}")
+
+
+def test_div2_runs_under_signoff(tmp_path):
+    write(tmp_path / "latch_x1_div2.txt", div2_table())
+    done = subprocess.run([sys.executable, "-m", "jetsam.measure", "latch_x1_div2"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    print(f"python -m jetsam.measure latch_x1_div2 under SIGNOFF_DIR: exit {done.returncode}\n{done.stdout}", end="")
+    assert done.returncode == 0, done.stderr
+    figures = figures_printed(done.stdout)
+    assert list(figures) == DIV2_FIGURES
+    assert (figures["divides_1g"], figures["divides_top"], figures["top_ghz"]) == (1, 1, 2.5)

@@ -302,7 +302,7 @@ def build(sketch, params):
     clock_top = clock_y + clock_finger
     data_y = draw.snap(clock_top + CLOCK_COMB_LEVEL[1] + 0.18 + COMB_LEVEL[1] + ROW_GAP)
     data_top = data_y + finger
-    if data_top + COMB_LEVEL[1] > PIN_TOP:
+    if data_top + (PAD_LEVEL[0] + PAD_LEVEL[1]) / 2 + template.PIN_MIN_HEIGHT - 0.13 > PIN_TOP:
         raise draw.DrawError("the rows do not fit under the loads")
 
     # place the rows, centred on the axis
@@ -447,11 +447,10 @@ def build(sketch, params):
     dn_y = (dn_bar.bottom + dn_bar.top) / 2
     gate_contact(sketch, pin_d, d_y)
     via_landing(sketch, pin_d, d_y)
-    sketch.pin("Metal2", "D", pin_d - 0.13, PIN_TOP - 1.0, pin_d + 0.13, PIN_TOP)
+    sketch.pin("Metal2", "D", pin_d - 0.13, d_y - 0.6, pin_d + 0.13, d_y + 0.4)
     gate_contact(sketch, pin_dn, dn_y)
     via_landing(sketch, pin_dn, dn_y)
-    dn_bottom = max(clock.top - VIA_EDGE + TRACK_WIDTH / 2 + 0.21, dn_y - 0.5)
-    sketch.pin("Metal2", "DN", pin_dn - 0.13, dn_bottom, pin_dn + 0.13, dn_bottom + 1.0)
+    sketch.pin("Metal2", "DN", pin_dn - 0.13, dn_y - 0.4, pin_dn + 0.13, dn_y + 0.6)
 
     # risers: Q up the left end from the QN bar's height, QN up the right end, mirror images
     riser_bottom = qn_y - 0.13
@@ -460,11 +459,10 @@ def build(sketch, params):
         sketch.box("Metal2", min(x, via_x) - 0.13, y - 0.13, max(x, via_x) + 0.13, y + 0.13)
 
     # pins: Q over the Q bar, QN under the QN bar, each the other turned half a turn about the row
-    middle = data.bottom + data.top
-    for x, y, pin, name in ((pin_q, q_y, (PIN_TOP - 1.0, PIN_TOP), "Q"),
-                            (pin_qn, qn_y, (middle - PIN_TOP, middle - PIN_TOP + 1.0), "QN")):
+    for x, y, sign, name in ((pin_q, q_y, 1, "Q"), (pin_qn, qn_y, -1, "QN")):
         via_pair(sketch, x, y)
-        sketch.pin("Metal2", name, x - 0.13, pin[0], x + 0.13, pin[1])
+        ends = (y - sign * 0.13, y + sign * (template.PIN_MIN_HEIGHT - 0.13))
+        sketch.pin("Metal2", name, x - 0.13, min(ends), x + 0.13, max(ends))
 
     # loads: R1 left of the axis, R2 its mirror image, inner heads on the leads, outer heads to VDD
     load_y = LEAD_Y + 0.55
