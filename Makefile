@@ -7,7 +7,7 @@ CELLS := jd_bias jd_cml_latch_x1
 NARROW := --itail 200u --rload 3k --w 2.0
 NARROW_TAG := jd_cml_latch_x1-itail200u-rload3k-w2.0
 
-.PHONY: cells template-check pytest signoff pending test datasheets clean
+.PHONY: cells template-check wiring pytest signoff pending test datasheets clean
 
 # build every cell into build/
 cells:
@@ -19,6 +19,11 @@ template-check:
 		$(PYTHON) -m jetsam.template_check build/gds/$$cell.gds build/lef/$$cell.lef --cell $$cell || exit 1; \
 	done
 
+# extract the latch and hold its output wiring to the library's matching rule (jetsam/netcap.py)
+wiring:
+	$(SIGNOFF) extract signoff/jetsam.toml jd_cml_latch_x1
+	$(PYTHON) -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --rules jd_cml_latch_x1
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -29,13 +34,14 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the test command: cells, template check, pytest, whole sign-off, open items and stage times
+# the test command: cells, template check, latch wiring, pytest, whole sign-off, open items and stage times
 test:
 	@set -u; status=0; times=""; \
 	stage() { name=$$1; shift; begin=$$(date +%s); echo "== $$name"; "$$@" || status=1; \
 		times="$$times$$name $$(( $$(date +%s) - begin )) s\n"; }; \
 	stage cells $(MAKE) --no-print-directory cells; \
 	stage template-check $(MAKE) --no-print-directory template-check; \
+	stage wiring $(MAKE) --no-print-directory wiring; \
 	stage pytest $(MAKE) --no-print-directory pytest; \
 	stage signoff $(MAKE) --no-print-directory signoff; \
 	$(MAKE) --no-print-directory pending; \

@@ -26,5 +26,5 @@ CELLS = {
                     defaults={"rfilter": "4k"}, ports=PORTS["jd_bias"], benches=("bias",)),
     "jd_cml_latch_x1": Cell(name="jd_cml_latch_x1", pcell="CmlLatch", generator=jd_cml_latch,
                             defaults={"itail": "200u", "rload": "1.5k", "w": "12.0"},
-                            ports=PORTS["jd_cml_latch_x1"], benches=("latch_x1",)),
+                            ports=PORTS["jd_cml_latch_x1"], benches=("latch_x1", "latch_x1_div2")),
 }

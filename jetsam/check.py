@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from jetsam import crosscheck
+from jetsam import crosscheck, netcap
 from jetsam.cells import CELLS
 from jetsam.pcells import describe
 
@@ -58,7 +58,34 @@ FIGURES = {
         ("headroom_switch_v", "stack headroom of the data and hold pairs", "V"),
         ("rload_ohm", "load resistance at 200 uA", "ohm"),
     ],
+    "latch_x1_div2": [
+        ("divides_1g", "divides by two at a 1 GHz clock (1 = divides)", ""),
+        ("divides_top", "divides by two at the top rate (1 = divides)", ""),
+        ("top_ghz", "top rate, clock", "GHz"),
+        ("swing_mv", "slave swing at 1 GHz, half the peak-to-peak of V(Q) - V(QN) per output half-period", "mV"),
+        ("swing_top_mv", "slave swing at the top rate", "mV"),
+        ("clk_q_ps", "clock to slave output at 1 GHz, slower edge", "ps"),
+        ("tail_v", "tail node, mean over whole cycles, the lower latch", "V"),
+        ("tail_settled_v", "tail node at the end of each clock half-period, least", "V"),
+        ("tail_min_v", "tail node, least", "V"),
+        ("itail_ua", "tail current, mean, the lower latch", "uA"),
+        ("supply_ua", "supply current of both latches, mean", "uA"),
+    ],
 }
+
+# netcap's sum of every capacitor against signoff's own wiring figure for the same netlist
+WIRING_AGREEMENT = 0.001
+
+# the architecture's stack budget at the slow corner: figure, corner, least, most, pending key, meaning
+BUDGETS = [
+    ("latch_x1_div2.tail_v", "ss", 0.27, None, "brief:budget:latch-tail-node-ss",
+     "tail node in a two-latch divider, mean"),
+    ("latch_x1.clock_vds_v", "ss", 0.15, None, "brief:budget:latch-stack-ss",
+     "clock pair drain-source voltage, least"),
+    ("latch_x1.switch_vgs_v", "ss", 0.51, 0.55, "brief:budget:latch-stack-ss",
+     "data pair gate-source voltage, transparent"),
+    ("latch_x1.src_v", "ss", 0.51, 0.57, "brief:budget:latch-stack-ss", "data-pair source, transparent"),
+]
 
 
 # sources that decide a cell's measured figures, besides its own generator and schematic
@@ -303,11 +330,23 @@ def check(cell, params, build_dir, out, corners=CORNERS):
             if status in ("missed", "not measured") and not open_row:
                 failures.append(f"row {row['name']} at {corner}: {status}")
 
+    # benches that no row reads, simulated on their own
+    folders = {}
+    for bench in benches:
+        folders[bench] = out / "signoff"
+        if spec_rows([bench]):
+            continue
+        folders[bench] = out / f"sim-{bench}"
+        done = run(["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), *variables,
+                    "--out", folders[bench]], f"simulate {bench}")
+        if done.returncode != 0:
+            raise CheckError(f"signoff sim {bench} ended with exit code {done.returncode}")
+
     figures = {}
     cross = {}
     for bench in benches:
         for corner in corners:
-            table, run_folder = bench_figures(out / "signoff", bench, corner)
+            table, run_folder = bench_figures(folders[bench], bench, corner)
             figures.setdefault(corner, {}).update({f"{bench}.{name}": value for name, value in table.items()})
             try:
                 results_here = crosscheck.run(bench, run_folder)
@@ -315,6 +354,38 @@ def check(cell, params, build_dir, out, corners=CORNERS):
                 raise CheckError(f"cross-checks of {bench} at {corner}: {error}") from None
             cross.setdefault(corner, []).extend({"verdict": v, "text": t} for v, t in results_here)
             failures.extend(f"cross-check at {corner}: {t}" for v, t in results_here if v != "PASS")
+
+    # wiring of the extracted netlist, against signoff's total and the matching rule
+    wiring = None
+    if cell in netcap.RULES:
+        try:
+            wiring = netcap.report(extracted / f"{cell}.spice", netcap.RULES[cell])
+        except netcap.NetcapError as error:
+            raise CheckError(f"wiring of {cell}: {error}") from None
+        total = report.get("figures", {}).get(f"{cell}.wiring_fF")
+        if total is None:
+            raise CheckError(f"the report has no figure {cell}.wiring_fF")
+        verdict, text = crosscheck.agree("wiring capacitance, netcap's sum against signoff's pex figure",
+                                         total, wiring["total_fF"], WIRING_AGREEMENT)
+        wiring["crosscheck"] = {"verdict": verdict, "text": text}
+        if verdict != "PASS":
+            failures.append(f"cross-check: {text}")
+        for limit in wiring["limits"]:
+            if limit["verdict"] != "PASS":
+                failures.append(f"wiring {limit['kind']} {limit['pair']}: {limit['value']:.4g} "
+                                f"against at most {limit['limit']:g}")
+
+    # the stack budget, where the cell's benches measure it
+    budgets = []
+    for figure_name, corner, least, most, key, meaning in BUDGETS:
+        value = figures.get(corner, {}).get(figure_name)
+        if value is None:
+            continue
+        met = (least is None or value >= least) and (most is None or value <= most)
+        budgets.append({"figure": figure_name, "corner": corner, "value": value, "least": least, "most": most,
+                        "meaning": meaning, "status": "met" if met else "missed", "pending": key in pending})
+        if not met and key not in pending:
+            failures.append(f"budget {figure_name} at {corner}: {value:.4g}")
 
     area = report.get("figures", {}).get(f"{cell}.area_um2")
     merged, sizes = entry.sizes(params)
@@ -326,7 +397,7 @@ def check(cell, params, build_dir, out, corners=CORNERS):
         "commit": commit, "changed": changed, "date": f"{datetime.date.today():%Y-%m-%d}",
         "signoff": report.get("version"), "verdict_checks": checks,
         "area_um2": area, "checks": results, "rows": row_results, "figures": figures, "crosschecks": cross,
-        "failures": failures,
+        "wiring": wiring, "budgets": budgets, "failures": failures,
     }
     out.mkdir(parents=True, exist_ok=True)
     (out / "record.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -352,6 +423,19 @@ def print_table(record):
     for corner, results in record["crosschecks"].items():
         for result in results:
             print(f"{result['verdict']:5} {corner} {result['text']}")
+    if record.get("wiring"):
+        print("== wiring, extracted netlist")
+        for pair in record["wiring"]["pairs"]:
+            print(f"{pair['pair']:10} {pair['first_fF']:8.3f} fF {pair['second_fF']:8.3f} fF "
+                  f"{pair['mismatch_pct']:6.2f} % apart, {pair['coupling_fF']:.3f} fF between")
+        for limit in record["wiring"]["limits"]:
+            print(f"{limit['verdict']:5} {limit['kind']} {limit['pair']}: {limit['value']:.4g} (at most {limit['limit']:g})")
+        print(f"{record['wiring']['crosscheck']['verdict']:5} {record['wiring']['crosscheck']['text']}")
+    if record.get("budgets"):
+        print("== stack budget")
+        for budget in record["budgets"]:
+            note = " (open in signoff/pending)" if budget["pending"] and budget["status"] != "met" else ""
+            print(f"{budget['figure']:24} {budget['corner']:3} {budget['value']:>8.4g} {budget['status']}{note}")
     if record["area_um2"] is not None:
         print(f"== area {record['area_um2']:.2f} um2")
 

@@ -111,6 +111,7 @@ def delay_two_ways(figures):
 CHECKS = {
     "bias": [tail_against_mirror],
     "latch_x1": [swing_against_ir, tail_against_mirror, delay_two_ways],
+    "latch_x1_div2": [tail_against_mirror],
 }
 
 

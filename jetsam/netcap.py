@@ -13,6 +13,12 @@ TERMINALS = {"r": 2, "l": 2, "v": 2, "i": 2, "d": 2, "q": 3, "j": 3, "m": 4}
 FEMTO = Fraction(10**15)
 GROUND = "0"
 
+# the library's matching rule for differential outputs, with the pairs each cell's report lists
+RULES = {
+    "jd_cml_latch_x1": {"pair": ["Q:QN", "D:DN", "CK:CKN", "S1:S2"],
+                        "mismatch_max": ["Q:QN:2"], "coupling_max": ["Q:QN:1"]},
+}
+
 
 class NetcapError(ValueError):
     pass
@@ -159,6 +165,27 @@ def parse_pair(text, names, fields=2):
     return pair, Fraction(match.group(1)), parts[2]
 
 
+def report(path, rules):
+    """Totals, pair figures and limit verdicts of a netlist under a cell's rules, in fF and percent"""
+    names, totals, capacitors = read_netlist(path)
+    pairs = [parse_pair(text, names) for text in rules["pair"]]
+    found = {"total_fF": float(sum((value for _, _, value in capacitors), Fraction(0)) * FEMTO),
+             "nets": {names[net]: float(totals[net] * FEMTO) for net in totals}, "pairs": [], "limits": []}
+    for first, second in pairs:
+        found["pairs"].append({"pair": f"{names[first]}:{names[second]}",
+                               "first_fF": float(totals[first] * FEMTO), "second_fF": float(totals[second] * FEMTO),
+                               "mismatch_pct": float(mismatch(totals[first], totals[second])),
+                               "coupling_fF": float(coupling(capacitors, (first, second)) * FEMTO)})
+    for kind in ("mismatch", "coupling"):
+        for text in rules.get(f"{kind}_max", []):
+            (first, second), limit, _ = parse_pair(text, names, fields=3)
+            value = (mismatch(totals[first], totals[second]) if kind == "mismatch"
+                     else coupling(capacitors, (first, second)) * FEMTO)
+            found["limits"].append({"kind": kind, "pair": f"{names[first]}:{names[second]}", "value": float(value),
+                                    "limit": float(limit), "verdict": "PASS" if value <= limit else "FAIL"})
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jetsam.netcap",
                                      description="Wiring capacitance of each net in an extracted netlist")
@@ -166,10 +193,14 @@ def main(argv=None):
     parser.add_argument("--pair", action="append", default=[], metavar="A:B")
     parser.add_argument("--mismatch-max", action="append", default=[], metavar="A:B:PERCENT")
     parser.add_argument("--coupling-max", action="append", default=[], metavar="A:B:FF")
+    parser.add_argument("--rules", choices=sorted(RULES), help="the pairs and limits of a library cell")
     try:
         options = parser.parse_args(sys.argv[1:] if argv is None else argv)
     except SystemExit as stop:
         return stop.code
+    if options.rules:
+        for key, given in RULES[options.rules].items():
+            getattr(options, key).extend(given)
 
     print(f"jetsam.netcap: reading {options.netlist}")
     try:

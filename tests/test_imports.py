@@ -10,7 +10,7 @@ GENERATORS = ("jetsam.pcells", "jetsam.cells", "jetsam.cell", "jetsam.kit")
 
 
 @pytest.mark.parametrize("module", ["jetsam.template_check", "jetsam.lef", "jetsam.ports", "jetsam.layers", "jetsam",
-                                    "jetsam.measure", "jetsam.crosscheck"])
+                                    "jetsam.measure", "jetsam.crosscheck", "jetsam.netcap"])
 def test_checks_load_without_the_generators(module):
     print(f"import {module}")
     probe = (f"import sys, {module}; "
