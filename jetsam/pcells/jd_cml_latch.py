@@ -241,10 +241,7 @@ def tracks(sketch, row, left_ends, right_ends):
     """Metal2 tracks over a row's Activ, S1 below S2, with a via on every source strip at each of its tracks"""
     height = row.top - row.bottom
     low, high = row.bottom + VIA_EDGE, row.top - VIA_EDGE
-    if height >= 2 * VIA_EDGE + 2 * TRACK_PITCH + TRACK_WIDTH + 0.21:
-        placed = (("S1", low), ("S1", low + TRACK_PITCH), ("S2", high - TRACK_PITCH), ("S2", high))
-    else:
-        placed = (("S1", low), ("S2", high))
+    placed = (("S1", low), ("S2", high))
     heights = {"S1": [], "S2": []}
     for net, y in placed:
         y = draw.snap(y)
