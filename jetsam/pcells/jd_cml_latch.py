@@ -45,6 +45,9 @@ NOTCH_HALF = 0.20
 COMB_LEVEL = (0.66, 0.96)
 PAD_SHIFT = 0.085
 
+# Keep S2's riser at each end well clear of the S1 end strip, since the two run side by side from row to row.
+S2_GAP = 0.53
+
 # room between the clock row and the data row, so that QN sees no more of the clock row than Q sees of the loads
 ROW_GAP = 0.2
 CLOCK_COMB_LEVEL = (0.36, 0.66)
@@ -270,8 +273,8 @@ def build(sketch, params):
         raise draw.DrawError("the clock row must match the data row finger for finger")
 
     # ends of the data row: S1 on the end strips, S2 and the Q or QN riser outside them
-    s2_offset = draw.snap(0.18 + 0.15 + (VIA1_PAD - STRIP_WIDTH) / 2)
-    riser_offset = 0.845
+    s2_offset = draw.snap(S2_GAP + 0.15 + (VIA1_PAD - STRIP_WIDTH) / 2)
+    riser_offset = draw.snap(s2_offset - STRIP_OFFSET + VIA_EDGE + 0.21 + 0.13)
     end = riser_offset + 0.13
 
     # loads: rppd bodies and heads of this length
