@@ -16,6 +16,7 @@ PAIR_WIDTH_MAX = 32.0
 TAIL_FINGERS_MAX = 40
 LOAD_WIDTH = 1.0
 SWING_MAX = 0.6
+MIN_FINGERS = 8
 
 # Give the clock pair twice the fingers of a switching device, so that its row spans the data row
 # strip for strip, and fingers this much shorter; the wider pair lifts the tail node at ss.
@@ -56,6 +57,9 @@ CLOCK_COMB_LEVEL = (0.36, 0.66)
 LEAD_Y = 12.45
 LEAD_HALF = 0.13
 LOAD_GAP = 1.7
+
+# extent of the kit's rppd past each end of its body, heads, pSD and EXTBlock included
+RPPD_MARGIN = 0.61
 PIN_TOP = 12.0
 
 
@@ -115,21 +119,44 @@ def netlist_values(sizes):
 
 # nets of the strips and gates of each row, dummies included
 
-def data_nets(count):
-    """Strip and gate nets of the data row: MD, MH1, MH2 and MDN repeated, so every pair interleaves"""
+def data_nets(count, pad=1):
+    """Strip and gate nets of the data row: MD, MH1, MH2 and MDN repeated, so every pair interleaves, with pad
+    dummies at each end"""
     cycle = ("S1", "QN", "S2", "Q")
-    strips = ["S1"] + [cycle[i % 4] for i in range(4 * count + 1)] + ["S1"]
-    gates = ["S1"] + ["D", "Q", "QN", "DN"] * count + ["S1"]
+    strips = ["S1"] * pad + [cycle[i % 4] for i in range(4 * count + 1)] + ["S1"] * pad
+    gates = ["S1"] * pad + ["D", "Q", "QN", "DN"] * count + ["S1"] * pad
     return strips, gates
 
 
-def clock_nets(count):
-    """Strip and gate nets of the clock row: MCK, MCKN, MCKN, MCK repeated, common-centroid for even counts"""
+def clock_nets(count, pad=1):
+    """Strip and gate nets of the clock row: MCK, MCKN, MCKN, MCK repeated, common-centroid for even counts,
+    with pad dummies at each end"""
     cycle = ("S1", "T", "S2", "T")
     active = [cycle[i % 4] for i in range(2 * count + 1)]
     pattern = ("CK", "CKN", "CKN", "CK")
     gates = [pattern[i % 4] for i in range(2 * count)]
-    return [active[0]] + active + [active[-1]], [active[0]] + gates + [active[-1]]
+    return ([active[0]] * pad + active + [active[-1]] * pad,
+            [active[0]] * pad + gates + [active[-1]] * pad)
+
+
+def dummies_of(row):
+    """The dummy gates and the end strips around them, at each end of a row"""
+    pad = next(i for i, net in enumerate(row.gate_nets) if net != row.strip_nets[0])
+    return ((row.gates[:pad], row.strips[:pad + 1]), (row.gates[-pad:], row.strips[-pad - 1:]))
+
+
+def tie(sketch, gates, strips, edge, y):
+    """Join dummy gates past the Activ edge and contact them at height y, strapped to the end strips on Metal1"""
+    sign = 1 if y > edge else -1
+    for gate in gates:
+        sketch.box("GatPoly", gate.left, edge + sign * (GATE_EXTENSION - 0.01), gate.right, y)
+    half = draw.CONT / 2 + draw.POLY_ENCLOSURE
+    sketch.box("GatPoly", min(g.left for g in gates), y - half, max(g.right for g in gates), y + half)
+    for gate in gates:
+        gate_contact(sketch, centre(gate), y)
+    sketch.box("Metal1", min(s.left for s in strips), y - 0.08, max(s.right for s in strips), y + 0.08)
+    for strip in strips:
+        sketch.box("Metal1", strip.left, min(y - 0.08, edge - 0.05), strip.right, max(y + 0.08, edge + 0.05))
 
 
 def tail_nets(count):
@@ -175,10 +202,10 @@ def strip_vias(sketch, strip, heights):
 
 
 def via_landing(sketch, x, y):
-    """Via1 on a narrow Metal1 landing, long along x to hold the Metal1 minimum area"""
+    """Via1 on a narrow Metal1 landing long along x, for the Metal1 minimum area, under a Metal2 pad long along x"""
     sketch.square("Via1", x, y, draw.VIA)
     sketch.box("Metal1", x - 0.225, y - VIA1_PAD / 2, x + 0.225, y + VIA1_PAD / 2)
-    sketch.box("Metal2", x - VIA1_PAD / 2, y - VIA1_PAD_LONG / 2, x + VIA1_PAD / 2, y + VIA1_PAD_LONG / 2)
+    sketch.box("Metal2", x - VIA1_PAD_LONG / 2, y - 0.13, x + VIA1_PAD_LONG / 2, y + 0.13)
 
 
 def via_pair(sketch, x, y, horizontal=True):
@@ -196,15 +223,17 @@ def via_pair(sketch, x, y, horizontal=True):
             sketch.box(layer, x - half_short, y - half_long, x + half_short, y + half_long)
 
 
-def comb(sketch, gates, level, edge, above):
-    """Join gates by a GatPoly bar at level from the Activ edge, each gate run out to it"""
+def comb(sketch, gates, level, edge, above, reach=None):
+    """Join gates by a GatPoly bar at level from the Activ edge, each gate run out to it, the bar long enough
+    to hold a contact at x = reach"""
     sign = 1 if above else -1
     near, far = edge + sign * level[0], edge + sign * level[1]
     for gate in gates:
         sketch.box("GatPoly", gate.left, edge + sign * (GATE_EXTENSION - 0.01), gate.right, far)
-    left = min(g.left for g in gates)
-    right = max(g.right for g in gates)
-    return sketch.box("GatPoly", left, near, right, far)
+    ends = [g.left for g in gates] + [g.right for g in gates]
+    if reach is not None:
+        ends += [reach - draw.CONT / 2 - draw.POLY_ENCLOSURE, reach + draw.CONT / 2 + draw.POLY_ENCLOSURE]
+    return sketch.box("GatPoly", min(ends), near, max(ends), far)
 
 
 def gate_contact(sketch, x, y):
@@ -264,8 +293,10 @@ def build(sketch, params):
     tail_count = sizes["ng_tail"]
 
     # rows: data and clock share their finger pitch and count, the tail sits under them
-    data_fingers = 4 * count + 2
-    clock_fingers = 2 * sizes["ng_clock"] + 2
+    # Pad a short row with dummies, so that the contacts and pins near the axis stay inside it.
+    pad = max(1, math.ceil((MIN_FINGERS - 4 * count) / 2))
+    data_fingers = 4 * count + 2 * pad
+    clock_fingers = 2 * sizes["ng_clock"] + 2 * pad
     tail_fingers = tail_count + 2
     data_span = round(data_fingers * PITCH_PAIR + 0.30, 3)
     tail_span = round(tail_fingers * PITCH_TAIL + 0.30, 3)
@@ -279,10 +310,10 @@ def build(sketch, params):
 
     # loads: rppd bodies and heads of this length
     l_load = sizes["l_load"]
-    load_span = round(l_load + 0.43 + 0.43 + 0.36, 3)
+    load_span = round(l_load + 2 * RPPD_MARGIN, 3)
 
     # width: an even count of pitches, so that two pin tracks straddle the axis
-    inner = max(data_span + 2 * end, tail_span, 2 * (load_span + 0.35))
+    inner = max(data_span + 2 * end, tail_span, 2 * load_span + LOAD_GAP)
     width = template.snap_width(inner + 2 * template.SIDE_KEEPOUT)
     if round(width / template.PITCH) % 2:
         width = round(width + template.PITCH, 3)
@@ -290,7 +321,7 @@ def build(sketch, params):
     draw.outline(sketch, width)
     track = round(width / template.PITCH) // 2 - 1
     pin_q, pin_qn = template.pin_track_x(track), template.pin_track_x(track + 1)
-    pin_d, pin_dn = template.pin_track_x(track - 2), template.pin_track_x(track - 1)
+    pin_d, pin_dn = template.pin_track_x(track + 2), template.pin_track_x(track + 3)
     pin_ck, pin_ckn = template.pin_track_x(track - 5), template.pin_track_x(track - 4)
 
     # heights from the bottom: tail comb, tail, T bar, clock row, data row
@@ -308,9 +339,9 @@ def build(sketch, params):
     # place the rows, centred on the axis
     x_data = draw.snap(axis - data_span / 2)
     x_tail = draw.snap(axis - tail_span / 2)
-    data = Row(sketch, "data", x_data, data_y, data_fingers, finger, PAIR_LENGTH, data_nets(count))
+    data = Row(sketch, "data", x_data, data_y, data_fingers, finger, PAIR_LENGTH, data_nets(count, pad))
     clock = Row(sketch, "clock", x_data, clock_y, clock_fingers, clock_finger, PAIR_LENGTH,
-                clock_nets(sizes["ng_clock"]))
+                clock_nets(sizes["ng_clock"], pad))
     tail = Row(sketch, "tail", x_tail, tail_y, tail_fingers, TAIL_FINGER, TAIL_LENGTH, tail_nets(tail_count))
     left_end, right_end = data.strips[0], data.strips[-1]
     x_s2 = (draw.snap(left_end.left - s2_offset), draw.snap(right_end.right + s2_offset))
@@ -326,30 +357,35 @@ def build(sketch, params):
         sketch.box("GatPoly", gate.left, tail_comb[0], gate.right, gate.bottom + 0.01)
     sketch.box("GatPoly", active[0].left, tail_comb[0], active[-1].right, tail_comb[1])
 
-    # tail dummies tied to their end strip's net, VSS at the rail or T at the T bar
+    # tail dummies tied below the row to their end strip's net, VSS at the rail or T by the end strip run down
     comb_y = (tail_comb[0] + tail_comb[1]) / 2
     for dummy, outer, net in ((tail.gates[0], tail.strips[0], tail.strip_nets[0]),
                               (tail.gates[-1], tail.strips[-1], tail.strip_nets[-1])):
         x = centre(dummy)
-        if net == "VSS":
-            sketch.box("GatPoly", dummy.left, comb_y, dummy.right, dummy.bottom + 0.01)
-            gate_contact(sketch, x, comb_y)
-            sketch.box("Metal1", min(outer.left, x - 0.13), template.VSS_RAIL[1] - 0.1, max(outer.right, x + 0.13),
-                       comb_y + 0.08)
-        else:
-            tie_y = (t_bar[0] + t_bar[1]) / 2
-            sketch.box("GatPoly", dummy.left, dummy.top - 0.01, dummy.right, tie_y)
-            gate_contact(sketch, x, tie_y)
-            sketch.box("Metal1", min(outer.left, x - 0.13), t_bar[0], max(outer.right, x + 0.13), t_bar[1])
-            sketch.box("Metal1", outer.left, outer.top - 0.05, outer.right, t_bar[1])
+        sketch.box("GatPoly", dummy.left, comb_y, dummy.right, dummy.bottom + 0.01)
+        gate_contact(sketch, x, comb_y)
+        floor = template.VSS_RAIL[1] - 0.1 if net == "VSS" else comb_y - 0.08
+        sketch.box("Metal1", min(outer.left, x - 0.13), floor, max(outer.right, x + 0.13), comb_y + 0.08)
+        sketch.box("Metal1", outer.left, floor, outer.right, outer.bottom + 0.05)
 
-    # VBN: contact on the comb under a drain column, up to the bias track on Metal2
+    # VBN: contact on the comb under a drain column between two tail fingers, or under the one finger,
+    # up to the bias track on Metal2
     drains = tail.strips_of("T")
-    bias_x = centre(drains[0])
-    gate_contact(sketch, bias_x, comb_y)
-    via_landing(sketch, bias_x, comb_y)
+    if tail_count > 1:
+        bias_x = centre(drains[0])
+        gate_contact(sketch, bias_x, comb_y)
+        via_landing(sketch, bias_x, comb_y)
+        via_y = comb_y
+    else:
+        # Land the via on Metal1 that rises into the finger, clear of the rail and of the source strip.
+        bias_x = centre(active[0])
+        gate_contact(sketch, bias_x, comb_y)
+        via_y = comb_y + 0.05
+        sketch.square("Via1", bias_x, via_y, draw.VIA)
+        sketch.box("Metal1", bias_x - VIA1_PAD / 2, via_y - VIA1_PAD_LONG / 2, bias_x + VIA1_PAD / 2,
+                   via_y - VIA1_PAD_LONG / 2 + 0.45)
     sketch.via2(bias_x, template.BIAS_TRACK_Y, horizontal=False)
-    sketch.box("Metal2", bias_x - 0.13, comb_y - 0.145, bias_x + 0.13, template.BIAS_TRACK_Y + 0.145)
+    sketch.box("Metal2", bias_x - 0.13, via_y - 0.145, bias_x + 0.13, template.BIAS_TRACK_Y + 0.145)
 
     # T bar across the tail drains and the clock row's sources
     t_strips = drains + clock.strips_of("T")
@@ -366,19 +402,19 @@ def build(sketch, params):
 
     # clock dummies tied to S1 above the row
     ck_y = (ck_bar.bottom + ck_bar.top) / 2
-    for dummy, outer in ((clock.gates[0], clock.strips[0]), (clock.gates[-1], clock.strips[-1])):
-        sketch.box("GatPoly", dummy.left, clock.top + GATE_EXTENSION - 0.01, dummy.right, ck_y)
-        gate_contact(sketch, centre(dummy), ck_y)
-        sketch.box("Metal1", min(outer.left, centre(dummy) - 0.13), ck_y - 0.08,
-                   max(outer.right, centre(dummy) + 0.13), ck_y + 0.08)
-        sketch.box("Metal1", outer.left, outer.top - 0.05, outer.right, ck_y + 0.08)
+    for gates, strips in dummies_of(clock):
+        tie(sketch, gates, strips, clock.top, ck_y)
 
-    # CK: contact at the S1 column nearest its pin track, a Metal1 jog and the pin
-    columns = [centre(s) for s in clock.strips_of("S1")[1:-1]] or [centre(clock.strips[0])]
+    # CK: contact at the S1 column nearest its pin track, between two CK fingers, or, in a row too short for
+    # one, over a T column; a Metal2 jog to the pin
+    # Keep the jog left of the Q pin's track, since the QN and DN pins come down right of it.
+    inner = [centre(s) for i, s in enumerate(clock.strips)
+             if clock.strip_nets[i] == "S1" and pad < i < len(clock.strips) - 1 - pad and centre(s) < pin_q]
+    columns = inner or [centre(s) for s in clock.strips_of("T") if centre(s) < pin_q]
     ck_x = min(columns, key=lambda x: abs(x - pin_ck))
     gate_contact(sketch, ck_x, ck_y)
-    sketch.box("Metal1", min(ck_x, pin_ck) - 0.13, ck_y - 0.08, max(ck_x, pin_ck) + 0.13, ck_y + 0.08)
-    sketch.via1(pin_ck, ck_y)
+    via_landing(sketch, ck_x, ck_y)
+    sketch.box("Metal2", min(ck_x, pin_ck) - 0.145, ck_y - 0.13, max(ck_x, pin_ck) + 0.145, ck_y + 0.13)
     ck_bottom = max(clock.top - VIA_EDGE + TRACK_WIDTH / 2 + 0.21, ck_y - 0.5)
     sketch.pin("Metal2", "CK", pin_ck - 0.13, ck_bottom, pin_ck + 0.13, ck_bottom + 1.0)
 
@@ -387,9 +423,10 @@ def build(sketch, params):
     columns = [centre(s) for s in clock.strips_of("S2")]
     ckn_x = min(columns, key=lambda x: abs(x - pin_ckn))
     gate_contact(sketch, ckn_x, ckn_y)
-    via_landing(sketch, ckn_x, ckn_y + (VIA1_PAD - draw.CONT) / 2)
-    sketch.box("Metal2", min(ckn_x, pin_ckn) - 0.13, ckn_y - 0.13, max(ckn_x, pin_ckn) + 0.13, ckn_y + 0.13)
-    sketch.pin("Metal2", "CKN", pin_ckn - 0.13, ckn_y + 0.13 - 1.0, pin_ckn + 0.13, ckn_y + 0.13)
+    via_y = ckn_y + (VIA1_PAD - draw.CONT) / 2
+    via_landing(sketch, ckn_x, via_y)
+    sketch.box("Metal2", min(ckn_x, pin_ckn) - 0.145, via_y - 0.13, max(ckn_x, pin_ckn) + 0.145, via_y + 0.13)
+    sketch.pin("Metal2", "CKN", pin_ckn - 0.13, via_y + 0.13 - 1.0, pin_ckn + 0.13, via_y + 0.13)
 
     # data row: S1 and S2 on Metal2 tracks, two vias on every source strip
     data_tracks = tracks(sketch, data, s_left, s_right)
@@ -429,20 +466,14 @@ def build(sketch, params):
     via_pair(sketch, q_via_x, q_y)
     via_pair(sketch, qn_via_x, qn_y)
 
-    # data row dummies tied to S1: the left one below, the right one above
-    for dummy, outer, above in ((data.gates[0], left_end, False), (data.gates[-1], right_end, True)):
-        y = q_y if above else qn_y
-        edge = data.top if above else data.bottom
-        sign = 1 if above else -1
-        sketch.box("GatPoly", dummy.left, edge + sign * (GATE_EXTENSION - 0.01), dummy.right, y)
-        gate_contact(sketch, centre(dummy), y)
-        sketch.box("Metal1", min(outer.left, centre(dummy) - 0.13), y - 0.08,
-                   max(outer.right, centre(dummy) + 0.13), y + 0.08)
-        sketch.box("Metal1", outer.left, min(y - 0.08, edge - 0.05), outer.right, max(y + 0.08, edge + 0.05))
+    # data row dummies tied to S1: the left ones below, the right ones above
+    (left_gates, left_strips), (right_gates, right_strips) = dummies_of(data)
+    tie(sketch, left_gates, left_strips, data.bottom, qn_y)
+    tie(sketch, right_gates, right_strips, data.top, q_y)
 
     # data combs: D above the Q bar, DN below the QN bar
-    d_bar = comb(sketch, data.gates_of("D"), COMB_LEVEL, data.top, True)
-    dn_bar = comb(sketch, data.gates_of("DN"), COMB_LEVEL, data.bottom, False)
+    d_bar = comb(sketch, data.gates_of("D"), COMB_LEVEL, data.top, True, reach=pin_d)
+    dn_bar = comb(sketch, data.gates_of("DN"), COMB_LEVEL, data.bottom, False, reach=pin_dn)
     d_y = (d_bar.bottom + d_bar.top) / 2
     dn_y = (dn_bar.bottom + dn_bar.top) / 2
     gate_contact(sketch, pin_d, d_y)
@@ -450,7 +481,7 @@ def build(sketch, params):
     sketch.pin("Metal2", "D", pin_d - 0.13, d_y - 0.6, pin_d + 0.13, d_y + 0.4)
     gate_contact(sketch, pin_dn, dn_y)
     via_landing(sketch, pin_dn, dn_y)
-    sketch.pin("Metal2", "DN", pin_dn - 0.13, dn_y - 0.4, pin_dn + 0.13, dn_y + 0.6)
+    sketch.pin("Metal2", "DN", pin_dn - 0.13, dn_y + 0.13 - template.PIN_MIN_HEIGHT, pin_dn + 0.13, dn_y + 0.13)
 
     # risers: Q up the left end from the QN bar's height, QN up the right end, mirror images
     riser_bottom = qn_y - 0.13
@@ -458,15 +489,27 @@ def build(sketch, params):
         sketch.box("Metal2", x - 0.13, riser_bottom, x + 0.13, LEAD_Y + LEAD_HALF)
         sketch.box("Metal2", min(x, via_x) - 0.13, y - 0.13, max(x, via_x) + 0.13, y + 0.13)
 
-    # pins: Q over the Q bar, QN under the QN bar, each the other turned half a turn about the row
-    for x, y, sign, name in ((pin_q, q_y, 1, "Q"), (pin_qn, qn_y, -1, "QN")):
-        via_pair(sketch, x, y)
+    # pins: Q over the Q bar, QN under the QN bar, each the other turned half a turn about the row; a pin
+    # too close to its bar's end vias takes the jog from them instead of vias of its own
+    for x, y, sign, name, via_x, riser in ((pin_q, q_y, 1, "Q", q_via_x, x_riser[0]),
+                                           (pin_qn, qn_y, -1, "QN", qn_via_x, x_riser[1])):
+        # Put the vias where the bar is whole, clear of its held-back stretches, on the side away from the
+        # D and DN pins, and jog to the pin on Metal2.
+        facing = qn_strips if name == "Q" else q_strips
+        spots = [draw.snap(x - step * 0.05) for step in range(0, 41)
+                 if abs(x - step * 0.05 - via_x) >= 2 * VIA_PITCH]
+        spots = [v for v in spots if all(abs(v - centre(f)) >= NOTCH_HALF + 0.35 for f in facing)]
+        if spots:
+            via_pair(sketch, spots[0], y)
+            sketch.box("Metal2", spots[0] - 0.13, y - 0.13, x + 0.13, y + 0.13)
+        else:
+            sketch.box("Metal2", min(x, riser) - 0.13, y - 0.13, max(x, riser) + 0.13, y + 0.13)
         ends = (y - sign * 0.13, y + sign * (template.PIN_MIN_HEIGHT - 0.13))
         sketch.pin("Metal2", name, x - 0.13, min(ends), x + 0.13, max(ends))
 
     # loads: R1 left of the axis, R2 its mirror image, inner heads on the leads, outer heads to VDD
     load_y = LEAD_Y + 0.55
-    r1_origin = draw.snap(axis - LOAD_GAP / 2 - 0.61)
+    r1_origin = draw.snap(axis - LOAD_GAP / 2 - RPPD_MARGIN)
     r2_origin = draw.snap(width - r1_origin + l_load)
     r1 = sketch.device("R1", "rppd", r1_origin, load_y, rotate=1, w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
     r2 = sketch.device("R2", "rppd", r2_origin, load_y, rotate=1, w=f"{sizes['w_load']}u", l=f"{l_load}u", b="0")
