@@ -79,12 +79,14 @@ WIRING_AGREEMENT = 0.001
 # the architecture's stack budget at the slow corner: figure, corner, least, most, pending key, meaning
 BUDGETS = [
     ("latch_x1_div2.tail_v", "ss", 0.27, None, "brief:budget:latch-tail-node-ss",
-     "tail node in a two-latch divider, mean"),
+     "mean tail node in a two-latch divider"),
     ("latch_x1.clock_vds_v", "ss", 0.15, None, "brief:budget:latch-stack-ss",
-     "clock pair drain-source voltage, least"),
+     "least clock pair drain-source voltage"),
     ("latch_x1.switch_vgs_v", "ss", 0.51, 0.55, "brief:budget:latch-stack-ss",
-     "data pair gate-source voltage, transparent"),
-    ("latch_x1.src_v", "ss", 0.51, 0.57, "brief:budget:latch-stack-ss", "data-pair source, transparent"),
+     "data pair gate-source voltage while transparent"),
+    ("latch_x1.src_v", "ss", 0.51, 0.57, "brief:budget:latch-stack-ss", "data-pair source while transparent"),
+    ("latch_x1.headroom_v", "ss", 0.0, None, "brief:budget:latch-stack-ss",
+     "stack headroom (least VDS - VDSsat of the stack)"),
 ]
 
 
@@ -257,6 +259,47 @@ def bench_figures(folder, bench, corner):
     return table, run_folder
 
 
+# wiring and budget
+
+def wiring_record(netlist, rules, signoff_total):
+    """The netcap report of an extracted netlist, with its total cross-checked against signoff's pex figure"""
+    try:
+        wiring = netcap.report(netlist, rules)
+    except netcap.NetcapError as error:
+        raise CheckError(f"wiring: {error}") from None
+    if signoff_total is None:
+        raise CheckError("the report has no wiring figure for the cell")
+    verdict, text = crosscheck.agree("wiring capacitance, netcap's sum against signoff's pex figure",
+                                     signoff_total, wiring["total_fF"], WIRING_AGREEMENT)
+    wiring["crosscheck"] = {"verdict": verdict, "text": text}
+    return wiring
+
+
+def wiring_failures(wiring):
+    failures = []
+    if wiring["crosscheck"]["verdict"] != "PASS":
+        failures.append(f"cross-check: {wiring['crosscheck']['text']}")
+    for limit in wiring["limits"]:
+        if limit["verdict"] != "PASS":
+            failures.append(f"wiring {limit['kind']} {limit['pair']}: {limit['value']:.4g} against at most {limit['limit']:g}")
+    return failures
+
+
+def judge_budgets(figures, pending):
+    """Each budget that the figures measure: met or missed, and whether signoff/pending holds it"""
+    budgets = []
+    for figure_name, corner, least, most, key, meaning in BUDGETS:
+        value = figures.get(corner, {}).get(figure_name)
+        if value is None:
+            continue
+        if not math.isfinite(value):
+            raise CheckError(f"budget {figure_name} at {corner}: {value} is not a number")
+        met = (least is None or value >= least) and (most is None or value <= most)
+        budgets.append({"figure": figure_name, "corner": corner, "value": value, "least": least, "most": most,
+                        "meaning": meaning, "status": "met" if met else "missed", "pending": key in pending})
+    return budgets
+
+
 # the whole check
 
 def check(cell, params, build_dir, out, corners=CORNERS):
@@ -358,34 +401,14 @@ def check(cell, params, build_dir, out, corners=CORNERS):
     # wiring of the extracted netlist, against signoff's total and the matching rule
     wiring = None
     if cell in netcap.RULES:
-        try:
-            wiring = netcap.report(extracted / f"{cell}.spice", netcap.RULES[cell])
-        except netcap.NetcapError as error:
-            raise CheckError(f"wiring of {cell}: {error}") from None
-        total = report.get("figures", {}).get(f"{cell}.wiring_fF")
-        if total is None:
-            raise CheckError(f"the report has no figure {cell}.wiring_fF")
-        verdict, text = crosscheck.agree("wiring capacitance, netcap's sum against signoff's pex figure",
-                                         total, wiring["total_fF"], WIRING_AGREEMENT)
-        wiring["crosscheck"] = {"verdict": verdict, "text": text}
-        if verdict != "PASS":
-            failures.append(f"cross-check: {text}")
-        for limit in wiring["limits"]:
-            if limit["verdict"] != "PASS":
-                failures.append(f"wiring {limit['kind']} {limit['pair']}: {limit['value']:.4g} "
-                                f"against at most {limit['limit']:g}")
+        wiring = wiring_record(extracted / f"{cell}.spice", netcap.RULES[cell],
+                               report.get("figures", {}).get(f"{cell}.wiring_fF"))
+        failures.extend(wiring_failures(wiring))
 
     # the stack budget, where the cell's benches measure it
-    budgets = []
-    for figure_name, corner, least, most, key, meaning in BUDGETS:
-        value = figures.get(corner, {}).get(figure_name)
-        if value is None:
-            continue
-        met = (least is None or value >= least) and (most is None or value <= most)
-        budgets.append({"figure": figure_name, "corner": corner, "value": value, "least": least, "most": most,
-                        "meaning": meaning, "status": "met" if met else "missed", "pending": key in pending})
-        if not met and key not in pending:
-            failures.append(f"budget {figure_name} at {corner}: {value:.4g}")
+    budgets = judge_budgets(figures, pending)
+    failures.extend(f"budget {b['figure']} at {b['corner']}: {b['value']:.4g}" for b in budgets
+                    if b["status"] != "met" and not b["pending"])
 
     area = report.get("figures", {}).get(f"{cell}.area_um2")
     merged, sizes = entry.sizes(params)

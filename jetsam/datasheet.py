@@ -5,7 +5,8 @@ import json
 import sys
 from pathlib import Path
 
-from jetsam.check import FIGURES, sources
+from jetsam.cells import CELLS
+from jetsam.check import BUDGETS, FIGURES, CheckError, judge_budgets, sources
 from jetsam.ports import PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,21 +29,18 @@ FUNCTION = {
 
 LEVELS = {"D": "data", "DN": "data", "CK": "clock", "CKN": "clock", "Q": "data", "QN": "data"}
 
-# the architecture's hand budget at the slow corner: figure, quantity, budget, least, greatest, unit
-BUDGET = {
+# quantities of the architecture's hand budget at the slow corner that are shown for comparison beside the
+# judged ones (jetsam.check's BUDGETS): figure, quantity, budget, unit
+COMPARED = {
     "jd_bias": [
-        ("bias.itail_ua", "x1 tail current at 0.30 V drain", "200 µA (10 x IREF)", None, None, "µA"),
+        ("bias.itail_ua", "x1 tail current at 0.30 V drain", "200 µA (10 x IREF)", "µA"),
     ],
     "jd_cml_latch_x1": [
-        ("latch_x1.switch_vgs_v", "data pair gate-source voltage at 200 µA", "0.51 to 0.55 V", 0.51, 0.55, "V"),
-        ("latch_x1.q_high_v", "data output high", "1.08 V", None, None, "V"),
-        ("latch_x1.q_low_v", "data output low", "0.78 V", None, None, "V"),
-        ("latch_x1.src_v", "data-pair source, pair fully switched", "about 0.51 to 0.57 V", 0.51, 0.57, "V"),
-        ("latch_x1.tail_v", "tail node", "at least 0.27 V", 0.27, None, "V"),
-        ("latch_x1.clock_vds_v", "clock pair drain-source voltage", "at least 0.15 V", 0.15, None, "V"),
-        ("latch_x1.headroom_v", "stack headroom (least VDS - VDSsat)", "at least 0 V, every device saturated", 0.0, None, "V"),
-        ("latch_x1.itail_ua", "tail current (16 µm pairs, no layout)", "186 µA", None, None, "µA"),
-        ("latch_x1.swing_settled_mv", "swing (16 µm pairs, no layout)", "273 mV", None, None, "mV"),
+        ("latch_x1.q_high_v", "data output high", "1.08 V", "V"),
+        ("latch_x1.q_low_v", "data output low", "0.78 V", "V"),
+        ("latch_x1.tail_v", "tail node, lone latch, mean", "at least 0.27 V", "V"),
+        ("latch_x1.itail_ua", "tail current (16 µm pairs, no layout)", "186 µA", "µA"),
+        ("latch_x1.swing_settled_mv", "swing (16 µm pairs, no layout)", "273 mV", "mV"),
     ],
 }
 
@@ -113,9 +111,47 @@ def sizes_table(record):
     return ["| Device | Size |", "|---|---|",
             f"| Tail, sg13_lv_nmos | {fingers(sizes['ng_tail'])} of {sizes['w_tail'] / sizes['ng_tail']:g} µm "
             f"by {sizes['l_tail']:g} µm |",
-            f"| Data, hold and clock pairs, sg13_lv_nmos | each device {fingers(sizes['ng_pair'])} of "
+            f"| Data and hold pairs, sg13_lv_nmos | each device {fingers(sizes['ng_pair'])} of "
             f"{sizes['finger']:g} µm by {sizes['l_pair']:g} µm ({sizes['w_pair']:g} µm) |",
+            f"| Clock pair, sg13_lv_nmos | each device {fingers(sizes['ng_clock'])} of "
+            f"{sizes['clock_finger']:g} µm by {sizes['l_pair']:g} µm ({sizes['w_clock']:g} µm) |",
             f"| Loads, rppd | {sizes['w_load']:g} µm wide, {sizes['l_load']:g} µm long |"]
+
+
+LAYOUT = {
+    "jd_bias": (
+        "The diode is the middle finger of a three-finger row at the height and finger pitch of the latch's tail "
+        "row, between two dummy fingers tied off to VSS and to IREF, so that it sees the diffusion and poly that "
+        "an inner tail finger sees. The decoupling device and the rppd filter sit above it."),
+    "jd_cml_latch_x1": (
+        "The data and hold pairs share one row of fingers in the order MD, MH1, MH2, MDN, repeated, so that MD "
+        "and MH1 share each QN drain and MH2 and MDN each Q drain, and every pair is interleaved along the row. "
+        "The clock pair lies under it with twice the fingers of one switching device, in the order MCK, MCKN, "
+        "MCKN, MCK, which is common-centroid for an even finger count, and its S1 and S2 strips line up with "
+        "those of the data row. The tail lies under the clock pair, centred on the same axis. Every row ends in "
+        "dummy fingers tied to the strip beside them. S1 and S2 run on one Metal2 track each over both rows, "
+        "with two Via1 or more on every branch that carries tail current. The QN half of the cell is the Q half "
+        "turned half a turn about the centre of the data row: Q collects its drains and MH1 gates above the row, "
+        "QN below it, and each reaches its load by a riser at its own end of the row."),
+}
+
+
+def wiring_lines(record):
+    wiring = record.get("wiring")
+    if not wiring:
+        return []
+    lines = ["| Pair | First | Second | Apart | Between |", "|---|---|---|---|---|"]
+    for pair in wiring["pairs"]:
+        lines.append(f"| {pair['pair']} | {pair['first_fF']:.3f} fF | {pair['second_fF']:.3f} fF | "
+                     f"{pair['mismatch_pct']:.2f} % | {pair['coupling_fF']:.3f} fF |")
+    lines.append("")
+    for limit in wiring["limits"]:
+        words = "apart by" if limit["kind"] == "mismatch" else "coupled by"
+        figure_unit = "%" if limit["kind"] == "mismatch" else " fF"
+        lines.append(f"- {limit['pair']} {words} {limit['value']:.3g}{figure_unit}, at most "
+                     f"{limit['limit']:g}{figure_unit}: {'met' if limit['verdict'] == 'PASS' else 'not met'}.")
+    lines.append(f"- {wiring['crosscheck']['verdict']}, {wiring['crosscheck']['text']}.")
+    return lines
 
 
 def rows_table(record):
@@ -141,21 +177,40 @@ def figures_table(record):
     return lines
 
 
+def budget_words(least, most, figure_unit):
+    if least is not None and most is not None:
+        return f"{least:g} to {most:g} {figure_unit}"
+    return f"at least {least:g} {figure_unit}" if least is not None else f"at most {most:g} {figure_unit}"
+
+
 def budget_table(record):
     lines = ["| Quantity | Budget at ss | Measured at ss | Against the budget |", "|---|---|---|---|"]
     misses = []
-    for key, quantity, budget, least, greatest, figure_unit in BUDGET[record["cell"]]:
+
+    # judged quantities, each of which the cell's benches must measure
+    benches = CELLS[record["cell"]].benches
+    for figure_name, corner, *_ in BUDGETS:
+        if figure_name.split(".")[0] in benches and figure_name not in record["figures"][corner]:
+            raise DatasheetError(f"the run record has no figure {figure_name} at {corner}")
+    try:
+        judged = judge_budgets(record["figures"], set())
+    except CheckError as error:
+        raise DatasheetError(str(error)) from None
+    for budget in judged:
+        figure_unit = "V" if budget["figure"].endswith("_v") else ""
+        words = budget_words(budget["least"], budget["most"], figure_unit)
+        if budget["status"] != "met":
+            misses.append(f"{budget['meaning']} is {number(budget['value'])} {figure_unit} at ss against a budget "
+                          f"of {words}")
+        lines.append(f"| {budget['meaning']} | {words} | {number(budget['value'])} {figure_unit} ({budget['figure']}) "
+                     f"| {budget['status']} |")
+
+    # quantities shown for comparison
+    for key, quantity, budget, figure_unit in COMPARED[record["cell"]]:
         value = record["figures"]["ss"].get(key)
         if value is None:
             raise DatasheetError(f"the run record has no figure {key} at ss")
-        if least is None and greatest is None:
-            verdict = "for comparison"
-        elif (least is not None and value < least) or (greatest is not None and value > greatest):
-            verdict = "missed"
-            misses.append(f"{quantity} is {number(value)} {figure_unit} at ss against a budget of {budget}")
-        else:
-            verdict = "met"
-        lines.append(f"| {quantity} | {budget} | {number(value)} {figure_unit} ({key}) | {verdict} |")
+        lines.append(f"| {quantity} | {budget} | {number(value)} {figure_unit} ({key}) | for comparison |")
     return lines, misses
 
 
@@ -187,6 +242,13 @@ def unmet(record):
         for result in record["crosschecks"].get(corner, []):
             if result["verdict"] != "PASS":
                 found.append(f"Cross-check at {corner} fails: {result['text']}.")
+    wiring = record.get("wiring") or {"limits": [], "crosscheck": {"verdict": "PASS"}}
+    for limit in wiring["limits"]:
+        if limit["verdict"] != "PASS":
+            found.append(f"The wiring {limit['kind']} of {limit['pair']} is {limit['value']:.3g} against at most "
+                         f"{limit['limit']:g}.")
+    if wiring["crosscheck"]["verdict"] != "PASS":
+        found.append(f"Cross-check fails: {wiring['crosscheck']['text']}.")
     return found
 
 
@@ -201,6 +263,7 @@ def render(record, side=None):
             "schematic netlist.", ""] + sizes_table(record) + [""]
     if record["area_um2"] is not None:
         out += [f"The cell is {record['area_um2']:.2f} µm² (15.12 µm high), from run {record['run']}.", ""]
+    out += ["## Layout", "", LAYOUT[cell], ""]
 
     out += ["## Measured after extraction", "", run_line(record),
             f"The corners are {CORNER_WORDS['tt']} and {CORNER_WORDS['ss']}.", ""]
@@ -213,6 +276,12 @@ def render(record, side=None):
                 "The stack headroom is each conducting device's drain-source voltage less the saturation voltage "
                 "(the model's VDSsat) of a one-finger replica held at the same node voltages, at the end of the "
                 "transparent and hold phases for both data values.", ""]
+
+    wiring = wiring_lines(record)
+    if wiring:
+        out += ["### Wiring", "",
+                "Wiring capacitance of each net is the sum of every capacitor of the extracted netlist on it, "
+                f"to ground and to other nets (jetsam.netcap), from run {record['run']}.", ""] + wiring + [""]
 
     lines, misses = budget_table(record)
     out += ["## Against the hand budget", "",

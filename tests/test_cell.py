@@ -56,9 +56,9 @@ def test_latch_defaults():
 
 
 def test_latch_narrow_pair_limit():
-    assert latch(w="0.3")["finger"] == pytest.approx(0.3)
+    assert latch(w="0.75")["finger"] == pytest.approx(0.75)
     with pytest.raises(units.ParameterError):
-        latch(w="0.295")
+        latch(w="0.745")
 
 
 def test_latch_wide_pair_limit():
@@ -264,7 +264,7 @@ def test_build_function_refuses_unknown_cell(tmp_path):
 # legal parameter sets, from the narrowest pair to the widest tail, each a cell that keeps to the template
 
 @pytest.mark.parametrize("library_cell, args", [
-    ("jd_cml_latch_x1", ["--w", "0.3"]),
+    ("jd_cml_latch_x1", ["--w", "0.75"]),
     ("jd_cml_latch_x1", ["--w", "2.0", "--rload", "3k"]),
     ("jd_cml_latch_x1", ["--w", "5"]),
     ("jd_cml_latch_x1", ["--w", "32"]),
@@ -286,3 +286,40 @@ def test_legal_variants_keep_the_template(tmp_path, library_cell, args):
     failed = [(rule, message) for rule, ok, message in findings if not ok]
     print(f"{len(findings)} findings, {len(failed)} failed")
     assert findings and not failed
+
+
+# legal parameter sets that stress the latch's floorplan, each clean in the kit's DRC and LVS
+
+VARIANTS = {
+    "narrowest pair": ["--w", "0.75"],
+    "narrow example": ["--itail", "200u", "--rload", "3k", "--w", "2.0"],
+    "two fingers a device": ["--w", "3.0"],
+    "odd tail": ["--itail", "100u", "--rload", "3k"],
+    "one-finger tail": ["--itail", "20u", "--rload", "20k"],
+}
+
+
+@pytest.fixture(scope="module")
+def signed_variants(tmp_path_factory):
+    """Build each variant beside jd_bias and run signoff's DRC and LVS on all of them at once"""
+    folder = tmp_path_factory.mktemp("variants")
+    runs = {}
+    for name, args in VARIANTS.items():
+        build = folder / name.replace(" ", "-")
+        for library_cell, extra in (("jd_cml_latch_x1", args), ("jd_bias", [])):
+            result = run(library_cell, *extra, build=build)
+            assert result.returncode == 0, result.stderr
+        command = ["signoff", "run", "signoff/jetsam.toml", "-D", f"build={build}", "--only", "drc,lvs",
+                   "--out", str(build / "signoff")]
+        print(f"{name}: {' '.join(command)}")
+        runs[name] = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return {name: (process.communicate(timeout=900)[0], process.returncode) for name, process in runs.items()}
+
+
+@pytest.mark.parametrize("name", list(VARIANTS))
+def test_variant_drc_and_lvs(signed_variants, name):
+    output, returncode = signed_variants[name]
+    print(output)
+    assert returncode == 0
+    for check_name in ("drc", "lvs"):
+        assert any(line.startswith("PASS") and line.split()[1] == check_name for line in output.splitlines())

@@ -333,3 +333,96 @@ def test_git_state_leaves_doc_out(tmp_path, monkeypatch):
     assert check.git_state() == (commit, False)
     (tmp_path / "bench.sp").write_text("edited\n")
     assert check.git_state() == (commit, True)
+
+
+# the latch's wiring against signoff's total and the matching rule
+
+HAND_NETLIST = ROOT / "tests" / "cases" / "netcap" / "hand.spice"
+HAND_RULES = {"pair": ["A:B"], "mismatch_max": ["A:B:50"], "coupling_max": ["A:B:1"]}
+HAND_TOTAL_FF = 6.25
+
+
+@pytest.mark.parametrize("signoff_total, verdict", [
+    (HAND_TOTAL_FF, "PASS"),
+    (HAND_TOTAL_FF * 1.001, "PASS"),
+    (HAND_TOTAL_FF * 1.0012, "FAIL"),
+    (HAND_TOTAL_FF / 1.0012, "FAIL"),
+    (HAND_TOTAL_FF * 2, "FAIL"),
+], ids=["equal", "at the bound", "just above", "just below", "doubled"])
+def test_wiring_total_against_signoff(signoff_total, verdict):
+    wiring = check.wiring_record(HAND_NETLIST, HAND_RULES, signoff_total)
+    print(wiring["crosscheck"]["text"])
+    assert wiring["total_fF"] == pytest.approx(HAND_TOTAL_FF, abs=1e-12)
+    assert wiring["crosscheck"]["verdict"] == verdict
+    assert bool(check.wiring_failures(wiring)) == (verdict == "FAIL")
+
+
+def test_wiring_limits_fail_the_cell():
+    rules = {"pair": ["A:B"], "mismatch_max": ["A:B:45"], "coupling_max": ["A:B:0.99"]}
+    wiring = check.wiring_record(HAND_NETLIST, rules, HAND_TOTAL_FF)
+    failures = check.wiring_failures(wiring)
+    print(failures)
+    assert [f.split(":")[0] for f in failures] == ["wiring mismatch A", "wiring coupling A"]
+
+
+def test_wiring_without_signoff_figure_fails():
+    with pytest.raises(CheckError, match="no wiring figure"):
+        check.wiring_record(HAND_NETLIST, HAND_RULES, None)
+
+
+def test_wiring_of_missing_netlist_fails(tmp_path):
+    with pytest.raises(CheckError, match="cannot read the netlist"):
+        check.wiring_record(tmp_path / "absent.spice", HAND_RULES, HAND_TOTAL_FF)
+
+
+# the stack budget
+
+def budget_figures(**values):
+    corner = {"latch_x1_div2.tail_v": 0.30, "latch_x1.clock_vds_v": 0.20, "latch_x1.switch_vgs_v": 0.53,
+              "latch_x1.src_v": 0.54}
+    corner.update({name.replace("__", "."): value for name, value in values.items()})
+    return {"ss": corner, "tt": dict(corner)}
+
+
+def statuses(budgets):
+    return {b["figure"]: b["status"] for b in budgets}
+
+
+@pytest.mark.parametrize("figure, value, status", [
+    ("latch_x1_div2__tail_v", 0.27, "met"),
+    ("latch_x1_div2__tail_v", 0.2699, "missed"),
+    ("latch_x1__clock_vds_v", 0.15, "met"),
+    ("latch_x1__clock_vds_v", 0.1499, "missed"),
+    ("latch_x1__switch_vgs_v", 0.5099, "missed"),
+    ("latch_x1__switch_vgs_v", 0.5501, "missed"),
+    ("latch_x1__src_v", 0.57, "met"),
+    ("latch_x1__src_v", 0.5701, "missed"),
+])
+def test_budget_bounds(figure, value, status):
+    budgets = check.judge_budgets(budget_figures(**{figure: value}), set())
+    print(f"{figure} = {value}: {statuses(budgets)[figure.replace('__', '.')]}")
+    assert statuses(budgets)[figure.replace("__", ".")] == status
+    assert sum(b["status"] == "missed" for b in budgets) == (status == "missed")
+
+
+def test_budget_only_at_its_corner():
+    figures = budget_figures()
+    figures["tt"]["latch_x1_div2.tail_v"] = 0.1
+    assert all(b["corner"] == "ss" for b in check.judge_budgets(figures, set()))
+    assert set(statuses(check.judge_budgets(figures, set())).values()) == {"met"}
+
+
+def test_budget_pending_is_marked():
+    figures = budget_figures(latch_x1_div2__tail_v=0.2)
+    budgets = check.judge_budgets(figures, {"brief:budget:latch-tail-node-ss"})
+    tail = next(b for b in budgets if b["figure"] == "latch_x1_div2.tail_v")
+    assert tail["status"] == "missed" and tail["pending"]
+
+
+def test_budget_unmeasured_is_left_out():
+    assert check.judge_budgets({"ss": {"bias.itail_ua": 184.0}}, set()) == []
+
+
+def test_budget_not_a_number_fails():
+    with pytest.raises(CheckError, match="not a number"):
+        check.judge_budgets(budget_figures(latch_x1__src_v=math.nan), set())

@@ -491,6 +491,8 @@ CASES = {
     "misses one toggle": (miss, 0),
     "toggles twice in one period": (twice, 0),
     "190 mV swing": (swing(190), 0),
+    "199 mV swing": (swing(199), 0),
+    "201 mV swing": (swing(201), 1),
     "210 mV swing": (swing(210), 1),
     "stuck": (stuck, 0),
 }

@@ -96,8 +96,8 @@ def build(sketch, params):
     sketch.box("Metal1", iref_x - 0.145, top_head.bottom, top_head.right, top_head.top)
     sketch.box("Metal2", iref_x - template.PIN_WIDTH / 2, contact_y - 0.13, iref_x + template.PIN_WIDTH / 2,
                head_y + 0.15)
-    sketch.pin("Metal2", "IREF", iref_x - template.PIN_WIDTH / 2, head_y - 3.0,
-               iref_x + template.PIN_WIDTH / 2, head_y - 1.5)
+    sketch.pin("Metal2", "IREF", iref_x - template.PIN_WIDTH / 2, contact_y + 0.25,
+               iref_x + template.PIN_WIDTH / 2, contact_y + 0.25 + template.PIN_MIN_HEIGHT)
 
     # decap gate, contacted under the decap, to the bottom head
     cap_gate = cap.gates[0]
