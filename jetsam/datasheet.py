@@ -129,7 +129,7 @@ LAYOUT = {
         "The clock pair lies under it with twice the fingers of one switching device, in the order MCK, MCKN, "
         "MCKN, MCK, which is common-centroid for an even finger count, and its S1 and S2 strips line up with "
         "those of the data row. The tail lies under the clock pair, centred on the same axis. Every row ends in "
-        "dummy fingers tied to the strip beside them. S1 and S2 run on one Metal2 track each over both rows, "
+        "dummy fingers tied to the strip beside them. S1 and S2 each run on one Metal2 track over each of the two rows, "
         "with two Via1 or more on every branch that carries tail current. The QN half of the cell is the Q half "
         "turned half a turn about the centre of the data row: Q collects its drains and MH1 gates above the row, "
         "QN below it, and each reaches its load by a riser at its own end of the row."),
