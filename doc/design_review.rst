@@ -19,7 +19,7 @@ Findings of the first review
      - high
      - With 2 µm switching pairs the kit's sg13_lv_nmos needs 0.82 V (tt) and 0.87 V (ss) of gate-source voltage at 200 µA, so at ss the tail node falls to about 0.09 V, the tail carries about 118 µA and the swing is about 142 mV.
      - jd_cml_latch_x1 is drawn with 12 µm pairs (six 2 µm fingers) under a 1:10 tail mirror of 2 µm by 0.5 µm fingers. The tail node is budgeted at 0.27 V or more.
-     - Run check-jd_cml_latch_x1-20261220-db85690 (``python -m jetsam.check jd_cml_latch_x1``, extracted netlist): latch_x1_itail is 190.3 µA at tt and 177.0 µA at ss, latch_x1_swing 315 and 317 mV, the tail node 0.351 V at tt and 0.240 V at ss, and the stack headroom 3.6 mV at tt and -16 mV at ss. The rows hold, but the tail node misses the 0.27 V budget at ss and the clock pair sits at the edge of saturation, so both stay open in signoff/pending (brief:budget:latch-tail-node-ss, brief:budget:latch-stack-ss). Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 shows the failing case itself: 112 µA and a 0.087 V tail node at ss with 2 µm pairs. Both runs are tabled in the datasheet of jd_cml_latch_x1. bias_itail holds at 185.1 µA (tt) and 184.3 µA (ss), run check-jd_bias-20261220-db85690.
+     - Run check-jd_cml_latch_x1-20261220-db85690 (``python -m jetsam.check jd_cml_latch_x1``, extracted netlist): latch_x1_itail is 190.3 µA at tt and 177.0 µA at ss, latch_x1_swing 315 and 317 mV, the tail node 0.351 V at tt and 0.240 V at ss, and the stack headroom 3.6 mV at tt and -16 mV at ss. The rows hold, but the tail node missed the 0.27 V budget at ss and the clock pair sat at the edge of saturation. The redrawn latch (section The latch redraw below) meets the tail-node budget with a 24 µm clock pair, 0.2845 V at ss in a two-latch divider (run check-jd_cml_latch_x1-20261220-72c2178), and the clock pair's saturation stays open in signoff/pending (brief:budget:latch-stack-ss). Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 shows the failing case itself: 112 µA and a 0.087 V tail node at ss with 2 µm pairs. Both runs are tabled in the datasheet of jd_cml_latch_x1. bias_itail holds at 185.1 µA (tt) and 184.3 µA (ss), run check-jd_bias-20261220-db85690.
    * - DR2
      - high
      - CmlLatch(itail="200u", rload="3k") swings 600 mV, not 300 mV, and a halved tail mirror then still gives about 300 mV. With 2 µm pairs the pair gain at ss is below 1, so the hold pair cannot regenerate.
@@ -168,14 +168,205 @@ The latch bench after extraction gave three findings beyond the rows. Each is op
      - Run
      - Status
    * - M1
-     - The swing reading, half the peak-to-peak of V(Q) - V(QN) per output half-period, cancels the common kick but not the data input's feedthrough while the latch holds. It reads 315 mV at tt and 317 mV at ss against a settled 279 and 281 mV. The swing row still separates the clean cell from the halved tail (145 mV) by a wide margin.
+     - The swing reading, half the peak-to-peak of V(Q) - V(QN) per output half-period, cancels the common kick but not the data input's feedthrough while the latch holds. It reads 315 mV at tt and 317 mV at ss against a settled 279 and 281 mV (322 and 329 mV against 284 and 286 mV after the redraw, run check-jd_cml_latch_x1-20261220-72c2178). The swing row still separates the clean cell from the halved tail (145 mV) by a wide margin.
      - check-jd_cml_latch_x1-20261220-db85690
      - Open, brief:case:swing-data-feedthrough. The datasheet gives both readings.
    * - M2
      - At ss the tail node averages 0.240 V and dips to 0.202 V, the tail carries 177 µA, and the clock pair's headroom is -16 mV. The data pair needs 0.639 V of gate-source voltage, not the budget's 0.51 to 0.55 V, which pulls the data-pair source down to 0.441 V.
      - check-jd_cml_latch_x1-20261220-db85690
-     - Open, brief:budget:latch-tail-node-ss and brief:budget:latch-stack-ss.
+     - The tail node meets its budget since the redraw (L6 below). The stack stays open, brief:budget:latch-stack-ss.
    * - M3
      - The two ways of reading the clock-to-output delay differ by 13% on the slower edge (110 against 124 ps at tt), because the common kick moves one side's crossing early on one edge and late on the other. Their means over both edges agree within 2.4%.
      - check-jd_cml_latch_x1-20261220-db85690
      - Covered by tests/test_crosscheck.py, which bounds the means at 10% and the slower edges at 25%.
+
+The latch redraw
+----------------
+
+The first layout of jd_cml_latch_x1 passed DRC, LVS and its logic check, but it would not have passed a library designer's review. Q and QN differed by 6.7% in wiring capacitance (7.36 and 7.85 fF) and coupled by 2.14 fF, mostly where the Q Metal2 line ran over QN's Metal1 drain bar. Each device was one block of six fingers, with no dummies, and the centroids of the data, hold and clock pairs lay 4.8, 12.5 and 4.5 µm apart (a measurement of the first layout that this project did not repeat). The clock pair and tail sat 4 µm off the data row's axis, Q and S2 each reached their devices through two lone Via1, and in a two-latch divider at ss the tail node averaged 0.2385 V against the 0.27 V budget. The generator was rewritten, and jd_bias with it. Each item below names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Item
+     - Change
+     - Covered by
+   * - L1
+     - The data and hold pairs share one row, MD, MH1, MH2, MDN repeated, so that each pair is interleaved and MD and MH1 (MH2 and MDN) share their drains. The clock pair lies under it finger under finger, MCK, MCKN, MCKN, MCK repeated, common-centroid for the library cell, and the tail under the clock pair, all on the cell's axis. Every row ends in dummy fingers tied to the strip beside them, and a short row gets more.
+     - LVS of the library cell in every ``signoff run`` (the dummies have all terminals on one net, which signoff drops as shorted dummies), and tests/test_cell.py, which runs signoff's DRC and LVS on five parameter sets that stress the floorplan (the narrowest pair, the narrow example, two fingers a device, an odd tail and a one-finger tail). All fifteen sets tried by hand were clean.
+   * - L2
+     - Q and QN are each other's image turned half a turn about the centre of the data row. Each collects its drains and hold gates on a Metal1 bar on its own side of the row, held back from the other output's drain strips, and reaches its load through a riser at its own end. The Q and QN pins are on adjacent tracks, one over each bar, so that they never run side by side.
+     - ``make wiring`` in the test command holds the CI build to the matching rule (at most 2% apart, at most 1 fF between), and tests/test_netcap.py and tests/test_check.py hold jetsam.netcap and the record to hand-made netlists. Run check-jd_cml_latch_x1-20261220-72c2178: Q 8.052 fF and QN 8.129 fF, 0.96% apart, 0.756 fF between them.
+   * - L3
+     - Every branch that carries tail current changes layer through at least two Via1: each source strip has its own Via1 onto its row's track, the S2 tracks meet at two risers, one at each end, and each output bar ends in a via pair. The S1 end strips run straight from row to row on Metal1.
+     - The generator draws it for every parameter set; no check measures it.
+   * - L4
+     - The bias diode of jd_bias is the middle finger of a three-finger row at the tail row's height and finger pitch, between two tied-off dummies, so that it sees the diffusion and poly of an inner tail finger. Its gate is contacted above the row, where a tail finger's is contacted below.
+     - bias_itail 185.1 µA at tt and 184.3 µA at ss (run check-jd_bias-20261220-72c2178), as before the redraw.
+   * - L5
+     - A pair finger must hold the S1 and S2 tracks of its row, so w starts at 0.75 µm instead of 0.3 µm.
+     - tests/test_cell.py, with 0.75 µm built and 0.745 µm refused.
+   * - L6
+     - The clock pair has twice the fingers of one switching device, 24 µm for the library cell, to lift the tail node at ss (the levers are below).
+     - Run check-jd_cml_latch_x1-20261220-72c2178: in the divider the tail node averages 0.2845 V at ss and reads 0.286 V settled, and the budget is judged by jetsam.check. Its least value is 0.245 V, open as brief:case:latch-tail-dip-ss.
+   * - L7
+     - The redraw costs delay, 131 ps at tt and 145 ps at ss against 110 and 122 ps. About 10 ps is the 24 µm clock pair (101.2 against 90.8 ps in ``signoff sim signoff/jetsam.toml latch_x1 --schematic --corner tt`` at commits a790453 and 64e149c). The extracted deck of ``signoff sim signoff/jetsam.toml latch_x1 --corner tt`` at commit eab74f4 gives 131.4 ps, and 125.4 ps in a hand ngspice run with its S1 and S2 capacitors scaled to 55%, about the first layout's 6 fF, so about 6 ps is the wiring of the source tracks.
+     - Open, brief:case:latch-delay-after-redraw. The divider still divides at 2.5 GHz at both corners with more swing than before.
+
+Before and after, on the netlist that ``signoff extract`` writes. The lone-latch figures come from runs check-jd_cml_latch_x1-20261220-db85690 (before) and check-jd_cml_latch_x1-20261220-72c2178 (after). The divider figures before come from ``signoff sim signoff/jetsam.toml latch_x1_div2 --corner tt,ss`` on the tree of commit 64e149c with benches/latch_x1_div2.sp and jetsam/measure.py of commit eab74f4 added, and after from run check-jd_cml_latch_x1-20261220-72c2178. The wiring before is jetsam.netcap on the netlist of run check-jd_cml_latch_x1-20261220-db85690.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Before, tt
+     - Before, ss
+     - After, tt
+     - After, ss
+   * - Swing, the row's reading (mV)
+     - 315.2
+     - 317.1
+     - 322.2
+     - 328.8
+   * - Swing, settled (mV)
+     - 278.9
+     - 280.7
+     - 283.5
+     - 285.8
+   * - Clock to output, slower edge (ps)
+     - 110.3
+     - 121.7
+     - 131.4
+     - 145.1
+   * - Tail current, lone latch (µA)
+     - 190.3
+     - 177.0
+     - 194.6
+     - 182.8
+   * - Tail node, lone latch, mean (V)
+     - 0.351
+     - 0.240
+     - 0.395
+     - 0.287
+   * - Tail node in the divider, mean (V)
+     - 0.350
+     - 0.2385
+     - 0.394
+     - 0.2845
+   * - Tail node in the divider, least (V)
+     - 0.304
+     - 0.201
+     - 0.349
+     - 0.245
+   * - Tail current in the divider (µA)
+     - 190.1
+     - 176.7
+     - 194.3
+     - 182.6
+   * - Divider swing at 2.5 GHz (mV)
+     - 245.9
+     - 229.6
+     - 252.1
+     - 241.9
+   * - Stack headroom (mV)
+     - 3.6
+     - -16
+     - -24
+     - -50
+   * - Q and QN wiring (fF)
+     - 7.36 and 7.85
+     -
+     - 8.05 and 8.13
+     -
+   * - Q to QN coupling (fF)
+     - 2.14
+     -
+     - 0.756
+     -
+   * - S1 and S2 wiring (fF)
+     - 5.95 and 6.77
+     -
+     - 11.31 and 11.15
+     -
+   * - Area (µm²)
+     - 275.79
+     -
+     - 261.27
+     -
+
+The levers were studied with ``python benches/study/study.py`` at commit eab74f4, on the schematic netlists, in a two-latch divider at 1 GHz with 10 fF on each output, one lever at a time. The table gives the slave at ss, with its delay at tt and ss and the capacitance that one clock pin presents to the buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 10 16 18
+
+   * - Case (schematic)
+     - Tail node, mean (V)
+     - Clock Vds less VDSsat (V)
+     - Swing (mV)
+     - Delay tt, ss (ps)
+     - Clock pin, ss (fF)
+   * - 12 µm clock pair (first layout)
+     - 0.238
+     - -0.020
+     - 272
+     - 92.6, 100.5
+     - 16.7
+   * - 16 µm clock pair
+     - 0.258
+     - -0.033
+     - 278
+     - 96.3, 104.3
+     - 21.5
+   * - 20 µm clock pair
+     - 0.273
+     - -0.043
+     - 280
+     - 99.9, 108.0
+     - 26.3
+   * - 24 µm clock pair (chosen)
+     - 0.284
+     - -0.051
+     - 282
+     - 103.5, 111.8
+     - 31.1
+   * - Tail L 0.35 µm, both halves
+     - 0.240
+     - -0.019
+     - 266
+     - 93.2, 101.1
+     - 16.6
+   * - Tail L 0.7 µm, both halves
+     - 0.238
+     - -0.021
+     - 274
+     - 92.3, 100.2
+     - 16.7
+   * - Clock high at VDD - 0.15 V
+     - 0.273
+     - -0.063
+     - 279
+     - 92.6, 100.0
+     - 16.9
+   * - Clock high at VDD - 0.1 V
+     - 0.306
+     - -0.105
+     - 284
+     - 92.8, 99.7
+     - 17.3
+   * - 5 fF load
+     - 0.238
+     - -0.020
+     - 273
+     - 88.1, 95.5
+     - 16.7
+   * - 20 fF load
+     - 0.238
+     - -0.021
+     - 271
+     - 101.9, 110.7
+     - 16.6
+
+The clock pair's gate sets the tail node, so neither the tail length nor the load moves it. A higher clock level lifts it at no cost in area or delay, but the buffer's common-mode resistor would have to fall from about 1 kΩ to 0.75 kΩ (hand arithmetic at 200 µA), and the clock pair loses more of its drain-source voltage than with a wider pair. The 24 µm clock pair is chosen: it is the least width that meets the budget with margin (20 µm leaves 3 mV), its row spans the data row finger for finger, so it costs no cell width, and the cell shrank by 14.5 µm². It costs about 10 ps of delay and 86% more capacitance on each clock pin. No lever, nor any mix of them, keeps the clock pair saturated at ss, because the data-pair source stays near 0.42 V whatever they do, and only wider data and hold pairs move it (0.477 V with 24 µm, at 153 ps). That stays open as brief:budget:latch-stack-ss.

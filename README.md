@@ -12,7 +12,7 @@ On a fresh machine, two commands build the library and test it:
 
 ```sh
 make cells      # builds every cell into build/gds, build/cdl and build/lef
-make test       # cells, template check, pytest, the whole sign-off, open items and stage times
+make test       # cells, template check, latch wiring, pytest, the whole sign-off, open items and stage times
 ```
 
 `.ci/run` does the same from nothing: it installs the missing system packages, makes a Python 3.11 virtual environment in build/venv with the pinned packages, installs the project into it as an editable package, and calls `make test`. With that environment active, `pytest` and `python -m pytest` both run the tests from the project's root, and `import jetsam` works from any folder.
@@ -21,7 +21,7 @@ make test       # cells, template check, pytest, the whole sign-off, open items 
 
 | Cell | Function | Ports | Default parameters |
 |---|---|---|---|
-| jd_bias | Tail-current reference: IREF (20 µA) into a diode-connected sg13_lv_nmos sets VBN through an rppd filter, with a MOS decoupling capacitor on VBN | IREF VBN VDD VSS | Bias(rfilter="4k") |
+| jd_bias | Tail-current reference: IREF (20 µA) into a diode-connected sg13_lv_nmos sets VBN through an rppd filter, with a MOS decoupling capacitor on VBN. The diode is drawn like an inner finger of a latch's tail, between two dummies at the tail row's height and pitch | IREF VBN VDD VSS | Bias(rfilter="4k") |
 | jd_cml_latch_x1 | CML D latch, transparent while CK = 1 | D DN CK CKN Q QN VBN VDD VSS | CmlLatch(itail="200u", rload="1.5k", w="12.0") |
 
 The other cells of the architecture are not drawn yet and stand in signoff/pending.
@@ -41,9 +41,22 @@ CML signals come at two levels. Data level has its high level at VDD and feeds d
 |---|---|---|
 | itail | tail current | a whole multiple of the 20 µA reference, up to 40 fingers (800 µA) |
 | rload | each load resistor (rppd, 1 µm wide) | such that itail x rload is at most 0.6 V, and the rppd is at least 0.5 µm long |
-| w | width of each switching-pair device in µm | 0.3 to 32 µm, split into fingers of at most 2 µm that land on the 5 nm grid |
+| w | width of each data-pair and hold-pair device in µm | 0.75 to 32 µm, split into fingers of at most 2 µm that land on the 5 nm grid |
 
-The tail is a 1:10 mirror of the bias diode for 200 µA (2 µm fingers, L = 0.5 µm). A pair narrower than about 8 µm loses the gain that the hold pair needs at the slow corner, and the command still builds it so that its figures can be shown.
+The tail is a 1:10 mirror of the bias diode for 200 µA (2 µm fingers, L = 0.5 µm). The clock pair has twice the fingers of one switching device, so each clock device is 2 x w wide (24 µm for the library cell). A pair narrower than about 8 µm loses the gain that the hold pair needs at the slow corner, and the command still builds it so that its figures can be shown. A finger narrower than 0.75 µm cannot hold both source tracks of its row, so w starts there.
+
+### Latch layout
+
+The data and hold pairs share one row of fingers, MD, MH1, MH2, MDN repeated, so that MD and MH1 share each QN drain, MH2 and MDN share each Q drain, and both pairs are interleaved. The clock pair lies under that row with one finger under each finger of it, MCK, MCKN, MCKN, MCK repeated, which is common-centroid for the library cell, and the tail lies under the clock pair. All three rows are centred on the cell's axis and end in dummy fingers tied to the strip beside them. A short row gets more dummies, so that the contacts near the axis stay inside it.
+
+S1 and S2 each run on one Metal2 track over each of the two pair rows, with a via on every source strip, and the S2 tracks of the two rows meet in a Metal1 riser at each end of the row; the S1 end strips run straight from row to row. Q gathers its drains and the MH1 gates on a Metal1 bar above the data row, QN its drains and the MH2 gates on a bar below it, and the QN half of the cell is the Q half turned half a turn about the centre of the data row. Each bar is held back from the other output's drain strips, and each output reaches its load through a riser at its own end of the row, so that the two riser and lead paths are mirror images.
+
+The library's rule for differential outputs is that Q and QN differ by at most 2% in wiring capacitance and couple by at most 1 fF to each other, on the netlist that `signoff extract` writes. `make wiring` extracts the latch and holds it to that rule with `python -m jetsam.netcap`, which prints every net's wiring capacitance (every capacitor on the net, to ground and to other nets) and, for each named pair, both totals, how far apart they are (|A - B| / min(A, B)) and the coupling between them. It exits 1 when a limit fails and 2 on a missing file, a missing net or a line it cannot read.
+
+```sh
+python -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --rules jd_cml_latch_x1
+python -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --pair Q:QN --coupling-max Q:QN:1
+```
 
 ## Building one cell
 
@@ -124,6 +137,16 @@ benches/latch_x1.sp drives jd_cml_latch_x1 from ideal CML sources with 50 ps edg
 | headroom_v | stack headroom: the least, over the tail, clock and switching devices at the ends of both phases, of each device's drain-source voltage less the saturation voltage (the model's VDSsat) of a one-finger replica held at its node voltages |
 | rload_ohm | each load of a third copy with its tail off, drawing 200 µA |
 
+benches/latch_x1_div2.sp connects two latches as a divide-by-two, the slave clocked on the opposite phase and feeding back crossed to the master, with 10 fF on each output and the clock at clock level from ideal sources. One divider runs at 1 GHz with 50 ps edges, and a second, with its own bias, at 2.5 GHz, the highest rate in 0.5 GHz steps that divided at both tt and ss when it was tried by hand; the search over rates comes with jetsam.fmax. No specification row reads its figures, so `signoff sim` runs it and jetsam.check records it.
+
+| Figure | Meaning |
+|---|---|
+| divides_1g, divides_top | 1 when, over the last eight or more clock periods, V(Q) - V(QN) of the slave crosses zero exactly once per period in alternating senses with a swing of at least the specification's 200 mV, else 0 |
+| tail_v | the lower of the two latches' mean tail nodes over ten whole clock cycles |
+| tail_settled_v, tail_min_v | the tail node at the end of each clock half-period, least, and its least value |
+| itail_ua | the lower of the two latches' mean tail currents |
+| swing_mv, clk_q_ps | the slave's swing and clock-to-output delay at 1 GHz, read as for latch_x1 from the slave's clock edge |
+
 A single-ended maximum less minimum would read the swing about 60 mV high, because the hold pair kicks both outputs together at each clock edge. The differential reading cancels that kick, but it still holds the data input's feedthrough while the latch holds, so it reads above the settled swing. Both are printed.
 
 ## Measuring a cell
@@ -142,7 +165,11 @@ The command builds every library cell (the named one with the given parameters, 
 | 2 | an unknown cell or bad arguments |
 | 3 | a step could not run: a missing tool, a failed build or extraction, or an unreadable report or figure |
 
-The cross-checks compare the swing with itail x rload from the same run, the tail current with 10 x IREF, and the clock-to-output delay by the differential crossing with the delay by one side's crossing.
+The cross-checks compare the swing with itail x rload from the same run, the tail current with 10 x IREF, and the clock-to-output delay by the differential crossing with the delay by one side's crossing. For the latch the command also reads the extracted netlist with jetsam.netcap, compares its sum of capacitors with signoff's own wiring figure, and holds Q and QN to the matching rule. It judges the architecture's stack budget at the slow corner (the tail node in the divider at 0.27 V or more, the clock pair's drain-source voltage, the data pair's gate-source voltage and source, and the stack headroom) and counts a missed budget as a failure unless signoff/pending holds it.
+
+### Studies
+
+benches/study/ holds the study that chose the latch's clock-pair width. `python benches/study/study.py` derives schematic netlists of the latch and jd_bias with one lever changed at a time (clock-pair width, tail length, clock level, load), runs a two-latch divider on each at tt and ss with ngspice, two runs at a time on one thread each, and prints the tail node, the clock pair's margin to saturation, the swing, the delay and the clock pin's capacitance of every case. The figures are schematic figures, and the runs go to build/study/.
 
 ## Datasheets
 
@@ -169,9 +196,9 @@ signoff/pending lists every specification row that is not met yet, every cell an
 
 | Folder | Contents |
 |---|---|
-| jetsam/ | the Python package: pcells/, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, ports.py, template.py, template_check.py |
+| jetsam/ | the Python package: pcells/, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, netcap.py, ports.py, template.py, template_check.py |
 | schematics/ | xschem schematics and symbols |
-| benches/ | ngspice benches |
+| benches/ | ngspice benches, and study/ for studies run by hand |
 | verilog/, lef/ | committed views |
 | signoff/ | jetsam.toml, the locked jetsam.limits.toml, pending |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
