@@ -144,10 +144,12 @@ def budget_line(text, figure):
 
 
 @pytest.mark.parametrize("figure, value, verdict", [
-    ("latch_x1.tail_v", 0.2699, "missed"),
-    ("latch_x1.tail_v", 0.27, "met"),
+    ("latch_x1_div2.tail_v", 0.2699, "missed"),
+    ("latch_x1_div2.tail_v", 0.27, "met"),
     ("latch_x1.switch_vgs_v", 0.55, "met"),
     ("latch_x1.switch_vgs_v", 0.5501, "missed"),
+    ("latch_x1.switch_vgs_v", 0.51, "met"),
+    ("latch_x1.switch_vgs_v", 0.5099, "missed"),
 ])
 def test_budget_verdict_at_bound(figure, value, verdict):
     latch = read(LATCH)
@@ -161,7 +163,7 @@ def test_budget_verdict_at_bound(figure, value, verdict):
 
 
 @pytest.mark.parametrize("figure, value, least, greatest", [
-    ("latch_x1.tail_v", 0.2699, 0.27, None),
+    ("latch_x1_div2.tail_v", 0.2699, 0.27, None),
     ("latch_x1.switch_vgs_v", 0.5501, 0.51, 0.55),
 ])
 def test_budget_shows_value_past_bound(figure, value, least, greatest):
@@ -177,6 +179,7 @@ def test_budget_shows_value_past_bound(figure, value, least, greatest):
     (BIAS, "bias.itail_ua"),
     (LATCH, "latch_x1.tail_v"),
     (LATCH, "latch_x1.switch_vgs_v"),
+    (LATCH, "latch_x1_div2.tail_v"),
 ])
 def test_budget_figure_missing(path, figure):
     record = read(path)
