@@ -80,7 +80,7 @@ def agree(what, first, second, tolerance):
         raise CrossCheckError(f"{what}: cannot compare {first!r} with {second!r}")
     apart = abs(first - second) / first
     verdict = "PASS" if apart <= tolerance else "FAIL"
-    return verdict, f"{what}: {first:.4g} and {second:.4g}, {apart * 100:.3g}% apart (at most {tolerance * 100:g}%)"
+    return verdict, f"{what}: {first:.4g} and {second:.4g}, {apart:.2%} apart (at most {tolerance:.1%})"
 
 
 # checks of each bench
