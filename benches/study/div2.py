@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from jetsam.measure import MeasureError, column, crossings, difference, edge_delays, value_at  # noqa: E402
+from jetsam.measure import (MeasureError, column, crossings, difference, edge_delays,  # noqa: E402
+                            toggles_once_per_period, value_at)
 
 TEDGE = 50e-12
 SETTLE = TEDGE / 2 + 10e-12
@@ -69,14 +70,7 @@ def settled_swing(time, output, samples):
 def divides(time, clock, output, first, last):
     """True when the output crosses exactly once in every clock cycle, alternating in sense"""
     edges = [t for t, _ in crossings(time, clock, sense=1) if first <= t <= last]
-    outputs = crossings(time, output)
-    senses = []
-    for edge, next_edge in zip(edges, edges[1:]):
-        inside = [sense for t, sense in outputs if edge <= t < next_edge]
-        if len(inside) != 1:
-            return False
-        senses.append(inside[0])
-    return bool(senses) and all(a != b for a, b in zip(senses, senses[1:]))
+    return len(edges) > 1 and toggles_once_per_period(crossings(time, output), edges)
 
 
 def pin_capacitance(time, clock, current, first, last, swing):
