@@ -18,8 +18,9 @@ LOAD_WIDTH = 1.0
 SWING_MAX = 0.6
 MIN_FINGERS = 8
 
-# Give the clock pair twice the fingers of a switching device, so that its row spans the data row
-# strip for strip, and fingers this much shorter; the wider pair lifts the tail node at ss.
+# The clock pair has twice the fingers of a switching device, so that its row spans the data row strip for
+# strip. Its fingers are this long against a switching finger, so it is twice as wide, which lifts the tail
+# node at ss.
 CLOCK_FINGER_SCALE = 1.0
 
 # finger pitch and strip offset of the kit's nmos at L = 0.13 um, and the tail's at L = 0.5 um
@@ -27,7 +28,6 @@ PITCH_PAIR = 0.51
 PITCH_TAIL = 0.88
 STRIP_OFFSET = 0.07
 STRIP_WIDTH = 0.16
-GATE_OFFSET = 0.34
 GATE_EXTENSION = 0.18
 
 # metal around vias
@@ -36,7 +36,6 @@ VIA1_PAD_LONG = 0.29
 TRACK_WIDTH = 0.22
 VIA_PITCH = 0.41
 VIA_EDGE = 0.145
-TRACK_PITCH = 0.43
 
 # gate zones above and below a pair row, measured from its Activ edge
 PAD_LEVEL = (0.18, 0.48)
@@ -192,13 +191,11 @@ def centre(box):
     return (box.left + box.right) / 2
 
 
-def strip_vias(sketch, strip, heights):
-    """Via1 on a source or drain strip at each height, with the strip widened once to hold them"""
+def strip_via(sketch, strip, y):
+    """Via1 on a source or drain strip, with the strip widened to hold it"""
     x = centre(strip)
-    sketch.box("Metal1", x - VIA1_PAD / 2, min(heights) - VIA1_PAD_LONG / 2, x + VIA1_PAD / 2,
-               max(heights) + VIA1_PAD_LONG / 2)
-    for y in heights:
-        sketch.square("Via1", x, y, draw.VIA)
+    sketch.box("Metal1", x - VIA1_PAD / 2, y - VIA1_PAD_LONG / 2, x + VIA1_PAD / 2, y + VIA1_PAD_LONG / 2)
+    sketch.square("Via1", x, y, draw.VIA)
 
 
 def via_landing(sketch, x, y):
@@ -208,19 +205,15 @@ def via_landing(sketch, x, y):
     sketch.box("Metal2", x - VIA1_PAD_LONG / 2, y - 0.13, x + VIA1_PAD_LONG / 2, y + 0.13)
 
 
-def via_pair(sketch, x, y, horizontal=True):
-    """Two Via1 side by side, with Metal1 and Metal2 pads around both"""
+def via_pair(sketch, x, y):
+    """Two Via1 side by side along x, with Metal1 and Metal2 pads around both"""
     step = VIA_PITCH / 2
-    first, second = ((x - step, y), (x + step, y)) if horizontal else ((x, y - step), (x, y + step))
-    for vx, vy in (first, second):
-        sketch.square("Via1", vx, vy, draw.VIA)
+    for vx in (x - step, x + step):
+        sketch.square("Via1", vx, y, draw.VIA)
     half_long = step + draw.VIA / 2 + draw.METAL_END
     half_short = draw.VIA / 2 + 0.035
     for layer in ("Metal1", "Metal2"):
-        if horizontal:
-            sketch.box(layer, x - half_long, y - half_short, x + half_long, y + half_short)
-        else:
-            sketch.box(layer, x - half_short, y - half_long, x + half_short, y + half_long)
+        sketch.box(layer, x - half_long, y - half_short, x + half_long, y + half_short)
 
 
 def comb(sketch, gates, level, edge, above, reach=None):
@@ -270,19 +263,14 @@ def gate_pads(sketch, gates, edge, above, shift):
 
 
 def tracks(sketch, row, left_ends, right_ends):
-    """Metal2 tracks over a row's Activ, S1 below S2, with a via on every source strip at each of its tracks"""
-    height = row.top - row.bottom
-    low, high = row.bottom + VIA_EDGE, row.top - VIA_EDGE
-    placed = (("S1", low), ("S2", high))
-    heights = {"S1": [], "S2": []}
-    for net, y in placed:
-        y = draw.snap(y)
-        heights[net].append(y)
+    """One Metal2 track each for S1 and S2 over a row's Activ, S1 low and S2 high, with a via on every source
+    strip; returns the tracks' heights"""
+    heights = {"S1": draw.snap(row.bottom + VIA_EDGE), "S2": draw.snap(row.top - VIA_EDGE)}
+    for net, y in heights.items():
         sketch.box("Metal2", left_ends[net] - VIA_EDGE, y - TRACK_WIDTH / 2, right_ends[net] + VIA_EDGE,
                    y + TRACK_WIDTH / 2)
-    for net, ys in heights.items():
         for strip in row.strips_of(net):
-            strip_vias(sketch, strip, ys)
+            strip_via(sketch, strip, y)
     return heights
 
 
@@ -428,7 +416,7 @@ def build(sketch, params):
     sketch.box("Metal2", min(ckn_x, pin_ckn) - 0.145, via_y - 0.13, max(ckn_x, pin_ckn) + 0.145, via_y + 0.13)
     sketch.pin("Metal2", "CKN", pin_ckn - 0.13, via_y + 0.13 - 1.0, pin_ckn + 0.13, via_y + 0.13)
 
-    # data row: S1 and S2 on Metal2 tracks, two vias on every source strip
+    # data row: S1 and S2 on Metal2 tracks, a via on every source strip
     data_tracks = tracks(sketch, data, s_left, s_right)
 
     # S1 down the end strips, S2 down just outside them, both run on up past the Q bar's height so that
@@ -439,8 +427,8 @@ def build(sketch, params):
         sketch.box("Metal1", outer.left, clock.bottom, outer.right, clock.top)
         sketch.box("Metal1", outer.left, data.top - 0.05, outer.right, zone_top)
     for x in x_s2:
-        sketch.box("Metal1", x - 0.15, min(clock_tracks["S2"]) - VIA1_PAD_LONG / 2, x + 0.15, zone_top)
-        for y in clock_tracks["S2"] + data_tracks["S2"]:
+        sketch.box("Metal1", x - 0.15, clock_tracks["S2"] - VIA1_PAD_LONG / 2, x + 0.15, zone_top)
+        for y in (clock_tracks["S2"], data_tracks["S2"]):
             sketch.square("Via1", x, y, draw.VIA)
 
     # hold gates: MH1 contacted above onto the Q bar, MH2 below onto the QN bar
