@@ -19,6 +19,9 @@ ACTIV_ENCLOSURE = 0.07
 METAL1_PAD_ACROSS = 0.16
 
 
+# Activ of a multi-finger kit nmos past its first and last gate pitch, together
+ROW_ENDS = 0.30
+
 # sheet, head and width-bias figures of the kit's rppd model
 RPPD_SHEET = 260.0
 RPPD_HEADS = 70e-6
@@ -68,6 +71,11 @@ class Device:
     @property
     def drains(self):
         return self.strips[1::2]
+
+
+def row_span(fingers, pitch):
+    """Activ length of a kit nmos of this many fingers at this finger pitch"""
+    return round(fingers * pitch + ROW_ENDS, 3)
 
 
 class Sketch:
@@ -250,3 +258,25 @@ def supplies(sketch, width):
         for layer in ("Metal1", template.SHADOW_LAYER):
             sketch.box(layer + ".pin", 0, bottom, width, top)
             sketch.label(layer, name, width / 2, (bottom + top) / 2)
+
+
+class Row:
+    """A row of fingers from one kit PCell, its strips and gates named by net"""
+
+    def __init__(self, sketch, name, x, y, fingers, finger, length, nets):
+        self.device = sketch.device(name, "nmos", x, y, w=f"{snap(finger * fingers):g}u", l=f"{length}u",
+                                    ng=str(fingers))
+        self.strip_nets, self.gate_nets = nets
+        strips = sorted(self.device.strips, key=lambda b: b.left)
+        gates = sorted(self.device.gates, key=lambda b: b.left)
+        if len(strips) != len(self.strip_nets) or len(gates) != len(self.gate_nets):
+            raise DrawError(f"{name}: the kit drew {len(strips)} strips and {len(gates)} gates, "
+                                 f"not {len(self.strip_nets)} and {len(self.gate_nets)}")
+        self.strips, self.gates = strips, gates
+        self.bottom, self.top = self.device.activ.bottom, self.device.activ.top
+
+    def strips_of(self, net):
+        return [s for s, n in zip(self.strips, self.strip_nets) if n == net]
+
+    def gates_of(self, net):
+        return [g for g, n in zip(self.gates, self.gate_nets) if n == net]

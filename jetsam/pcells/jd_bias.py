@@ -1,7 +1,5 @@
 """Tail-bias reference generator"""
 
-import klayout.db as db
-
 from jetsam import template, units
 from jetsam.pcells import draw
 from jetsam.pcells.jd_cml_latch import PITCH_TAIL, TAIL_Y
@@ -41,17 +39,12 @@ def build(sketch, params):
     draw.outline(sketch, width)
 
     # diode between two dummies, at the tail row's height, so that it sees what a tail finger sees
-    span = 3 * PITCH_TAIL + 0.30
-    x = draw.snap((width - span) / 2)
-    row = sketch.device("diode", "nmos", x, TAIL_Y, w=f"{draw.snap(3 * sizes['wdiode']):g}u",
-                        l=f"{sizes['ldiode']}u", ng="3")
-    strips = sorted(row.strips, key=lambda b: b.left)
-    gates = sorted(row.gates, key=lambda b: b.left)
-    if len(strips) != 4 or len(gates) != 3:
-        raise draw.DrawError(f"the kit drew {len(strips)} strips and {len(gates)} gates for the diode row")
-    outer_left, source, drain, outer_right = strips
-    dummy_left, gate, dummy_right = gates
-    top, bottom = row.activ.top, row.activ.bottom
+    x = draw.snap((width - draw.row_span(3, PITCH_TAIL)) / 2)
+    nets = (["VSS", "VSS", "IREF", "IREF"], ["VSS", "IREF", "IREF"])
+    row = draw.Row(sketch, "diode", x, TAIL_Y, 3, sizes["wdiode"], sizes["ldiode"], nets)
+    outer_left, source, drain, outer_right = row.strips
+    dummy_left, gate, dummy_right = row.gates
+    top, bottom = row.top, row.bottom
 
     # source and the left dummy to VSS below the row
     tie_y = bottom - 0.33

@@ -165,28 +165,6 @@ def tail_nets(count):
     return [active[0]] + active + [active[-1]], [active[0]] + gates + [active[-1]]
 
 
-class Row:
-    """A row of fingers from one kit PCell, its strips and gates named by net"""
-
-    def __init__(self, sketch, name, x, y, fingers, finger, length, nets):
-        self.device = sketch.device(name, "nmos", x, y, w=f"{draw.snap(finger * fingers):g}u", l=f"{length}u",
-                                    ng=str(fingers))
-        self.strip_nets, self.gate_nets = nets
-        strips = sorted(self.device.strips, key=lambda b: b.left)
-        gates = sorted(self.device.gates, key=lambda b: b.left)
-        if len(strips) != len(self.strip_nets) or len(gates) != len(self.gate_nets):
-            raise draw.DrawError(f"{name}: the kit drew {len(strips)} strips and {len(gates)} gates, "
-                                 f"not {len(self.strip_nets)} and {len(self.gate_nets)}")
-        self.strips, self.gates = strips, gates
-        self.bottom, self.top = self.device.activ.bottom, self.device.activ.top
-
-    def strips_of(self, net):
-        return [s for s, n in zip(self.strips, self.strip_nets) if n == net]
-
-    def gates_of(self, net):
-        return [g for g, n in zip(self.gates[1:-1], self.gate_nets[1:-1]) if n == net]
-
-
 def centre(box):
     return (box.left + box.right) / 2
 
@@ -286,8 +264,8 @@ def build(sketch, params):
     data_fingers = 4 * count + 2 * pad
     clock_fingers = 2 * sizes["ng_clock"] + 2 * pad
     tail_fingers = tail_count + 2
-    data_span = round(data_fingers * PITCH_PAIR + 0.30, 3)
-    tail_span = round(tail_fingers * PITCH_TAIL + 0.30, 3)
+    data_span = draw.row_span(data_fingers, PITCH_PAIR)
+    tail_span = draw.row_span(tail_fingers, PITCH_TAIL)
     if clock_fingers != data_fingers:
         raise draw.DrawError("the clock row must match the data row finger for finger")
 
@@ -327,10 +305,10 @@ def build(sketch, params):
     # place the rows, centred on the axis
     x_data = draw.snap(axis - data_span / 2)
     x_tail = draw.snap(axis - tail_span / 2)
-    data = Row(sketch, "data", x_data, data_y, data_fingers, finger, PAIR_LENGTH, data_nets(count, pad))
-    clock = Row(sketch, "clock", x_data, clock_y, clock_fingers, clock_finger, PAIR_LENGTH,
+    data = draw.Row(sketch, "data", x_data, data_y, data_fingers, finger, PAIR_LENGTH, data_nets(count, pad))
+    clock = draw.Row(sketch, "clock", x_data, clock_y, clock_fingers, clock_finger, PAIR_LENGTH,
                 clock_nets(sizes["ng_clock"], pad))
-    tail = Row(sketch, "tail", x_tail, tail_y, tail_fingers, TAIL_FINGER, TAIL_LENGTH, tail_nets(tail_count))
+    tail = draw.Row(sketch, "tail", x_tail, tail_y, tail_fingers, TAIL_FINGER, TAIL_LENGTH, tail_nets(tail_count))
     left_end, right_end = data.strips[0], data.strips[-1]
     x_s2 = (draw.snap(left_end.left - s2_offset), draw.snap(right_end.right + s2_offset))
     x_riser = (draw.snap(x_data - riser_offset), draw.snap(x_data + data.device.activ.width() + riser_offset))
