@@ -19,12 +19,12 @@ Findings of the first review
      - high
      - With 2 µm switching pairs the kit's sg13_lv_nmos needs 0.82 V (tt) and 0.87 V (ss) of gate-source voltage at 200 µA, so at ss the tail node falls to about 0.09 V, the tail carries about 118 µA and the swing is about 142 mV.
      - jd_cml_latch_x1 is drawn with 12 µm pairs (six 2 µm fingers) under a 1:10 tail mirror of 2 µm by 0.5 µm fingers. The tail node is budgeted at 0.27 V or more.
-     - Run check-jd_cml_latch_x1-20261220-db85690 (``python -m jetsam.check jd_cml_latch_x1``, extracted netlist): latch_x1_itail is 190.3 µA at tt and 177.0 µA at ss, latch_x1_swing 315 and 317 mV, the tail node 0.351 V at tt and 0.240 V at ss, and the stack headroom 3.6 mV at tt and -16 mV at ss. The rows hold, but the tail node missed the 0.27 V budget at ss and the clock pair sat at the edge of saturation. The redrawn latch (section The latch redraw below) meets the tail-node budget with a 24 µm clock pair, 0.2845 V at ss in a two-latch divider (run check-jd_cml_latch_x1-20261220-bef12bf), and the clock pair's saturation stays open in signoff/pending (brief:budget:latch-stack-ss). Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 showed the failing case itself: 112 µA and a 0.087 V tail node at ss with 2 µm pairs. After the redraw, whose clock pair has twice the fingers of a switching device, the same set carries 141 µA with a 0.125 V tail node at ss and still misses latch_x1_itail (run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-bef12bf). The datasheet of jd_cml_latch_x1 tables the library cell and this set from the runs at commit bef12bf. bias_itail holds at 185.1 µA (tt) and 184.3 µA (ss), run check-jd_bias-20261220-db85690.
+     - Run check-jd_cml_latch_x1-20261220-db85690 (``python -m jetsam.check jd_cml_latch_x1``, extracted netlist): latch_x1_itail is 190.3 µA at tt and 177.0 µA at ss, latch_x1_swing 315 and 317 mV, the tail node 0.351 V at tt and 0.240 V at ss, and the stack headroom 3.6 mV at tt and -16 mV at ss. The rows hold, but the tail node missed the 0.27 V budget at ss and the clock pair sat at the edge of saturation. The redrawn latch (section The latch redraw below) meets the tail-node budget with a 24 µm clock pair, 0.2845 V at ss in a two-latch divider (run check-jd_cml_latch_x1-20261220-a8aa49e), and the clock pair's saturation stays open in signoff/pending (brief:budget:latch-stack-ss). Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 showed the failing case itself: 112 µA and a 0.087 V tail node at ss with 2 µm pairs. After the redraw, whose clock pair has twice the fingers of a switching device, the same set carries 141 µA with a 0.125 V tail node at ss and still misses latch_x1_itail (run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-a8aa49e). The datasheet of jd_cml_latch_x1 tables the library cell and this set from the runs at commit a8aa49e. bias_itail holds at 185.1 µA (tt) and 184.3 µA (ss), run check-jd_bias-20261220-db85690.
    * - DR2
      - high
      - CmlLatch(itail="200u", rload="3k") swings 600 mV, not 300 mV, and a halved tail mirror then still gives about 300 mV. With 2 µm pairs the pair gain at ss is below 1, so the hold pair cannot regenerate.
      - x1 cells use 1.5 kΩ loads and pairs of at least 8 µm. The swing minimum of 200 mV lies between the faulted and the clean value at ss. The example parameter set still builds a cell.
-     - The planted fault tail_mirror_halved draws and netlists 1 µm tail fingers, and ``signoff run signoff/jetsam.toml`` at commit de0fb79 catches it by latch_x1_swing at 144.9 mV (tt) and 145.3 mV (ss), against 315 and 317 mV for the clean cell (run check-jd_cml_latch_x1-20261220-db85690). The logic check holds the clean latch's state at ss. The example parameter set builds. Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 showed the narrow pair losing its state at ss in the logic check (11 of 48 steps differ) with a 112 µA tail; with the redrawn latch's 4 µm clock pair it keeps its state, carries 141 µA and swings 395 mV settled at ss (run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-bef12bf). tests/test_crosscheck.py compares the swing with itail x rload and the tail with 10 x IREF on a real run at tt and ss, and tests/test_measure.py holds the swing reading to a synthetic waveform with a common 40 mV kick in both edge orders.
+     - The planted fault tail_mirror_halved draws and netlists 1 µm tail fingers, and ``signoff run signoff/jetsam.toml`` at commit de0fb79 catches it by latch_x1_swing at 144.9 mV (tt) and 145.3 mV (ss), against 315 and 317 mV for the clean cell (run check-jd_cml_latch_x1-20261220-db85690). The logic check holds the clean latch's state at ss. The example parameter set builds. Run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-db85690 showed the narrow pair losing its state at ss in the logic check (11 of 48 steps differ) with a 112 µA tail; with the redrawn latch's 4 µm clock pair it keeps its state, carries 141 µA and swings 395 mV settled at ss (run check-jd_cml_latch_x1-itail200u-rload3k-w2.0-20261220-a8aa49e). tests/test_crosscheck.py compares the swing with itail x rload and the tail with 10 x IREF on a real run at tt and ss, and tests/test_measure.py holds the swing reading to a synthetic waveform with a common 40 mV kick in both edge orders.
    * - DR3
      - high
      - Nothing turned the Schmitt trigger's single-ended output into the differential input of the buffer; tying AN to a fixed level collapses the tail for half of each cycle.
@@ -168,7 +168,7 @@ The latch bench after extraction gave three findings beyond the rows. Each is op
      - Run
      - Status
    * - M1
-     - The swing reading, half the peak-to-peak of V(Q) - V(QN) per output half-period, cancels the common kick but not the data input's feedthrough while the latch holds. It reads 315 mV at tt and 317 mV at ss against a settled 279 and 281 mV (322 and 329 mV against 284 and 286 mV after the redraw, run check-jd_cml_latch_x1-20261220-bef12bf). The swing row still separates the clean cell from the halved tail (145 mV) by a wide margin.
+     - The swing reading, half the peak-to-peak of V(Q) - V(QN) per output half-period, cancels the common kick but not the data input's feedthrough while the latch holds. It reads 315 mV at tt and 317 mV at ss against a settled 279 and 281 mV (322 and 329 mV against 284 and 286 mV after the redraw, run check-jd_cml_latch_x1-20261220-a8aa49e). The swing row still separates the clean cell from the halved tail (145 mV) by a wide margin.
      - check-jd_cml_latch_x1-20261220-db85690
      - Open, brief:case:swing-data-feedthrough. The datasheet gives both readings.
    * - M2
@@ -197,24 +197,24 @@ The first layout of jd_cml_latch_x1 passed DRC, LVS and its logic check, but it 
      - LVS of the library cell in every ``signoff run`` (the dummies have all terminals on one net, which signoff drops as shorted dummies), and tests/test_cell.py, which runs signoff's DRC and LVS on five parameter sets that stress the floorplan (the narrowest pair, the narrow example, two fingers a device, an odd tail and a one-finger tail). All fifteen sets tried by hand were clean.
    * - L2
      - Q and QN are each other's image turned half a turn about the centre of the data row. Each collects its drains and hold gates on a Metal1 bar on its own side of the row, held back from the other output's drain strips, and reaches its load through a riser at its own end. The Q and QN pins are on adjacent tracks, one over each bar, so that they never run side by side.
-     - ``make wiring`` in the test command holds the CI build to the matching rule (at most 2% apart, at most 1 fF between), and tests/test_netcap.py and tests/test_check.py hold jetsam.netcap and the record to hand-made netlists. Run check-jd_cml_latch_x1-20261220-bef12bf: Q 8.052 fF and QN 8.129 fF, 0.96% apart, 0.756 fF between them.
+     - ``make wiring`` in the test command holds the CI build to the matching rule (at most 2% apart, at most 1 fF between), and tests/test_netcap.py and tests/test_check.py hold jetsam.netcap and the record to hand-made netlists. Run check-jd_cml_latch_x1-20261220-a8aa49e: Q 8.052 fF and QN 8.129 fF, 0.96% apart, 0.756 fF between them.
    * - L3
      - Every branch that carries tail current changes layer through at least two Via1: each source strip has its own Via1 onto its row's track, the S2 tracks meet at two risers, one at each end, and each output bar ends in a via pair. The S1 end strips run straight from row to row on Metal1.
      - The generator draws it for every parameter set; no check measures it.
    * - L4
      - The bias diode of jd_bias is the middle finger of a three-finger row at the tail row's height and finger pitch, between two tied-off dummies, so that it sees the diffusion and poly of an inner tail finger. Its gate is contacted above the row, where a tail finger's is contacted below.
-     - bias_itail 185.1 µA at tt and 184.3 µA at ss (run check-jd_bias-20261220-bef12bf), as before the redraw.
+     - bias_itail 185.1 µA at tt and 184.3 µA at ss (run check-jd_bias-20261220-a8aa49e), as before the redraw.
    * - L5
      - A pair finger must hold the S1 and S2 tracks of its row, so w starts at 0.75 µm instead of 0.3 µm.
      - tests/test_cell.py, with 0.75 µm built and 0.745 µm refused.
    * - L6
      - The clock pair has twice the fingers of one switching device, 24 µm for the library cell, to lift the tail node at ss (the levers are below).
-     - Run check-jd_cml_latch_x1-20261220-bef12bf: in the divider the tail node averages 0.2845 V at ss and reads 0.286 V settled, and the budget is judged by jetsam.check. Its least value is 0.245 V, open as brief:case:latch-tail-dip-ss.
+     - Run check-jd_cml_latch_x1-20261220-a8aa49e: in the divider the tail node averages 0.2845 V at ss and reads 0.286 V settled, and the budget is judged by jetsam.check. Its least value is 0.245 V, open as brief:case:latch-tail-dip-ss.
    * - L7
      - The redraw costs delay, 131 ps at tt and 145 ps at ss against 110 and 122 ps. About 10 ps is the 24 µm clock pair (101.2 against 90.8 ps in ``signoff sim signoff/jetsam.toml latch_x1 --schematic --corner tt`` at commits a790453 and 64e149c). The extracted deck of ``signoff sim signoff/jetsam.toml latch_x1 --corner tt`` at commit eab74f4 gives 131.4 ps, and 125.4 ps in a hand ngspice run with its S1 and S2 capacitors scaled to 55%, about the first layout's 6 fF, so about 6 ps is the wiring of the source tracks.
      - Open, brief:case:latch-delay-after-redraw. The divider still divides at 2.5 GHz at both corners with more swing than before.
 
-Before and after, on the netlist that ``signoff extract`` writes. The lone-latch figures come from runs check-jd_cml_latch_x1-20261220-db85690 (before) and check-jd_cml_latch_x1-20261220-bef12bf (after). The divider figures before come from ``signoff sim signoff/jetsam.toml latch_x1_div2 --corner tt,ss`` on the tree of commit 64e149c with benches/latch_x1_div2.sp and jetsam/measure.py of commit eab74f4 added, and after from run check-jd_cml_latch_x1-20261220-bef12bf. The wiring before is jetsam.netcap on the netlist of run check-jd_cml_latch_x1-20261220-db85690.
+Before and after, on the netlist that ``signoff extract`` writes. The lone-latch figures come from runs check-jd_cml_latch_x1-20261220-db85690 (before) and check-jd_cml_latch_x1-20261220-a8aa49e (after). The divider figures before come from ``signoff sim signoff/jetsam.toml latch_x1_div2 --corner tt,ss`` on the tree of commit 64e149c with benches/latch_x1_div2.sp and jetsam/measure.py of commit eab74f4 added, and after from run check-jd_cml_latch_x1-20261220-a8aa49e. The wiring before is jetsam.netcap on the netlist of run check-jd_cml_latch_x1-20261220-db85690.
 
 .. list-table::
    :header-rows: 1
