@@ -1,6 +1,7 @@
 """Cross-check tests"""
 
 import json
+import math
 import re
 import subprocess
 import sys
@@ -106,6 +107,32 @@ def test_delay_slower_edges_apart_fail(spread, order):
     pair = (spread_edges, (110.0, 110.0)) if spread == "differential" else ((110.0, 110.0), spread_edges)
     print(f"{spread} edges {spread_edges} ps against 110 ps on both edges")
     assert judged(crosscheck.delay_two_ways, latch_figures(**edges(*pair))) == ["PASS", "FAIL"]
+
+
+# figures that cannot be compared, on either side
+
+UNCOMPARABLE = {"negative": -110.0, "zero": 0.0, "infinite": math.inf, "nan": math.nan}
+
+
+@pytest.mark.parametrize("side", ["first", "second"])
+@pytest.mark.parametrize("value", UNCOMPARABLE.values(), ids=UNCOMPARABLE.keys())
+def test_agree_refuses(value, side):
+    pair = (value, 110.0) if side == "first" else (110.0, value)
+    print(f"agree{pair}")
+    with pytest.raises(CrossCheckError, match="cannot compare"):
+        crosscheck.agree("delay", *pair, 0.10)
+
+
+@pytest.mark.parametrize("negated", ["differential", "side"])
+def test_negative_delay_is_refused(negated):
+    differential, side = (100.0, 120.0), (100.0, 120.0)
+    if negated == "differential":
+        differential = (-100.0, -120.0)
+    else:
+        side = (-100.0, -120.0)
+    print(f"{negated} edges negated: differential {differential} ps, side {side} ps")
+    with pytest.raises(CrossCheckError, match="cannot compare"):
+        crosscheck.delay_two_ways(latch_figures(**edges(differential, side)))
 
 
 @pytest.mark.parametrize("order", ORDERS)

@@ -73,6 +73,24 @@ def clock(edges, period):
     return ck, ckn
 
 
+class SettlingClock:
+    """One side of a clock that settles towards each new level with one time constant, in its periodic steady
+    state, with the differential crossing rising at each edge"""
+
+    def __init__(self, edges, period, tau, sign):
+        self.period, self.tau, self.sign = period, tau, sign
+        self.peak = math.tanh(period / (4 * tau))
+        self.first = edges[0] - tau * math.log(1 + self.peak)
+        self.knots = sorted(edge - tau * math.log(1 + self.peak) + half
+                            for edge in edges for half in (0, period / 2))
+
+    def __call__(self, t):
+        k = math.floor((t - self.first) / (self.period / 2))
+        since = t - self.first - k * self.period / 2
+        settled = (-1) ** k * (1 - (1 + self.peak) * math.exp(-since / self.tau))
+        return (CK_LOW + CK_HIGH) / 2 + self.sign * (CK_HIGH - CK_LOW) / 2 * settled
+
+
 class Latch:
     """The latch_x1 waveforms by construction: the output toggles after every rising clock edge, its differential
     crossing rise or fall after the edge, and each figure is known; open to edits before table() samples it"""
@@ -84,6 +102,7 @@ class Latch:
         self.amplitude = lambda level: SWING  # half peak-to-peak of V(Q) - V(QN) while the output holds level
         self.kick = 0.0                       # common jump of Q and QN at every clock crossing, decaying
         self.q_stuck = False                  # Q held at the common mode while QN still switches
+        self.clock_tau = None                 # V(CK) and V(CKN) settle with this time constant, with no skew
 
     def sign(self, level):
         """+1 where V(Q) - V(QN) is high while the output holds level; level k ends after edge k"""
@@ -93,7 +112,10 @@ class Latch:
         return self.rise if self.sign(k + 1) > 0 else self.fall
 
     def table(self):
-        ck, ckn = clock(self.edges, PERIOD)
+        if self.clock_tau is None:
+            ck, ckn = clock(self.edges, PERIOD)
+        else:
+            ck, ckn = (SettlingClock(self.edges, PERIOD, self.clock_tau, sign) for sign in (1, -1))
         crossings = [edge + self.delay(k) for k, edge in enumerate(self.edges)]
         diff = [self.sign(level) * self.amplitude(level) for level in range(len(self.edges) + 1)]
         q = Wave([t - SKEW_Q / 2 for t in crossings], [CM + x / 2 for x in diff], RAMP_Q)
@@ -114,11 +136,13 @@ class Latch:
                    "v(q)": (lambda t: CM + kick(t)) if self.q_stuck else (lambda t: q(t) + kick(t)),
                    "v(qn)": lambda t: qn(t) + kick(t)}
         knots = ck.knots + ckn.knots + q.knots + qn.knots + kicks + [at + KICK_RISE for at in kicks]
-        return sample(signals, knots, 0.0, self.end, self.step if not self.kick else 1 * PS)
+        fine = self.kick or self.clock_tau is not None
+        return sample(signals, knots, 0.0, self.end, 1 * PS if fine else self.step)
 
     def expected(self):
         """The figures by construction, for a clean output of constant swing"""
-        side_rise, side_fall = (delay - SKEW_Q / 2 + SKEW_CK / 2 for delay in (self.rise, self.fall))
+        skew = SKEW_CK if self.clock_tau is None else 0.0
+        side_rise, side_fall = (delay - SKEW_Q / 2 + skew / 2 for delay in (self.rise, self.fall))
         return {"swing_mv": SWING / MV, "clk_q_ps": max(self.rise, self.fall) / PS,
                 "clk_q_rise_ps": self.rise / PS, "clk_q_fall_ps": self.fall / PS,
                 "clk_q_side_ps": max(side_rise, side_fall) / PS,
@@ -212,6 +236,33 @@ def test_least_swing_is_reported(smaller):
     assert figures["swing_mv"] == pytest.approx(small / MV, abs=0.5)
 
 
+ORDERS = {"rise slower": (45 * PS, 30 * PS), "fall slower": (30 * PS, 45 * PS)}
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_settling_clock_midpoint(order):
+    # The side method samples V(CK) a quarter period after each of its edges, where a clock that settles with one
+    # time constant stands equally far from both levels, so its midpoint is exact.
+    latch = Latch(*ORDERS[order])
+    latch.clock_tau = 100 * PS
+    table = latch.table()
+    ck = table["v(ck)"]
+    print(f"clock settling with 100 ps, {order}: V(CK) from {min(ck):.4f} to {max(ck):.4f} V")
+    figures = measure.latch_x1(table)
+    assert_figures(figures, latch.expected())
+
+
+# A delay near the redrawn latch's clock-to-output puts the output mid-switch a tenth of a period after each edge.
+SLOW = {"rise slower": (130 * PS, 110 * PS), "fall slower": (110 * PS, 130 * PS)}
+
+
+@pytest.mark.parametrize("order", SLOW)
+def test_side_delay_of_a_slow_output(order):
+    latch = Latch(*SLOW[order])
+    print(f"clock to output {SLOW[order][0] / PS:.0f} ps rising and {SLOW[order][1] / PS:.0f} ps falling")
+    assert_figures(measure.latch_x1(latch.table()), latch.expected())
+
+
 # limits
 
 @pytest.mark.parametrize("shift, edges", [(-1 * PS, 3), (1 * PS, 2)], ids=["3 edges", "2 edges"])
@@ -263,6 +314,31 @@ def test_reference_crossing_within_half_a_period(offset):
     else:
         with pytest.raises(MeasureError, match="the reference does not cross 0 near the edge at 1e-09 s"):
             measure.edge_delays(*arguments)
+
+
+# samples on an uneven grid that does not start at zero, one segment rising and one falling
+GRID = [1 * NS, 2 * NS, 4 * NS]
+LEVELS = [0.2, 0.6, -0.2]
+
+
+@pytest.mark.parametrize("when, expected", [
+    pytest.param(1 * NS, 0.2, id="first sample"),
+    pytest.param(1.25 * NS, 0.3, id="rising segment"),
+    pytest.param(2 * NS, 0.6, id="middle sample"),
+    pytest.param(2.5 * NS, 0.4, id="falling segment"),
+    pytest.param(3.5 * NS, 0.0, id="late in the falling segment"),
+    pytest.param(4 * NS, -0.2, id="last sample"),
+])
+def test_value_between_samples(when, expected):
+    value = measure.value_at(GRID, LEVELS, when)
+    print(f"at {when / NS:.2f} ns: {value:.6f} V, by construction {expected} V")
+    assert value == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("when", [1 * NS - 1 * PS, 4 * NS + 1 * PS], ids=["just before", "just after"])
+def test_value_outside_the_waveform_fails(when):
+    with pytest.raises(MeasureError, match="lies outside the waveform"):
+        measure.value_at(GRID, LEVELS, when)
 
 
 @pytest.mark.parametrize("values, found", [

@@ -64,6 +64,34 @@ def test_hand_table_largest_first(capsys):
     assert "45.45" in out
 
 
+# pair rows in both orders
+
+PAIR_ROWS = {"A:B": ("A:B", 4.0, 2.75), "B:A": ("B:A", 2.75, 4.0)}
+
+
+@pytest.mark.parametrize("pair", PAIR_ROWS)
+def test_pair_table_columns(capsys, pair):
+    name, first, second = PAIR_ROWS[pair]
+    status, out, _ = run(capsys, HAND, "--pair", pair)
+    assert status == 0
+    rows = [line.split() for line in out.splitlines() if line.startswith(f"{name} ")]
+    assert len(rows) == 1
+    assert rows[0][1:] == [f"{first:.3f}", f"{second:.3f}", "45.45", "1.000"]
+
+
+@pytest.mark.parametrize("pair", PAIR_ROWS)
+def test_report_pair_totals(pair):
+    name, first, second = PAIR_ROWS[pair]
+    found = netcap.report(HAND, {"pair": [pair]})
+    print(found["pairs"])
+    assert [row["pair"] for row in found["pairs"]] == [name]
+    row = found["pairs"][0]
+    assert row["first_fF"] == pytest.approx(first, abs=TOLERANCE_FF)
+    assert row["second_fF"] == pytest.approx(second, abs=TOLERANCE_FF)
+    assert row["mismatch_pct"] == pytest.approx(100 * 1.25 / 2.75, abs=TOLERANCE_FF)
+    assert row["coupling_fF"] == pytest.approx(1.0, abs=TOLERANCE_FF)
+
+
 @pytest.mark.parametrize("text, farads", [
     ("3.2811e-16", Fraction(32811, 10**20)),
     ("0.25f", Fraction(1, 4 * 10**15)),
@@ -109,6 +137,40 @@ def test_coupling_limit(tmp_path, capsys, value, verdict, status):
     got, out, _ = run(capsys, path, "--pair", "A:B", "--coupling-max", "B:A:0.5")
     assert got == status
     assert f"{verdict} coupling B:A" in out
+
+
+# each limit judged against its own figure, one passing and the other failing
+
+# capacitors of A and B, mismatch and coupling, and their verdicts against 2% and 0.5 fF
+KINDS = {
+    "coupling fails": (("C1 A VSS 1e-15", "C2 B VSS 1e-15", "C3 A B 0.8e-15"), 0.0, 0.8, "PASS", "FAIL"),
+    "mismatch fails": (("C1 A VSS 1.5e-15", "C2 B VSS 1e-15", "C3 A B 0.1e-15"), 100 * 0.5 / 1.1, 0.1,
+                       "FAIL", "PASS"),
+}
+KIND_RULES = {"pair": ["A:B"], "mismatch_max": ["A:B:2"], "coupling_max": ["A:B:0.5"]}
+
+
+@pytest.mark.parametrize("case", KINDS)
+def test_report_judges_each_kind_by_its_own_figure(tmp_path, case):
+    capacitors, mismatch_pct, coupling_ff, mismatch_verdict, coupling_verdict = KINDS[case]
+    found = netcap.report(cell(tmp_path, *capacitors), KIND_RULES)
+    for limit in found["limits"]:
+        print(limit)
+    assert [(limit["kind"], limit["verdict"]) for limit in found["limits"]] == [
+        ("mismatch", mismatch_verdict), ("coupling", coupling_verdict)]
+    assert [limit["limit"] for limit in found["limits"]] == [2.0, 0.5]
+    assert found["limits"][0]["value"] == pytest.approx(mismatch_pct, abs=TOLERANCE_FF)
+    assert found["limits"][1]["value"] == pytest.approx(coupling_ff, abs=TOLERANCE_FF)
+
+
+@pytest.mark.parametrize("case", KINDS)
+def test_command_judges_each_kind_by_its_own_figure(tmp_path, capsys, case):
+    capacitors, mismatch_pct, coupling_ff, mismatch_verdict, coupling_verdict = KINDS[case]
+    status, out, _ = run(capsys, cell(tmp_path, *capacitors), "--pair", "A:B",
+                         "--mismatch-max", "A:B:2", "--coupling-max", "A:B:0.5")
+    assert status == 1
+    assert f"{mismatch_verdict} mismatch A:B: {mismatch_pct:.6g}% (at most 2%)" in out
+    assert f"{coupling_verdict} coupling A:B: {coupling_ff:.6g} fF (at most 0.5 fF)" in out
 
 
 # the command line end to end
