@@ -152,7 +152,7 @@ The first two cells were tried as a new user would, on a clean clone, and read f
      - The README's template section says that a slice is placed as a macro with a halo and never inside the kit's rows. The routed block's proof of it stands under brief:block:refdiv.
      - Not yet covered by a run: the routed refdiv block is not built.
 
-Note that the architecture's fault table expects the bias line moved onto the VDD rail to fail the template check. With every view built from the faulted source, the LEF writer refuses the cell first, so the template check never sees it. The finding stands in signoff/pending as brief:fault:bias_on_vdd_rail-catcher.
+Note that the architecture's fault table first expected the bias line moved onto the VDD rail to fail the template check. With every view built from the faulted source, the LEF writer refuses the cell first, so the template check never sees it. The table now accepts the build's refusal for that patch, and the patch bias_track_one_track_up shows the template check's bias rule failing (finding SL6 of the Design review of the architecture, section Review of the redrawn latch and the refdiv slice), so the finding is closed.
 
 Measured tables of the first cells
 ----------------------------------
