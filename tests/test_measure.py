@@ -80,9 +80,9 @@ class SettlingClock:
     def __init__(self, edges, period, tau, sign):
         self.period, self.tau, self.sign = period, tau, sign
         self.peak = math.tanh(period / (4 * tau))
-        self.first = edges[0] - tau * math.log(1 + self.peak)
-        self.knots = sorted(edge - tau * math.log(1 + self.peak) + half
-                            for edge in edges for half in (0, period / 2))
+        lag = tau * math.log(1 + self.peak)
+        self.first = edges[0] - lag
+        self.knots = sorted(edge - lag + half for edge in edges for half in (0, period / 2))
 
     def __call__(self, t):
         k = math.floor((t - self.first) / (self.period / 2))
