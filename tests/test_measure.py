@@ -166,8 +166,11 @@ def assert_figures(figures, expected):
 
 # figures of clean and disturbed waveforms
 
+ORDERS = {"rise slower": (45 * PS, 30 * PS), "fall slower": (30 * PS, 45 * PS)}
+
+
 @pytest.mark.parametrize("q_high", [True, False], ids=["q high first", "q low first"])
-@pytest.mark.parametrize("rise, fall", [(45 * PS, 30 * PS), (30 * PS, 45 * PS)], ids=["rise slower", "fall slower"])
+@pytest.mark.parametrize("rise, fall", ORDERS.values(), ids=ORDERS.keys())
 def test_clean_waveform_from_a_table(tmp_path, rise, fall, q_high):
     latch = Latch(rise, fall, q_high)
     print(f"clean: rise {rise / PS:.0f} ps, fall {fall / PS:.0f} ps, Q {'high' if q_high else 'low'} first")
@@ -234,9 +237,6 @@ def test_least_swing_is_reported(smaller):
     figures = measure.latch_x1(latch.table())
     print(f"smaller swing {smaller}: {figures['swing_mv']:.3f} mV")
     assert figures["swing_mv"] == pytest.approx(small / MV, abs=0.5)
-
-
-ORDERS = {"rise slower": (45 * PS, 30 * PS), "fall slower": (30 * PS, 45 * PS)}
 
 
 @pytest.mark.parametrize("order", ORDERS)
