@@ -1,6 +1,6 @@
 """jetsam-divider CML and Schmitt-trigger cells for IHP SG13G2"""
 
-__all__ = ["Bias", "CmlLatch"]
+__all__ = ["Bias", "CmlLatch", "S2d", "CmlBuf", "Cml2Cmos"]
 
 
 def __getattr__(name):

@@ -195,7 +195,25 @@ class CmlLatch(BuiltCell):
     pcell = "CmlLatch"
 
 
-CONSTRUCTORS = {constructor.pcell: constructor for constructor in (Bias, CmlLatch)}
+class S2d(BuiltCell):
+    """jd_s2d, single-ended full swing to complementary full swing"""
+
+    pcell = "S2d"
+
+
+class CmlBuf(BuiltCell):
+    """jd_cml_buf_x1 and its variants, the CML buffer with a clock-level output"""
+
+    pcell = "CmlBuf"
+
+
+class Cml2Cmos(BuiltCell):
+    """jd_cml2cmos and its variants, the CML to CMOS converter"""
+
+    pcell = "Cml2Cmos"
+
+
+CONSTRUCTORS = {constructor.pcell: constructor for constructor in (Bias, CmlLatch, S2d, CmlBuf, Cml2Cmos)}
 
 
 def build(cell_name, params=None, name=None, build_dir=None, views=VIEWS):
@@ -227,12 +245,13 @@ def main(argv=None):
     parser.add_argument("--rload", help="load resistance, for example 1.5k")
     parser.add_argument("--w", help="switching-pair width per device in um, for example 12.0")
     parser.add_argument("--rfilter", help="bias filter resistance, for example 4k")
+    parser.add_argument("--rcm", help="common-mode resistance of a buffer or converter, for example 600")
     parser.add_argument("--name", help="name of the built cell, for a parameter set other than the library's")
     parser.add_argument("--build", help="build folder (default build/)")
     parser.add_argument("--views", default=",".join(VIEWS), help="views to write, from gds,cdl,lef (default all)")
     args = parser.parse_args(argv)
 
-    params = {key: getattr(args, key) for key in ("itail", "rload", "w", "rfilter") if getattr(args, key) is not None}
+    params = {key: getattr(args, key) for key in ("itail", "rload", "w", "rfilter", "rcm") if getattr(args, key) is not None}
     try:
         build(args.cell, params, args.name, args.build, tuple(args.views.split(",")))
     except (BuildError, units.ParameterError, kit.KitError, lef.LefError) as error:

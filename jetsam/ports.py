@@ -10,6 +10,11 @@ PORTS = {
     "jd_cml_latch_x1": (("D", "INPUT", "SIGNAL"), ("DN", "INPUT", "SIGNAL"), ("CK", "INPUT", "SIGNAL"),
                         ("CKN", "INPUT", "SIGNAL"), ("Q", "OUTPUT", "SIGNAL"), ("QN", "OUTPUT", "SIGNAL"),
                         ("VBN", "INPUT", "ANALOG")) + SUPPLIES,
+    "jd_s2d": (("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("YN", "OUTPUT", "SIGNAL")) + SUPPLIES,
+    "jd_cml_buf_x1": (("A", "INPUT", "SIGNAL"), ("AN", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
+                      ("YN", "OUTPUT", "SIGNAL"), ("VBN", "INPUT", "ANALOG")) + SUPPLIES,
+    "jd_cml2cmos": (("A", "INPUT", "SIGNAL"), ("AN", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
+                    ("VBN", "INPUT", "ANALOG")) + SUPPLIES,
 }
 
 

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from jetsam import kit, template
-from jetsam.pcells import draw, jd_bias, jd_cml_latch
+from jetsam.pcells import draw, jd_bias, jd_cml2cmos, jd_cml_buf, jd_cml_latch, jd_s2d
 
 LIBRARY = "JETSAM"
 
@@ -55,13 +55,37 @@ class CmlLatchPCell(_Generator):
              ("w", "Switching-pair width per device in um", "12.0"))
 
 
+class S2dPCell(_Generator):
+    pcell = "S2d"
+    generator = jd_s2d
+    names = (("w", "Output inverter nmos width in um", "2.0"),)
+
+
+class CmlBufPCell(_Generator):
+    pcell = "CmlBuf"
+    generator = jd_cml_buf
+    names = (("itail", "Tail current", "200u"),
+             ("rload", "Load resistance", "1.5k"),
+             ("w", "Pair width per device in um", "12.0"),
+             ("rcm", "Common-mode resistance from VDD to the loads", "600"))
+
+
+class Cml2CmosPCell(_Generator):
+    pcell = "Cml2Cmos"
+    generator = jd_cml2cmos
+    names = (("itail", "Tail current of each stage", "100u"),
+             ("rload", "Level shifter load resistance", "3k"),
+             ("rcm", "Level shifter common-mode resistance", "1.5k"),
+             ("w", "Level shifter pair width per device in um", "8.0"))
+
+
 class JetsamLibrary(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "jetsam-divider CML and Schmitt-trigger cells for IHP SG13G2"
         self.layout().dbu = template.DBU
         self.layout().technology_name = kit.TECH
-        for declaration in (BiasPCell, CmlLatchPCell):
+        for declaration in (BiasPCell, CmlLatchPCell, S2dPCell, CmlBufPCell, Cml2CmosPCell):
             self.layout().register_pcell(declaration.pcell, declaration())
         self.register(LIBRARY)
 

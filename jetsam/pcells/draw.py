@@ -1,5 +1,6 @@
 """Drawing helpers shared by the JETSAM generators"""
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -71,6 +72,18 @@ class Device:
     @property
     def drains(self):
         return self.strips[1::2]
+
+
+def split_fingers(width, what, finger_max=2.0, finger_min=0.15):
+    """Fewest fingers of at most finger_max um that split width on the 5 nm grid; returns (count, finger)"""
+    count = max(1, math.ceil(width / finger_max - 1e-9))
+    while True:
+        finger = width / count
+        if finger < finger_min - 1e-9:
+            raise DrawError(f"{what} = {width} um cannot be split into fingers on the kit's 5 nm grid")
+        if abs(finger / template.GRID - round(finger / template.GRID)) < 1e-6:
+            return count, snap(finger)
+        count += 1
 
 
 def row_span(fingers, pitch):
