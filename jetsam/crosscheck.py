@@ -108,10 +108,88 @@ def delay_two_ways(figures):
                   max(differential), max(side), DELAY_SLOWER_AGREEMENT)]
 
 
+# A buffer's tail drain sits above the diode's, under a pair whose gates reach VDD, so its copy runs above 10 x IREF.
+TAIL_OVER_MIRROR_HIGH_DRAIN = (0.90, 1.10)
+
+# The buffer carries no data feedthrough, so its peak reading sits closer to itail x rload than a latch's.
+BUFFER_SWING_OVER_IR = (0.90, 1.10)
+# all of the tail current runs through the common-mode resistor whatever the input
+DROP_OVER_IR = (0.90, 1.10)
+# a periodic steady state gives every cycle the same figure, within the solver's time step
+ONE_CYCLE_PS = 1.0
+# the transient low and high levels against the DC sweep's, in % of VDD
+LEVEL_AGREEMENT_PCT = 2.0
+
+
+def buffer_swing_against_ir(figures):
+    current = figure(figures, "itail_ua") * 1e-6 * figure(figures, "rload_ohm") * 1e3
+    return [within("buffer swing against itail x rload", figure(figures, "swing_mv"), current, BUFFER_SWING_OVER_IR),
+            within("buffer settled swing against itail x rload", figure(figures, "swing_settled_mv"), current,
+                   SETTLED_OVER_IR)]
+
+
+def buffer_tail_against_mirror(figures):
+    return [within("buffer tail current against 10 x IREF", figure(figures, "itail_ua"), MIRROR_RATIO * IREF_UA,
+                   TAIL_OVER_MIRROR_HIGH_DRAIN)]
+
+
+def high_level_against_drop(figures):
+    drop = figure(figures, "vdd_v") - figure(figures, "high_v")
+    return [within("buffer high level below VDD against itail x rcm", drop,
+                   figure(figures, "itail_ua") * 1e-6 * figure(figures, "rcm_ohm"), DROP_OVER_IR)]
+
+
+def close(what, value, reference, tolerance, unit):
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        raise CrossCheckError(f"{what}: cannot compare {value!r} with {reference!r}")
+    apart = abs(value - reference)
+    verdict = "PASS" if apart <= tolerance else "FAIL"
+    return verdict, f"{what}: {value:.4g} and {reference:.4g} {unit}, {apart:.3g} apart (at most {tolerance:g})"
+
+
+def skew_two_ways(figures):
+    if figure(figures, "skew_ps") != max(figure(figures, "skew_rise_ps"), figure(figures, "skew_fall_ps")):
+        raise CrossCheckError("the reported skew is not the larger of its two edges")
+    return [close("skew on rising input edges, every cycle against one cycle by ngspice",
+                  figure(figures, "skew_rise_ps"), figure(figures, "skew_one_rise_ps"), ONE_CYCLE_PS, "ps"),
+            close("skew on falling input edges, every cycle against one cycle by ngspice",
+                  figure(figures, "skew_fall_ps"), figure(figures, "skew_one_fall_ps"), ONE_CYCLE_PS, "ps")]
+
+
+def levels_against_dc(figures):
+    return [close("converter low level, 1 GHz transient against the DC sweep", figure(figures, "vol_pct"),
+                  figure(figures, "vol_dc_pct"), LEVEL_AGREEMENT_PCT, "% of VDD"),
+            close("converter high level, 1 GHz transient against the DC sweep", figure(figures, "voh_pct"),
+                  figure(figures, "voh_dc_pct"), LEVEL_AGREEMENT_PCT, "% of VDD")]
+
+
+def converter_delay_two_ways(figures):
+    if figure(figures, "delay_ps") != max(figure(figures, "delay_rise_ps"), figure(figures, "delay_fall_ps")):
+        raise CrossCheckError("the reported delay is not the slower of its two edges")
+    return [close("converter delay, Y rising, every cycle against one cycle by ngspice",
+                  figure(figures, "delay_rise_ps"), figure(figures, "delay_one_rise_ps"), ONE_CYCLE_PS, "ps"),
+            close("converter delay, Y falling, every cycle against one cycle by ngspice",
+                  figure(figures, "delay_fall_ps"), figure(figures, "delay_one_fall_ps"), ONE_CYCLE_PS, "ps")]
+
+
+def division_by_count(figures):
+    divides = figure(figures, "divides")
+    clock, output = figure(figures, "clock_edges"), figure(figures, "output_edges")
+    if divides not in (0, 1) or clock < 8:
+        raise CrossCheckError(f"cannot judge a division from divides = {divides} over {clock:g} clock edges")
+    counted = abs(output - clock) <= 1
+    verdict = "PASS" if bool(divides) == counted else "FAIL"
+    return [(verdict, f"divide-by-two verdict {divides:g} against {output:g} output edges over {clock:g} clock periods")]
+
+
 CHECKS = {
     "bias": [tail_against_mirror],
     "latch_x1": [swing_against_ir, tail_against_mirror, delay_two_ways],
     "latch_x1_div2": [tail_against_mirror],
+    "buf_x1": [buffer_swing_against_ir, high_level_against_drop, buffer_tail_against_mirror],
+    "s2d": [skew_two_ways],
+    "cml2cmos": [levels_against_dc, converter_delay_two_ways],
+    "chain": [division_by_count, tail_against_mirror],
 }
 
 

@@ -249,7 +249,131 @@ def latch_x1_div2(table, start=3.5e-9):
     }
 
 
-BENCHES = {"latch_x1": latch_x1, "latch_x1_div2": latch_x1_div2}
+# full-swing and buffer figures
+
+def following_delays(time, reference, output, start, reference_level=0.0, output_level=0.0, inverting=False):
+    """Worst delay from each reference crossing after start to the next output crossing of the sense that
+    follows it, for rising and for falling reference edges"""
+    edges = [(t, s) for t, s in crossings(time, reference, reference_level) if t >= start]
+    outputs = crossings(time, output, output_level)
+    delays = {1: [], -1: []}
+    for (edge, sense), (following, _) in zip(edges, edges[1:] + [(time[-1], 0)]):
+        wanted = -sense if inverting else sense
+        after = [t for t, s in outputs if edge < t <= following and s == wanted]
+        if not after:
+            raise MeasureError(f"the output does not follow the reference edge at {edge:.4g} s")
+        delays[sense].append(after[0] - edge)
+    for sense, name in ((1, "rising"), (-1, "falling")):
+        if not delays[sense]:
+            raise MeasureError(f"no {name} reference edge after {start:.4g} s")
+    return max(delays[1]), max(delays[-1])
+
+
+def pair_skew(time, source, true, complement, start, level):
+    """Largest |t(true) - t(complement)| between the level crossings that follow each source crossing,
+    for rising and for falling source edges"""
+    edges = [(t, s) for t, s in crossings(time, source, level) if t >= start]
+    trues = crossings(time, true, level)
+    complements = crossings(time, complement, level)
+    skews = {1: [], -1: []}
+    for (edge, sense), (following, _) in zip(edges, edges[1:] + [(time[-1], 0)]):
+        first = [t for t, s in trues if edge < t <= following and s == sense]
+        second = [t for t, s in complements if edge < t <= following and s == -sense]
+        if not first or not second:
+            raise MeasureError(f"the outputs do not both switch after the source edge at {edge:.4g} s")
+        skews[sense].append(abs(first[0] - second[0]))
+    for sense, name in ((1, "rising"), (-1, "falling")):
+        if not skews[sense]:
+            raise MeasureError(f"no {name} source edge after {start:.4g} s")
+    return max(skews[1]), max(skews[-1])
+
+
+def held_levels(time, reference, output, start, level, reference_level=0.0):
+    """Highest low level and lowest high level of the output, each read at a reference crossing after start,
+    where the output still holds the level that the previous reference edge set"""
+    edges = [t for t, _ in crossings(time, reference, reference_level) if t >= start]
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} reference crossings after {start:.4g} s; at least 3 are needed")
+    held = [value_at(time, output, edge) for edge in edges]
+    lows = [value for value in held if value < level]
+    highs = [value for value in held if value >= level]
+    if not lows or not highs:
+        raise MeasureError("the output holds one level at every reference edge")
+    return max(lows), min(highs)
+
+
+def supply_level(table):
+    vdd = column(table, "v(vdd)")
+    if min(vdd) <= 0 or max(vdd) - min(vdd) > 1e-6 * max(vdd):
+        raise MeasureError("v(vdd) is not a steady positive supply")
+    return vdd[0]
+
+
+def buf_x1(table, start=3.5e-9):
+    time = column(table, "time")
+    reference = difference(column(table, "v(a)"), column(table, "v(an)"))
+    y, yn = column(table, "v(y)"), column(table, "v(yn)")
+    edges = rising_edges(time, reference, start)
+    swing = differential_swing(time, y, yn, edges)
+    rise, fall = following_delays(time, reference, difference(y, yn), start)
+    return {"swing_mv": swing * 1e3, "delay_ps": max(rise, fall) * 1e12,
+            "delay_rise_ps": rise * 1e12, "delay_fall_ps": fall * 1e12}
+
+
+def s2d(table, start=3.5e-9):
+    time = column(table, "time")
+    half = supply_level(table) / 2
+    a, y, yn = column(table, "v(a)"), column(table, "v(y)"), column(table, "v(yn)")
+    skew_rise, skew_fall = pair_skew(time, a, y, yn, start, half)
+    rise, fall = following_delays(time, a, y, start, half, half)
+    rise_n, fall_n = following_delays(time, a, yn, start, half, half, inverting=True)
+    figures = {"skew_ps": max(skew_rise, skew_fall) * 1e12, "skew_rise_ps": skew_rise * 1e12,
+               "skew_fall_ps": skew_fall * 1e12, "delay_ps": max(rise, fall, rise_n, fall_n) * 1e12,
+               "delay_y_rise_ps": rise * 1e12, "delay_y_fall_ps": fall * 1e12,
+               "delay_yn_fall_ps": rise_n * 1e12, "delay_yn_rise_ps": fall_n * 1e12}
+
+    # the kit pair driving the same load, where the bench has one
+    if "v(kit_y)" in table:
+        kit_rise, kit_fall = pair_skew(time, a, column(table, "v(kit_y)"), column(table, "v(kit_yn)"), start, half)
+        kit_delay = following_delays(time, a, column(table, "v(kit_y)"), start, half, half)
+        figures.update({"kit_skew_ps": max(kit_rise, kit_fall) * 1e12, "kit_delay_ps": max(kit_delay) * 1e12})
+    return figures
+
+
+def cml2cmos(table, start=3.5e-9):
+    time = column(table, "time")
+    vdd = supply_level(table)
+    reference = difference(column(table, "v(a)"), column(table, "v(an)"))
+    y = column(table, "v(y)")
+    low, high = held_levels(time, reference, y, start, vdd / 2)
+    rise, fall = following_delays(time, reference, y, start, 0.0, vdd / 2)
+    figures = {"vol_pct": low / vdd * 100, "voh_pct": high / vdd * 100, "delay_ps": max(rise, fall) * 1e12,
+               "delay_rise_ps": rise * 1e12, "delay_fall_ps": fall * 1e12}
+
+    # the kit buffer driving the same load from a full-swing copy of the input, where the bench has one
+    if "v(kit_y)" in table:
+        kit = following_delays(time, column(table, "v(kit_a)"), column(table, "v(kit_y)"), start, vdd / 2, vdd / 2)
+        figures["kit_delay_ps"] = max(kit) * 1e12
+    return figures
+
+
+def chain(table, start=3.5e-9):
+    time = column(table, "time")
+    ck, ckn = column(table, "v(ck)"), column(table, "v(ckn)")
+    divides, swing, edges = division(time, difference(ckn, ck), column(table, "v(q)"), column(table, "v(qn)"), start)
+    clock_swing = differential_swing(time, ck, ckn, [t for t, _ in crossings(time, difference(ck, ckn), sense=1)
+                                                     if t >= start])
+
+    # edges counted over the whole window, for the cross-check of the verdict
+    clock_edges = len([t for t, _ in crossings(time, difference(ckn, ck), sense=1) if start <= t < time[-1]])
+    output_edges = len([t for t, _ in crossings(time, difference(column(table, "v(q)"), column(table, "v(qn)")))
+                        if start <= t < time[-1]])
+    return {"divides": divides, "swing_mv": swing * 1e3, "clock_swing_mv": clock_swing * 1e3,
+            "clock_edges": clock_edges, "output_edges": output_edges}
+
+
+BENCHES = {"latch_x1": latch_x1, "latch_x1_div2": latch_x1_div2, "buf_x1": buf_x1, "s2d": s2d,
+           "cml2cmos": cml2cmos, "chain": chain}
 
 
 def main(argv=None):
