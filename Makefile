@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CELLS := jd_bias jd_cml_latch_x1
+CELLS := jd_bias jd_cml_latch_x1 jd_s2d jd_cml_buf_x1 jd_cml2cmos
 
 NARROW := --itail 200u --rload 3k --w 2.0
 NARROW_TAG := jd_cml_latch_x1-itail200u-rload3k-w2.0
 
-.PHONY: cells template-check wiring pytest signoff pending test datasheets clean
+.PHONY: cells template-check wiring pytest signoff benches chain pending test datasheets clean
 
 # build every cell into build/
 cells:
@@ -30,11 +30,21 @@ pytest:
 signoff:
 	$(SIGNOFF) run signoff/jetsam.toml
 
+# cross-checks of the benches that the sign-off has just run
+benches:
+	$(PYTHON) -m jetsam.benchcheck build/signoff/jetsam/spec s2d buf_x1 cml2cmos
+
+# the chain from jd_s2d through jd_cml_buf_x1 to a two-latch divider, on the extracted netlists
+chain:
+	$(SIGNOFF) sim signoff/jetsam.toml chain --corner tt,ss --out build/chain
+	$(PYTHON) -m jetsam.benchcheck build/chain/spec chain
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the test command: cells, template check, latch wiring, pytest, whole sign-off, open items and stage times
+# the test command: cells, template check, wiring, pytest, whole sign-off, bench cross-checks, the chain,
+# open items and stage times
 test:
 	@set -u; status=0; times=""; \
 	stage() { name=$$1; shift; begin=$$(date +%s); echo "== $$name"; "$$@" || status=1; \
@@ -44,6 +54,8 @@ test:
 	stage wiring $(MAKE) --no-print-directory wiring; \
 	stage pytest $(MAKE) --no-print-directory pytest; \
 	stage signoff $(MAKE) --no-print-directory signoff; \
+	stage benches $(MAKE) --no-print-directory benches; \
+	stage chain $(MAKE) --no-print-directory chain; \
 	$(MAKE) --no-print-directory pending; \
 	echo "== stage times"; printf "$$times"; \
 	exit $$status
@@ -58,7 +70,9 @@ datasheets:
 	done
 	@$(PYTHON) -m jetsam.check jd_cml_latch_x1 $(NARROW); test $$? -le 1
 	@cp build/check/$(NARROW_TAG)/record.json doc/datasheets/runs/$(NARROW_TAG).json
-	$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/jd_bias.json --out doc/datasheets/jd_bias.md
+	@for cell in jd_bias jd_s2d jd_cml_buf_x1 jd_cml2cmos; do \
+		$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/$$cell.json --out doc/datasheets/$$cell.md || exit 1; \
+	done
 	$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/jd_cml_latch_x1.json \
 		--side doc/datasheets/runs/$(NARROW_TAG).json --out doc/datasheets/jd_cml_latch_x1.md
 

@@ -111,10 +111,12 @@ def delay_two_ways(figures):
 # A buffer's tail drain sits above the diode's, under a pair whose gates reach VDD, so its copy runs above 10 x IREF.
 TAIL_OVER_MIRROR_HIGH_DRAIN = (0.90, 1.10)
 
-# The buffer carries no data feedthrough, so its peak reading sits closer to itail x rload than a latch's.
-BUFFER_SWING_OVER_IR = (0.90, 1.10)
-# all of the tail current runs through the common-mode resistor whatever the input
-DROP_OVER_IR = (0.90, 1.10)
+# Each buffer output drives the clock pairs of two latches, near 100 fF, and settles with a time constant near
+# 150 ps, so at 1 GHz it reaches only about 90% of itail x rload by the end of a half-period.
+BUFFER_SWING_OVER_IR = (0.80, 1.10)
+BUFFER_SETTLED_OVER_IR = (0.80, 1.02)
+# The common mode holds half of each load's drop whatever the split, so it follows itail x (rcm + rload / 2) closely.
+COMMON_MODE_DROP_OVER_IR = (0.95, 1.05)
 # a periodic steady state gives every cycle the same figure, within the solver's time step
 ONE_CYCLE_PS = 1.0
 # the transient low and high levels against the DC sweep's, in % of VDD
@@ -125,7 +127,7 @@ def buffer_swing_against_ir(figures):
     current = figure(figures, "itail_ua") * 1e-6 * figure(figures, "rload_ohm") * 1e3
     return [within("buffer swing against itail x rload", figure(figures, "swing_mv"), current, BUFFER_SWING_OVER_IR),
             within("buffer settled swing against itail x rload", figure(figures, "swing_settled_mv"), current,
-                   SETTLED_OVER_IR)]
+                   BUFFER_SETTLED_OVER_IR)]
 
 
 def buffer_tail_against_mirror(figures):
@@ -133,10 +135,11 @@ def buffer_tail_against_mirror(figures):
                    TAIL_OVER_MIRROR_HIGH_DRAIN)]
 
 
-def high_level_against_drop(figures):
-    drop = figure(figures, "vdd_v") - figure(figures, "high_v")
-    return [within("buffer high level below VDD against itail x rcm", drop,
-                   figure(figures, "itail_ua") * 1e-6 * figure(figures, "rcm_ohm"), DROP_OVER_IR)]
+def common_mode_against_drop(figures):
+    drop = figure(figures, "vdd_v") - figure(figures, "cm_v")
+    resistance = figure(figures, "rcm_ohm") + figure(figures, "rload_ohm") / 2
+    return [within("buffer output common mode below VDD against itail x (rcm + rload / 2)", drop,
+                   figure(figures, "itail_ua") * 1e-6 * resistance, COMMON_MODE_DROP_OVER_IR)]
 
 
 def close(what, value, reference, tolerance, unit):
@@ -186,7 +189,7 @@ CHECKS = {
     "bias": [tail_against_mirror],
     "latch_x1": [swing_against_ir, tail_against_mirror, delay_two_ways],
     "latch_x1_div2": [tail_against_mirror],
-    "buf_x1": [buffer_swing_against_ir, high_level_against_drop, buffer_tail_against_mirror],
+    "buf_x1": [buffer_swing_against_ir, common_mode_against_drop, buffer_tail_against_mirror],
     "s2d": [skew_two_ways],
     "cml2cmos": [levels_against_dc, converter_delay_two_ways],
     "chain": [division_by_count, tail_against_mirror],

@@ -25,9 +25,31 @@ FUNCTION = {
         "and Q follows D. While CK is low the cross-coupled hold pair keeps the last state. The tail is a 1:10 "
         "mirror of jd_bias on VBN. D and DN take data level, CK and CKN take clock level, and Q and QN drive "
         "data level."),
+    "jd_s2d": (
+        "jd_s2d turns a single-ended full-swing input into complementary full-swing outputs with matched delay, so "
+        "that the Schmitt trigger can drive a differential CML buffer. An input inverter makes the complement of "
+        "A. An output inverter turns it into Y, and an always-on transmission gate passes it to YN, so that Y and "
+        "YN each pass one stage after the input inverter and their crossings stay within the s2d_skew row."),
+    "jd_cml_buf_x1": (
+        "jd_cml_buf_x1 is a CML buffer with a clock-level output. The pair steers the tail current, a 1:10 mirror "
+        "of jd_bias on VBN, into one of two rppd loads. Both loads hang from VDD through a common-mode resistor "
+        "RCM, which carries the whole tail current and so lowers both output levels by itail x rcm. It takes a "
+        "data-level or a full-swing differential input and drives the clock inputs of the latches."),
+    "jd_cml2cmos": (
+        "jd_cml2cmos converts a data-level CML input to a full-swing CMOS output, after the level converter of "
+        "the thesis A Design of a Full-Swing BiCMOS Schmitt Trigger Circuit, section 3.6, which restores a "
+        "partial swing to the full supply. A CML level shifter (a pair with rppd loads hung from VDD through a "
+        "common-mode resistor) moves the input's common mode down from VDD, so that the next nmos pair stays in "
+        "saturation. That pair drives a pmos current mirror, whose output swings nearly rail to rail, and two "
+        "inverters restore the full swing and drive Y. Both tails are mirrors of jd_bias on VBN."),
 }
 
-LEVELS = {"D": "data", "DN": "data", "CK": "clock", "CKN": "clock", "Q": "data", "QN": "data"}
+LEVELS = {
+    "jd_cml_latch_x1": {"D": "data", "DN": "data", "CK": "clock", "CKN": "clock", "Q": "data", "QN": "data"},
+    "jd_s2d": {"A": "full swing", "Y": "full swing", "YN": "full swing"},
+    "jd_cml_buf_x1": {"A": "data or full swing", "AN": "data or full swing", "Y": "clock", "YN": "clock"},
+    "jd_cml2cmos": {"A": "data", "AN": "data", "Y": "full swing"},
+}
 
 # quantities of the architecture's hand budget at the slow corner that are shown for comparison beside the
 # judged ones (jetsam.check's BUDGETS): figure, quantity, budget, unit
@@ -42,7 +64,28 @@ COMPARED = {
         ("latch_x1.itail_ua", "tail current (16 µm pairs, no layout)", "186 µA", "µA"),
         ("latch_x1.swing_settled_mv", "swing (16 µm pairs, no layout)", "273 mV", "mV"),
     ],
+    "jd_s2d": [],
+    "jd_cml_buf_x1": [
+        ("chain.clock_high_v", "clock high level", "about 0.80 to 0.85 V", "V"),
+        ("buf_x1.swing_settled_mv", "swing", "300 mV", "mV"),
+    ],
+    "jd_cml2cmos": [],
 }
+
+# the kit's cells that each cell is compared with on its own bench: bench figures of the kit cell and of ours,
+# and the kit cells whose areas add up
+KIT = {
+    "jd_s2d": {"cells": ("sg13g2_buf_2", "sg13g2_inv_2"),
+               "words": "sg13g2_buf_2 for Y and sg13g2_inv_2 for YN, on the same input and the same load",
+               "rows": [("skew between Y and YN", "s2d.skew_ps", "s2d.kit_skew_ps", "ps"),
+                        ("delay to Y, slower edge", "s2d.delay_ps", "s2d.kit_delay_ps", "ps"),
+                        ("supply current at 1 GHz", "s2d.supply_ua", "s2d.kit_supply_ua", "µA")]},
+    "jd_cml2cmos": {"cells": ("sg13g2_buf_1",),
+                    "words": "sg13g2_buf_1 from a full-swing copy of the input, on the same load",
+                    "rows": [("delay to Y, slower edge", "cml2cmos.delay_ps", "cml2cmos.kit_delay_ps", "ps"),
+                             ("supply current at 1 GHz", "cml2cmos.supply_ua", "cml2cmos.kit_supply_ua", "µA")]},
+}
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 class DatasheetError(ValueError):
@@ -93,7 +136,7 @@ def stale(record):
 def ports_table(cell):
     lines = ["| Port | Direction | Use | Level |", "|---|---|---|---|"]
     for name, direction, use in PORTS[cell]:
-        lines.append(f"| {name} | {direction.lower()} | {use.lower()} | {LEVELS.get(name, '')} |")
+        lines.append(f"| {name} | {direction.lower()} | {use.lower()} | {LEVELS.get(cell, {}).get(name, '')} |")
     return lines
 
 
@@ -101,8 +144,42 @@ def fingers(count):
     return f"{count} finger{'' if count == 1 else 's'}"
 
 
+def device_row(sizes, device, words, kind):
+    return (f"| {words}, {kind} | {fingers(sizes[f'ng_{device}'])} of {sizes[f'finger_{device}']:g} µm by "
+            f"{sizes['l']:g} µm ({sizes[f'w_{device}']:g} µm) |")
+
+
 def sizes_table(record):
     sizes = record["sizes"]
+    if record["cell"] == "jd_s2d":
+        return ["| Device | Size |", "|---|---|",
+                device_row(sizes, "n1", "Input inverter", "sg13_lv_nmos"),
+                device_row(sizes, "p1", "Input inverter", "sg13_lv_pmos"),
+                device_row(sizes, "n2", "Output inverter to Y", "sg13_lv_nmos"),
+                device_row(sizes, "p2", "Output inverter to Y", "sg13_lv_pmos"),
+                device_row(sizes, "nt", "Transmission gate to YN", "sg13_lv_nmos"),
+                device_row(sizes, "pt", "Transmission gate to YN", "sg13_lv_pmos")]
+    if record["cell"] == "jd_cml2cmos":
+        return ["| Device | Size |", "|---|---|",
+                f"| Tails MT1 and MT2, sg13_lv_nmos | each {fingers(sizes['ng_tail'])} of "
+                f"{sizes['w_tail'] / sizes['ng_tail']:g} µm by {sizes['l_tail']:g} µm |",
+                device_row(sizes, "shift", "Level shifter pair, each device", "sg13_lv_nmos"),
+                f"| Level shifter loads, rppd | {sizes['w_load']:g} µm wide, {sizes['l_load']:g} µm long |",
+                f"| Level shifter common-mode resistor, rppd | {sizes['w_cm']:g} µm wide, {sizes['l_cm']:g} µm long |",
+                device_row(sizes, "amp", "Amplifier pair, each device", "sg13_lv_nmos"),
+                device_row(sizes, "mirror", "Mirror, each device", "sg13_lv_pmos"),
+                device_row(sizes, "n3", "First inverter", "sg13_lv_nmos"),
+                device_row(sizes, "p3", "First inverter", "sg13_lv_pmos"),
+                device_row(sizes, "n4", "Output inverter", "sg13_lv_nmos"),
+                device_row(sizes, "p4", "Output inverter", "sg13_lv_pmos")]
+    if record["cell"] == "jd_cml_buf_x1":
+        return ["| Device | Size |", "|---|---|",
+                f"| Tail, sg13_lv_nmos | {fingers(sizes['ng_tail'])} of {sizes['w_tail'] / sizes['ng_tail']:g} µm "
+                f"by {sizes['l_tail']:g} µm |",
+                f"| Pair, sg13_lv_nmos | each device {fingers(sizes['ng_pair'])} of {sizes['finger']:g} µm by "
+                f"{sizes['l_pair']:g} µm ({sizes['w_pair']:g} µm) |",
+                f"| Loads, rppd | {sizes['w_load']:g} µm wide, {sizes['l_load']:g} µm long |",
+                f"| Common-mode resistor, rppd | {sizes['w_cm']:g} µm wide, {sizes['l_cm']:g} µm long |"]
     if record["cell"] == "jd_bias":
         return ["| Device | Size |", "|---|---|",
                 f"| Diode, sg13_lv_nmos | one finger, {sizes['wdiode']:g} µm by {sizes['ldiode']:g} µm |",
@@ -184,7 +261,7 @@ def budget_words(least, most, figure_unit):
 
 
 def budget_table(record):
-    lines = ["| Quantity | Budget at ss | Measured at ss | Against the budget |", "|---|---|---|---|"]
+    lines = ["| Quantity | Corner | Budget | Measured | Against the budget |", "|---|---|---|---|---|"]
     misses = []
 
     # judged quantities, each of which the cell's benches must measure
@@ -197,21 +274,63 @@ def budget_table(record):
     except CheckError as error:
         raise DatasheetError(str(error)) from None
     for budget in judged:
+        if budget["figure"].split(".")[0] not in benches:
+            continue
         figure_unit = "V" if budget["figure"].endswith("_v") else ""
         words = budget_words(budget["least"], budget["most"], figure_unit)
         if budget["status"] != "met":
-            misses.append(f"{budget['meaning']} is {number(budget['value'])} {figure_unit} at ss against a budget "
-                          f"of {words}")
-        lines.append(f"| {budget['meaning']} | {words} | {number(budget['value'])} {figure_unit} ({budget['figure']}) "
-                     f"| {budget['status']} |")
+            misses.append(f"{budget['meaning']} is {number(budget['value'])} {figure_unit} at {budget['corner']} "
+                          f"against a budget of {words}")
+        lines.append(f"| {budget['meaning']} | {budget['corner']} | {words} | {number(budget['value'])} "
+                     f"{figure_unit} ({budget['figure']}) | {budget['status']} |")
 
     # quantities shown for comparison
     for key, quantity, budget, figure_unit in COMPARED[record["cell"]]:
         value = record["figures"]["ss"].get(key)
         if value is None:
             raise DatasheetError(f"the run record has no figure {key} at ss")
-        lines.append(f"| {quantity} | {budget} | {number(value)} {figure_unit} ({key}) | for comparison |")
-    return lines, misses
+        lines.append(f"| {quantity} | ss | {budget} | {number(value)} {figure_unit} ({key}) | for comparison |")
+    return lines if len(lines) > 2 else [], misses
+
+
+def kit_area(cells):
+    """Sum of the kit cells' areas in um2, from the kit's LEF"""
+    import os
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the kit cells' areas cannot be read")
+    path = Path(root) / KIT_LEF
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read the kit's LEF ({error.strerror})") from None
+    total = 0.0
+    for cell in cells:
+        block = text.split(f"MACRO {cell}\n", 1)
+        if len(block) != 2 or "SIZE" not in block[1].split("END", 1)[0]:
+            raise DatasheetError(f"{path}: no SIZE for {cell}")
+        words = block[1].split("SIZE", 1)[1].split()
+        total += float(words[0]) * float(words[2])
+    return total
+
+
+def kit_table(record):
+    compared = KIT.get(record["cell"])
+    if not compared:
+        return []
+    lines = [f"The kit's cells are {compared['words']}, on the same extracted bench and at the same corners "
+             f"(run {record['run']}).", "",
+             "| Quantity | Corner | This cell | Kit cells |", "|---|---|---|---|"]
+    for quantity, ours, theirs, figure_unit in compared["rows"]:
+        for corner in ("tt", "ss"):
+            found = record["figures"][corner]
+            if ours not in found or theirs not in found:
+                raise DatasheetError(f"the run record has no figure {ours} or {theirs} at {corner}")
+            lines.append(f"| {quantity} | {corner} | {number(found[ours])} {figure_unit} | "
+                         f"{number(found[theirs])} {figure_unit} |")
+    if record["area_um2"] is not None:
+        lines.append(f"| area | - | {record['area_um2']:.2f} µm² | {kit_area(compared['cells']):.2f} µm² |")
+    return lines
 
 
 def crosscheck_lines(record):
@@ -284,9 +403,13 @@ def render(record, side=None):
                 f"to ground and to other nets (jetsam.netcap), from run {record['run']}.", ""] + wiring + [""]
 
     lines, misses = budget_table(record)
-    out += ["## Against the hand budget", "",
-            "The architecture budgets the stack at the slow corner (jetsam-divider architecture, section Signal "
-            f"levels and headroom). Run {record['run']} gives:", ""] + lines + [""]
+    if lines:
+        out += ["## Against the hand budget", "",
+                "The architecture budgets the stack at the slow corner (jetsam-divider architecture, section Signal "
+                f"levels and headroom). Run {record['run']} gives:", ""] + lines + [""]
+    kit = kit_table(record)
+    if kit:
+        out += ["## Against the kit's cells", ""] + kit + [""]
 
     out += ["## Cross-checks", "", f"Each figure is compared with a hand value or a second method, from run "
             f"{record['run']}.", ""] + crosscheck_lines(record) + [""]

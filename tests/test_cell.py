@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from jetsam import cell, units
+from jetsam.cells import CELLS
 from jetsam.pcells import jd_bias, jd_cml_latch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -301,12 +302,13 @@ VARIANTS = {
 
 @pytest.fixture(scope="module")
 def signed_variants(tmp_path_factory):
-    """Build each variant beside jd_bias and run signoff's DRC and LVS on all of them at once"""
+    """Build each variant beside the library's other cells and run signoff's DRC and LVS on all of them at once"""
     folder = tmp_path_factory.mktemp("variants")
     runs = {}
     for name, args in VARIANTS.items():
         build = folder / name.replace(" ", "-")
-        for library_cell, extra in (("jd_cml_latch_x1", args), ("jd_bias", [])):
+        for library_cell in CELLS:
+            extra = args if library_cell == "jd_cml_latch_x1" else []
             result = run(library_cell, *extra, build=build)
             assert result.returncode == 0, result.stderr
         command = ["signoff", "run", "signoff/jetsam.toml", "-D", f"build={build}", "--only", "drc,lvs",

@@ -19,25 +19,31 @@ def verdicts(check, found):
 
 # buffer: swing, high level and tail against hand values
 
+# itail x (rcm + rload / 2) = 200 uA x 1350 ohm = 270 mV below VDD
 BUFFER = dict(itail_ua=200.0, rload_ohm=1500.0, rcm_ohm=600.0, vdd_v=1.2, swing_mv=300.0, swing_settled_mv=295.0,
-              high_v=1.08)
+              cm_v=0.93)
 
 
-@pytest.mark.parametrize("ratio, expected", [(0.899, "FAIL"), (0.901, "PASS"), (1.099, "PASS"), (1.101, "FAIL")])
-def test_buffer_swing_bounds(ratio, expected):
-    found = figures(**dict(BUFFER, swing_mv=300.0 * ratio))
-    assert verdicts(crosscheck.buffer_swing_against_ir, found)[0] == expected
+@pytest.mark.parametrize("name, ratio, expected", [
+    ("swing_mv", 0.799, ["FAIL", "PASS"]), ("swing_mv", 0.801, ["PASS", "PASS"]),
+    ("swing_mv", 1.099, ["PASS", "PASS"]), ("swing_mv", 1.101, ["FAIL", "PASS"]),
+    ("swing_settled_mv", 0.799, ["PASS", "FAIL"]), ("swing_settled_mv", 0.801, ["PASS", "PASS"]),
+    ("swing_settled_mv", 1.019, ["PASS", "PASS"]), ("swing_settled_mv", 1.021, ["PASS", "FAIL"]),
+])
+def test_buffer_swing_bounds(name, ratio, expected):
+    found = figures(**dict(BUFFER, **{name: 300.0 * ratio}))
+    assert verdicts(crosscheck.buffer_swing_against_ir, found) == expected
 
 
-@pytest.mark.parametrize("ratio, expected", [(0.899, "FAIL"), (0.901, "PASS"), (1.099, "PASS"), (1.101, "FAIL")])
-def test_high_level_bounds(ratio, expected):
-    found = figures(**dict(BUFFER, high_v=1.2 - 0.12 * ratio))
-    assert verdicts(crosscheck.high_level_against_drop, found) == [expected]
+@pytest.mark.parametrize("ratio, expected", [(0.949, "FAIL"), (0.951, "PASS"), (1.049, "PASS"), (1.051, "FAIL")])
+def test_common_mode_bounds(ratio, expected):
+    found = figures(**dict(BUFFER, cm_v=1.2 - 0.27 * ratio))
+    assert verdicts(crosscheck.common_mode_against_drop, found) == [expected]
 
 
-def test_high_level_of_a_halved_resistor_fails():
-    found = figures(**dict(BUFFER, rcm_ohm=300.0))
-    assert verdicts(crosscheck.high_level_against_drop, found) == ["FAIL"]
+@pytest.mark.parametrize("changes", [{"rcm_ohm": 300.0}, {"rload_ohm": 3000.0}, {"itail_ua": 100.0}])
+def test_common_mode_catches_a_factor_of_two(changes):
+    assert verdicts(crosscheck.common_mode_against_drop, figures(**dict(BUFFER, **changes))) == ["FAIL"]
 
 
 @pytest.mark.parametrize("current, expected", [(179.8, "FAIL"), (180.2, "PASS"), (219.8, "PASS"), (220.2, "FAIL")])
@@ -118,7 +124,7 @@ def test_division_that_cannot_be_judged(divides, clock):
 
 def test_missing_figure_is_refused():
     with pytest.raises(CrossCheckError, match="no figure vdd_v"):
-        crosscheck.high_level_against_drop(figures(itail_ua=200.0, rcm_ohm=600.0, high_v=1.08))
+        crosscheck.common_mode_against_drop(figures(itail_ua=200.0, rcm_ohm=600.0, rload_ohm=1500.0, cm_v=0.93))
 
 
 # the bench judge on run folders

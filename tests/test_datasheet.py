@@ -18,8 +18,10 @@ NARROW = CASES / "jd_cml_latch_x1-itail200u-rload3k-w2.0.json"
 
 DATASHEETS = ROOT / "doc" / "datasheets"
 RUNS = DATASHEETS / "runs"
-COMMITTED = [("jd_bias", None), ("jd_cml_latch_x1", "jd_cml_latch_x1-itail200u-rload3k-w2.0")]
-COMMITTED_RECORDS = ["jd_bias", "jd_cml_latch_x1", "jd_cml_latch_x1-itail200u-rload3k-w2.0"]
+COMMITTED = [("jd_bias", None), ("jd_cml_latch_x1", "jd_cml_latch_x1-itail200u-rload3k-w2.0"), ("jd_s2d", None),
+             ("jd_cml_buf_x1", None), ("jd_cml2cmos", None)]
+COMMITTED_RECORDS = ["jd_bias", "jd_cml_latch_x1", "jd_cml_latch_x1-itail200u-rload3k-w2.0", "jd_s2d",
+                     "jd_cml_buf_x1", "jd_cml2cmos"]
 
 TABLE_SECTIONS = ["### Specification rows", "### Bench figures", "## Against the hand budget", "## Cross-checks",
                   "## Sign-off checks of the cell"]
@@ -155,7 +157,8 @@ def test_budget_verdict_at_bound(figure, value, verdict):
     latch = read(LATCH)
     latch["figures"]["ss"][figure] = value
     text = datasheet.render(latch)
-    quantity, _, shown, given = budget_line(text, figure)
+    quantity, corner, _, shown, given = budget_line(text, figure)
+    assert corner == "ss"
     print(f"{figure} = {value} at ss: {shown}, {given}")
     assert given == verdict
     listed = [line for line in not_met(text) if f"The {quantity} is" in line]
@@ -169,7 +172,7 @@ def test_budget_verdict_at_bound(figure, value, verdict):
 def test_budget_shows_value_past_bound(figure, value, least, greatest):
     latch = read(LATCH)
     latch["figures"]["ss"][figure] = value
-    _, _, shown, _ = budget_line(datasheet.render(latch), figure)
+    _, _, _, shown, _ = budget_line(datasheet.render(latch), figure)
     number = float(shown.split()[0])
     print(f"{figure} = {value} at ss is shown as {number}")
     assert (least is not None and number < least) or (greatest is not None and number > greatest)
