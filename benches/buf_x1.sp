@@ -1,4 +1,4 @@
-jd_cml_buf_x1 swing, tail current, delay and output levels
+jd_cml_buf_x1 swing, tail current, delay and output levels, against the kit's buffer and inverter
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -26,6 +26,23 @@ cq q 0 10f
 cqn qn 0 10f
 .ic v(qm)={vdd} v(qnm)={vdd-0.3}
 
+* the kit's sg13g2_buf_2 and sg13g2_inv_2 from a full-swing copy of A, clocking a second divider with its own bias
+ikitref vdd kitref 20u
+xkitbias kitref kitvbn vdd 0 jd_bias
+vkita kit_a 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {500p-tedge} 1n)
+vkit vdd vddkit 0
+xkitbuf kit_y kit_a vddkit 0 sg13g2_buf_2
+xkitinv kit_yn kit_a vddkit 0 sg13g2_inv_2
+xkitm kit_qn kit_q kit_y kit_yn kit_qm kit_qnm kitvbn vdd 0 jd_cml_latch_x1
+xkits kit_qm kit_qnm kit_yn kit_y kit_q kit_qn kitvbn vdd 0 jd_cml_latch_x1
+ckity kit_y 0 10f
+ckityn kit_yn 0 10f
+ckitqm kit_qm 0 10f
+ckitqnm kit_qnm 0 10f
+ckitq kit_q 0 10f
+ckitqn kit_qn 0 10f
+.ic v(kit_qm)={vdd} v(kit_qnm)={vdd-0.3}
+
 * resistors of a second copy, its tail off, with 200 uA drawn from Y
 xres vdd vdd ry ryn 0 vdd 0 jd_cml_buf_x1
 iry ry 0 200u
@@ -36,8 +53,10 @@ tran 2p 10n
 * currents over six whole input cycles
 meas tran itail avg i(vsense) from=3.5n to=9.5n
 meas tran isupply avg i(vsupply) from=3.5n to=9.5n
+meas tran ikit avg i(vkit) from=3.5n to=9.5n
 let itail_ua = itail * 1e6
 let supply_ua = isupply * 1e6
+let kit_supply_ua = ikit * 1e6
 
 * settled output levels at the end of each input half-period, A high then low
 meas tran yh find v(y) at=8.99n
@@ -52,7 +71,7 @@ let swing_settled_mv = (high_v - low_v) * 1e3
 * waveforms for the swing and delay figures
 set wr_singlescale
 set wr_vecnames
-wrdata buf_x1.txt v(a) v(an) v(y) v(yn)
+wrdata buf_x1.txt v(vdd) v(a) v(an) v(y) v(yn) v(kit_a) v(kit_y)
 
 * load and common-mode resistance from the copy with its tail off
 meas tran supply find v(vdd) at=9.5n
@@ -62,7 +81,7 @@ let rcm_ohm = (supply - node_cm) / 200e-6
 let rload_ohm = (node_cm - node_y) / 200e-6
 let vdd_v = supply
 
-print itail_ua supply_ua high_v low_v cm_v swing_settled_mv rcm_ohm rload_ohm vdd_v
+print itail_ua supply_ua kit_supply_ua high_v low_v cm_v swing_settled_mv rcm_ohm rload_ohm vdd_v
 .endc
 
 .end

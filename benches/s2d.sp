@@ -23,13 +23,15 @@ cck ck 0 10f
 cckn ckn 0 10f
 .ic v(qm)={vdd} v(qnm)={vdd-0.3}
 
-* the kit's sg13g2_buf_2 and sg13g2_inv_2 on the same input, with the same load
+* the kit's sg13g2_buf_2 and sg13g2_inv_2 on the same input, with the same load and its own bias
+ikitref vdd kitref 20u
+xkitbias kitref kitvbn vdd 0 jd_bias
 vkit vdd vddkit 0
 xkitbuf kit_y a vddkit 0 sg13g2_buf_2
 xkitinv kit_yn a vddkit 0 sg13g2_inv_2
-xkitload kit_y kit_yn kit_ck kit_ckn vbn vdd 0 jd_cml_buf_x1
-xkitm kit_qn kit_q kit_ck kit_ckn kit_qm kit_qnm vbn vdd 0 jd_cml_latch_x1
-xkits kit_qm kit_qnm kit_ckn kit_ck kit_q kit_qn vbn vdd 0 jd_cml_latch_x1
+xkitload kit_y kit_yn kit_ck kit_ckn kitvbn vdd 0 jd_cml_buf_x1
+xkitm kit_qn kit_q kit_ck kit_ckn kit_qm kit_qnm kitvbn vdd 0 jd_cml_latch_x1
+xkits kit_qm kit_qnm kit_ckn kit_ck kit_q kit_qn kitvbn vdd 0 jd_cml_latch_x1
 ckitqm kit_qm 0 10f
 ckitqnm kit_qnm 0 10f
 ckitq kit_q 0 10f

@@ -98,6 +98,8 @@ FIGURES = {
         ("cm_v", "output common mode", "V"),
         ("rcm_ohm", "common-mode resistance at 200 uA", "ohm"),
         ("rload_ohm", "load resistance at 200 uA", "ohm"),
+        ("kit_delay_ps", "sg13g2_buf_2 on the same load from a full-swing input, slower edge", "ps"),
+        ("kit_supply_ua", "sg13g2_buf_2 and sg13g2_inv_2, supply current at 1 GHz", "uA"),
     ],
     "cml2cmos": [
         ("vol_pct", "output low level at 1 GHz, 200 mV input swing", "% of VDD"),

@@ -80,6 +80,11 @@ KIT = {
                "rows": [("skew between Y and YN", "s2d.skew_ps", "s2d.kit_skew_ps", "ps"),
                         ("delay to Y, slower edge", "s2d.delay_ps", "s2d.kit_delay_ps", "ps"),
                         ("supply current at 1 GHz", "s2d.supply_ua", "s2d.kit_supply_ua", "µA")]},
+    "jd_cml_buf_x1": {"cells": ("sg13g2_buf_2", "sg13g2_inv_2"),
+                      "words": ("sg13g2_buf_2 for Y and sg13g2_inv_2 for YN from a full-swing copy of the input, "
+                                "clocking a second divider of the same kind"),
+                      "rows": [("delay to Y, slower edge", "buf_x1.delay_ps", "buf_x1.kit_delay_ps", "ps"),
+                               ("supply current at 1 GHz", "buf_x1.supply_ua", "buf_x1.kit_supply_ua", "µA")]},
     "jd_cml2cmos": {"cells": ("sg13g2_buf_1",),
                     "words": "sg13g2_buf_1 from a full-swing copy of the input, on the same load",
                     "rows": [("delay to Y, slower edge", "cml2cmos.delay_ps", "cml2cmos.kit_delay_ps", "ps"),

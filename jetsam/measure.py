@@ -316,8 +316,15 @@ def buf_x1(table, start=3.5e-9):
     edges = rising_edges(time, reference, start)
     swing = differential_swing(time, y, yn, edges)
     rise, fall = following_delays(time, reference, difference(y, yn), start)
-    return {"swing_mv": swing * 1e3, "delay_ps": max(rise, fall) * 1e12,
-            "delay_rise_ps": rise * 1e12, "delay_fall_ps": fall * 1e12}
+    figures = {"swing_mv": swing * 1e3, "delay_ps": max(rise, fall) * 1e12,
+               "delay_rise_ps": rise * 1e12, "delay_fall_ps": fall * 1e12}
+
+    # the kit buffer driving the same load from a full-swing copy of the input, where the bench has one
+    if "v(kit_y)" in table:
+        half = supply_level(table) / 2
+        kit = following_delays(time, column(table, "v(kit_a)"), column(table, "v(kit_y)"), start, half, half)
+        figures["kit_delay_ps"] = max(kit) * 1e12
+    return figures
 
 
 def s2d(table, start=3.5e-9):
