@@ -19,10 +19,12 @@ template-check:
 		$(PYTHON) -m jetsam.template_check build/gds/$$cell.gds build/lef/$$cell.lef --cell $$cell || exit 1; \
 	done
 
-# extract the latch and hold its output wiring to the library's matching rule (jetsam/netcap.py)
+# extract the CML cells and hold their differential wiring to the library's matching rule (jetsam/netcap.py)
+WIRED := jd_cml_latch_x1 jd_cml_buf_x1 jd_cml2cmos
+
 wiring:
-	$(SIGNOFF) extract signoff/jetsam.toml jd_cml_latch_x1
-	$(PYTHON) -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --rules jd_cml_latch_x1
+	$(SIGNOFF) extract signoff/jetsam.toml $(WIRED)
+	@for cell in $(WIRED); do $(PYTHON) -m jetsam.netcap build/extracted/$$cell.spice --rules $$cell || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -17,6 +17,8 @@ GROUND = "0"
 RULES = {
     "jd_cml_latch_x1": {"pair": ["Q:QN", "D:DN", "CK:CKN", "S1:S2"],
                         "mismatch_max": ["Q:QN:2"], "coupling_max": ["Q:QN:1"]},
+    "jd_cml_buf_x1": {"pair": ["Y:YN", "A:AN"], "mismatch_max": ["Y:YN:2"], "coupling_max": ["Y:YN:1"]},
+    "jd_cml2cmos": {"pair": ["B:BN", "A:AN"], "mismatch_max": ["B:BN:2"], "coupling_max": ["B:BN:1"]},
 }
 
 
