@@ -12,7 +12,7 @@ On a fresh machine, two commands build the library and test it:
 
 ```sh
 make cells      # builds every cell into build/gds, build/cdl and build/lef
-make test       # cells, template check, latch wiring, pytest, the whole sign-off, open items and stage times
+make test       # cells, template check, wiring, pytest, the whole sign-off, bench cross-checks, the chain, open items and stage times
 ```
 
 `.ci/run` does the same from nothing: it installs the missing system packages, makes a Python 3.11 virtual environment in build/venv with the pinned packages, installs the project into it as an editable package, and calls `make test`. With that environment active, `pytest` and `python -m pytest` both run the tests from the project's root, and `import jetsam` works from any folder.
@@ -23,17 +23,23 @@ make test       # cells, template check, latch wiring, pytest, the whole sign-of
 |---|---|---|---|
 | jd_bias | Tail-current reference: IREF (20 µA) into a diode-connected sg13_lv_nmos sets VBN through an rppd filter, with a MOS decoupling capacitor on VBN. The diode is drawn like an inner finger of a latch's tail, between two dummies at the tail row's height and pitch | IREF VBN VDD VSS | Bias(rfilter="4k") |
 | jd_cml_latch_x1 | CML D latch, transparent while CK = 1 | D DN CK CKN Q QN VBN VDD VSS | CmlLatch(itail="200u", rload="1.5k", w="12.0") |
+| jd_s2d | Single-ended full swing to complementary full swing with matched delay: an input inverter, then an inverter to Y against an always-on transmission gate to YN | A Y YN VDD VSS | S2d(w="2.0") |
+| jd_cml_buf_x1 | CML buffer, Y = A, with a data-level or full-swing input and a clock-level output | A AN Y YN VBN VDD VSS | CmlBuf(itail="200u", rload="1.5k", w="12.0", rcm="600") |
+| jd_cml2cmos | CML to full-swing CMOS level converter: a CML level shifter, an nmos pair into a pmos mirror and two inverters, Y = A | A AN Y VBN VDD VSS | Cml2Cmos(itail="100u", rload="3k", rcm="1.5k", w="8.0") |
 
-The other cells of the architecture are not drawn yet and stand in signoff/pending.
+The other cells of the architecture are not drawn yet and stand in signoff/pending. The datasheets in doc/datasheets/ give each drawn cell's measured figures.
 
 ### CML levels
 
-CML signals come at two levels. Data level has its high level at VDD and feeds data inputs (D, DN). Clock level has the same 300 mV swing with its common mode lower, and feeds clock inputs (CK, CKN). The latch drives data level.
+CML signals come at two levels. Data level has its high level at VDD and feeds data inputs (D, DN, and A, AN of the converter). Clock level has the same 300 mV swing with its common mode lower, and feeds clock inputs (CK, CKN). The latch drives data level. The buffer drives clock level, because its loads hang from VDD through a common-mode resistor RCM that carries the whole tail current.
 
 | Signal | Low | High |
 |---|---|---|
 | Data level (D, DN, Q, QN) | VDD - 0.3 V | VDD |
 | Clock level (CK, CKN) | VDD - 0.5 V | VDD - 0.2 V |
+| Buffer output (Y, YN), library cell | VDD - itail x (rcm + rload) | VDD - itail x rcm |
+
+The buffer's common-mode resistor is 600 Ω, not the 1 kΩ that would put the clock high level at VDD - 0.2 V, because the buffer's own edges are slower than an ideal source's and the latches' tail node dips at every crossing. A sweep of RCM from 600 Ω to 1 kΩ at ss on schematic netlists, run by hand while the buffer was sized and not kept, gave a divider's mean tail node of 0.30 V at 600 Ω and 0.24 V at 1 kΩ, against the stack budget's 0.27 V, and only 600 Ω kept the least tail node above 0.25 V. With 600 Ω the clock high level sits near VDD - 0.12 V. The chain bench measures the tail node on the extracted netlists, and the buffer's datasheet gives it.
 
 ### Latch parameters
 
@@ -51,12 +57,23 @@ The data and hold pairs share one row of fingers, MD, MH1, MH2, MDN repeated, so
 
 S1 and S2 each run on one Metal2 track over each of the two pair rows, with a via on every source strip, and the S2 tracks of the two rows meet in a Metal1 riser at each end of the row; the S1 end strips run straight from row to row. Q gathers its drains and the MH1 gates on a Metal1 bar above the data row, QN its drains and the MH2 gates on a bar below it, and the QN half of the cell is the Q half turned half a turn about the centre of the data row. Each bar is held back from the other output's drain strips, and each output reaches its load through a riser at its own end of the row, so that the two riser and lead paths are mirror images.
 
-The library's rule for differential outputs is that Q and QN differ by at most 2% in wiring capacitance and couple by at most 1 fF to each other, on the netlist that `signoff extract` writes. `make wiring` extracts the latch and holds it to that rule with `python -m jetsam.netcap`, which prints every net's wiring capacitance (every capacitor on the net, to ground and to other nets) and, for each named pair, both totals, how far apart they are (|A - B| / min(A, B)) and the coupling between them. It exits 1 when a limit fails and 2 on a missing file, a missing net or a line it cannot read.
+The library's rule for differential outputs is that Q and QN differ by at most 2% in wiring capacitance and couple by at most 1 fF to each other, on the netlist that `signoff extract` writes. `make wiring` extracts the latch, the buffer and the converter and holds Q and QN, Y and YN, and the converter's inner pair B and BN to that rule with `python -m jetsam.netcap`, which prints every net's wiring capacitance (every capacitor on the net, to ground and to other nets) and, for each named pair, both totals, how far apart they are (|A - B| / min(A, B)) and the coupling between them. It exits 1 when a limit fails and 2 on a missing file, a missing net or a line it cannot read.
 
 ```sh
 python -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --rules jd_cml_latch_x1
 python -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --pair Q:QN --coupling-max Q:QN:1
 ```
+
+### Chain cell parameters
+
+| Cell | Parameter | Meaning | Legal values |
+|---|---|---|---|
+| jd_s2d | w | nmos width of the output inverter in µm; the input inverter is 1.5 w (nmos) and 3 w (pmos), the output inverter's pmos 2 w, the transmission gate 0.4 w (nmos) and w (pmos) | 0.5 to 8 µm |
+| jd_cml_buf_x1 | itail, rload, w | as for the latch | as for the latch |
+| jd_cml_buf_x1 | rcm | common-mode resistor from VDD to both loads (rppd, 2 µm wide) | at least 100 Ω, and itail x (rload + rcm) at most 0.8 V |
+| jd_cml2cmos | itail | tail current of each of the two stages | a whole multiple of 20 µA, up to 400 µA |
+| jd_cml2cmos | rload, rcm | level shifter loads (rppd, 0.5 µm wide) and common-mode resistor (rppd, 1 µm wide) | itail x (rload + rcm) at most 0.6 V |
+| jd_cml2cmos | w | level shifter pair width per device in µm; the amplifier pair and the pmos mirror are each w / 2 | 2 to 16 µm |
 
 ## Building one cell
 
@@ -147,6 +164,14 @@ benches/latch_x1_div2.sp connects two latches as a divide-by-two, the slave cloc
 | itail_ua | the lower of the two latches' mean tail currents |
 | swing_mv, clk_q_ps | the slave's swing and clock-to-output delay at 1 GHz, read as for latch_x1 from the slave's clock edge |
 
+benches/s2d.sp drives jd_s2d with a full-swing square wave at 1 GHz (50 ps edges) into the input of jd_cml_buf_x1, whose outputs clock a two-latch divider. The kit's sg13g2_buf_2 and sg13g2_inv_2 drive an identical load from the same input, with their own bias. `python -m jetsam.measure s2d` prints skew_ps, the larger over both input edges and every cycle of the difference between the 50% crossings of Y and YN (judged by s2d_skew), the delays to Y and YN, and the same skew and delay of the kit pair. The deck prints the supply currents and the skew of one cycle by ngspice's own measure, for the cross-check.
+
+benches/buf_x1.sp drives jd_cml_buf_x1 at data level and 1 GHz into the clocks of a two-latch divider and 10 fF on each output. It prints the tail current (judged by buf_x1_itail), the settled high and low levels and the output common mode, and, from a second copy with its tail off and 200 µA drawn from Y, the load and common-mode resistances. `python -m jetsam.measure buf_x1` prints the swing, read as for the latch (judged by buf_x1_swing), and the delay between the differential crossings. The kit's sg13g2_buf_2 and sg13g2_inv_2 clock a second divider from a full-swing copy of A, for the comparison.
+
+benches/cml2cmos.sp drives jd_cml2cmos at data level with a 200 mV single-ended swing at 1 GHz into the D input of an sg13g2_dfrbp_1 and 10 fF. `python -m jetsam.measure cml2cmos` reads the output at each input crossing, where it still holds the level that the previous edge set, and prints the highest low level and the lowest high level in % of VDD (judged by cml2cmos_vol and cml2cmos_voh) and the delay from the differential input crossing to Y at VDD/2. A second converter is swept in DC over a 200 mV differential input, for the cross-check of the levels and the input offset. The kit's sg13g2_buf_1 drives the same load from a full-swing copy of A.
+
+benches/chain.sp is the first proof that the clock level works end to end: jd_s2d, driven by a full-swing square wave at 1 GHz, drives jd_cml_buf_x1, which clocks two jd_cml_latch_x1 wired as a divider. No specification row reads it. `make chain` runs it with `signoff sim` at tt and ss on the extracted netlists, and `python -m jetsam.benchcheck` fails unless it divides (divides = 1, with a second verdict from the counted edges) and the latches' mean tail node is 0.27 V or more at ss, or signoff/pending holds the miss.
+
 A single-ended maximum less minimum would read the swing about 60 mV high, because the hold pair kicks both outputs together at each clock edge. The differential reading cancels that kick, but it still holds the data input's feedthrough while the latch holds, so it reads above the settled swing. Both are printed.
 
 ## Measuring a cell
@@ -196,7 +221,7 @@ signoff/pending lists every specification row that is not met yet, every cell an
 
 | Folder | Contents |
 |---|---|
-| jetsam/ | the Python package: pcells/, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, netcap.py, ports.py, template.py, template_check.py |
+| jetsam/ | the Python package: pcells/, benchcheck.py, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, netcap.py, ports.py, template.py, template_check.py |
 | schematics/ | xschem schematics and symbols |
 | benches/ | ngspice benches, and study/ for studies run by hand |
 | verilog/, lef/ | committed views |
