@@ -20,7 +20,7 @@ template-check:
 	done
 
 # extract the CML cells and hold their differential wiring to the library's matching rule (jetsam/netcap.py)
-WIRED := jd_cml_latch_x1 jd_cml_buf_x1 jd_cml2cmos
+WIRED := jd_cml_latch_x1 jd_s2d jd_cml_buf_x1 jd_cml2cmos
 
 wiring:
 	$(SIGNOFF) extract signoff/jetsam.toml $(WIRED)

@@ -19,6 +19,7 @@ RULES = {
                         "mismatch_max": ["Q:QN:2"], "coupling_max": ["Q:QN:1"]},
     "jd_cml_buf_x1": {"pair": ["Y:YN", "A:AN"], "mismatch_max": ["Y:YN:2"], "coupling_max": ["Y:YN:1"]},
     "jd_cml2cmos": {"pair": ["B:BN", "A:AN"], "mismatch_max": ["B:BN:2"], "coupling_max": ["B:BN:1"]},
+    "jd_s2d": {"pair": ["Y:YN"], "mismatch_max": ["Y:YN:2"], "coupling_max": ["Y:YN:1"]},
 }
 
 

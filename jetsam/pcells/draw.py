@@ -208,8 +208,9 @@ class Sketch:
         return Device(name, region, heads=metal)
 
 
-def outline(sketch, width, bias=True):
-    """Draw the template: rails, shadows, via stacks, taps, NWell band, bias track and boundary"""
+def outline(sketch, width, bias=True, bias_pin=True):
+    """Draw the template: rails, shadows, via stacks, taps, NWell band, bias track and boundary; a cell with no
+    tail of its own draws the track without a pin, to carry VBN through a slice"""
     height = template.HEIGHT
     if abs(width / template.PITCH - round(width / template.PITCH)) > 1e-6:
         raise DrawError(f"cell width {width} um is not a multiple of {template.PITCH} um")
@@ -249,11 +250,12 @@ def outline(sketch, width, bias=True):
     sketch.box("NWell", 0, band_low, edge, band_high)
     sketch.box("NWell", width - edge, band_low, width, band_high)
 
-    # bias track, pinned as VBN
+    # bias track, pinned as VBN where the cell has a tail
     if bias:
         track = sketch.box(template.BIAS_TRACK_LAYER, 0, template.BIAS_TRACK[0], width, template.BIAS_TRACK[1])
-        sketch.box(template.BIAS_TRACK_LAYER + ".pin", track.left, track.bottom, track.right, track.top)
-        sketch.label(template.BIAS_TRACK_LAYER, template.BIAS_NET, track.center().x, track.center().y)
+        if bias_pin:
+            sketch.box(template.BIAS_TRACK_LAYER + ".pin", track.left, track.bottom, track.right, track.top)
+            sketch.label(template.BIAS_TRACK_LAYER, template.BIAS_NET, track.center().x, track.center().y)
 
     sketch.box("prBoundary", 0, 0, width, height)
 

@@ -57,7 +57,7 @@ The data and hold pairs share one row of fingers, MD, MH1, MH2, MDN repeated, so
 
 S1 and S2 each run on one Metal2 track over each of the two pair rows, with a via on every source strip, and the S2 tracks of the two rows meet in a Metal1 riser at each end of the row; the S1 end strips run straight from row to row. Q gathers its drains and the MH1 gates on a Metal1 bar above the data row, QN its drains and the MH2 gates on a bar below it, and the QN half of the cell is the Q half turned half a turn about the centre of the data row. Each bar is held back from the other output's drain strips, and each output reaches its load through a riser at its own end of the row, so that the two riser and lead paths are mirror images.
 
-The library's rule for differential outputs is that Q and QN differ by at most 2% in wiring capacitance and couple by at most 1 fF to each other, on the netlist that `signoff extract` writes. `make wiring` extracts the latch, the buffer and the converter and holds Q and QN, Y and YN, and the converter's inner pair B and BN to that rule with `python -m jetsam.netcap`, which prints every net's wiring capacitance (every capacitor on the net, to ground and to other nets) and, for each named pair, both totals, how far apart they are (|A - B| / min(A, B)) and the coupling between them. It exits 1 when a limit fails and 2 on a missing file, a missing net or a line it cannot read.
+The library's rule for differential outputs is that Q and QN differ by at most 2% in wiring capacitance and couple by at most 1 fF to each other, on the netlist that `signoff extract` writes. `make wiring` extracts the latch, the buffer and the converter and holds Q and QN, the Y and YN of jd_s2d and of the buffer, and the converter's inner pair B and BN to that rule with `python -m jetsam.netcap`, which prints every net's wiring capacitance (every capacitor on the net, to ground and to other nets) and, for each named pair, both totals, how far apart they are (|A - B| / min(A, B)) and the coupling between them. It exits 1 when a limit fails and 2 on a missing file, a missing net or a line it cannot read.
 
 ```sh
 python -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --rules jd_cml_latch_x1
