@@ -455,7 +455,7 @@ def test_main_table_argument_wins_over_signoff_dir(tmp_path, monkeypatch, capsys
     print("TABLE given: read; SIGNOFF_DIR holding no table and no TABLE: exit 1")
 
 
-USAGE = "usage: python -m jetsam.measure {latch_x1,latch_x1_div2} [TABLE]\n"
+USAGE = "usage: python -m jetsam.measure {latch_x1,latch_x1_div2,buf_x1,s2d,cml2cmos,chain} [TABLE]\n"
 NO_TABLE = "jetsam.measure: name the table, or run under signoff with SIGNOFF_DIR set\n"
 
 
