@@ -85,16 +85,22 @@ def agree(what, first, second, tolerance):
 
 # checks of each bench
 
-def swing_against_ir(figures):
+def swings_against_ir(figures, what, peak, settled):
     current = figure(figures, "itail_ua") * 1e-6 * figure(figures, "rload_ohm") * 1e3
-    return [within("swing against itail x rload", figure(figures, "swing_mv"), current, SWING_OVER_IR),
-            within("settled swing against itail x rload", figure(figures, "swing_settled_mv"), current,
-                   SETTLED_OVER_IR)]
+    return [within(f"{what} against itail x rload", figure(figures, "swing_mv"), current, peak),
+            within(f"settled {what} against itail x rload", figure(figures, "swing_settled_mv"), current, settled)]
+
+
+def tail_copy(figures, what, bounds):
+    return [within(f"{what} against 10 x IREF", figure(figures, "itail_ua"), MIRROR_RATIO * IREF_UA, bounds)]
+
+
+def swing_against_ir(figures):
+    return swings_against_ir(figures, "swing", SWING_OVER_IR, SETTLED_OVER_IR)
 
 
 def tail_against_mirror(figures):
-    return [within("tail current against 10 x IREF", figure(figures, "itail_ua"), MIRROR_RATIO * IREF_UA,
-                   TAIL_OVER_MIRROR)]
+    return tail_copy(figures, "tail current", TAIL_OVER_MIRROR)
 
 
 def delay_two_ways(figures):
@@ -124,15 +130,11 @@ LEVEL_AGREEMENT_PCT = 2.0
 
 
 def buffer_swing_against_ir(figures):
-    current = figure(figures, "itail_ua") * 1e-6 * figure(figures, "rload_ohm") * 1e3
-    return [within("buffer swing against itail x rload", figure(figures, "swing_mv"), current, BUFFER_SWING_OVER_IR),
-            within("buffer settled swing against itail x rload", figure(figures, "swing_settled_mv"), current,
-                   BUFFER_SETTLED_OVER_IR)]
+    return swings_against_ir(figures, "buffer swing", BUFFER_SWING_OVER_IR, BUFFER_SETTLED_OVER_IR)
 
 
 def buffer_tail_against_mirror(figures):
-    return [within("buffer tail current against 10 x IREF", figure(figures, "itail_ua"), MIRROR_RATIO * IREF_UA,
-                   TAIL_OVER_MIRROR_HIGH_DRAIN)]
+    return tail_copy(figures, "buffer tail current", TAIL_OVER_MIRROR_HIGH_DRAIN)
 
 
 def common_mode_against_drop(figures):

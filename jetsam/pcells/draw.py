@@ -86,6 +86,16 @@ def split_fingers(width, what, finger_max=2.0, finger_min=0.15):
         count += 1
 
 
+def size_devices(sizes, widths, split):
+    """Add w_, ng_ and finger_ of each device of widths to sizes, its fingers from split(device, total)"""
+    for device, total in widths.items():
+        count, finger = split(device, total)
+        sizes[f"w_{device}"] = snap(count * finger)
+        sizes[f"ng_{device}"] = count
+        sizes[f"finger_{device}"] = finger
+    return sizes
+
+
 def row_span(fingers, pitch):
     """Activ length of a kit nmos of this many fingers at this finger pitch"""
     return round(fingers * pitch + ROW_ENDS, 3)
@@ -276,10 +286,10 @@ def supplies(sketch, width):
 
 
 class Row:
-    """A row of fingers from one kit PCell, its strips and gates named by net"""
+    """A row of fingers from one kit nmos or pmos PCell, its strips and gates named by net"""
 
-    def __init__(self, sketch, name, x, y, fingers, finger, length, nets):
-        self.device = sketch.device(name, "nmos", x, y, w=f"{snap(finger * fingers):g}u", l=f"{length}u",
+    def __init__(self, sketch, name, x, y, fingers, finger, length, nets, pcell="nmos"):
+        self.device = sketch.device(name, pcell, x, y, w=f"{snap(finger * fingers):g}u", l=f"{length}u",
                                     ng=str(fingers))
         self.strip_nets, self.gate_nets = nets
         strips = sorted(self.device.strips, key=lambda b: b.left)

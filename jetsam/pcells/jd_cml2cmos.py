@@ -5,12 +5,10 @@ from dataclasses import dataclass
 from jetsam import template, units
 from jetsam.pcells import draw
 from jetsam.pcells.draw import snap
-from jetsam.pcells.jd_cml_latch import (GATE_EXTENSION, PITCH_TAIL, RPPD_MARGIN, TAIL_Y, VIA1_PAD, VIA1_PAD_LONG,
-                                        centre, comb, gate_contact, strip_via, tail_nets, tie, via_landing)
+from jetsam.pcells.jd_cml_latch import (PITCH_TAIL, RPPD_MARGIN, TAIL_FINGER, TAIL_LENGTH, VIA1_PAD, VIA1_PAD_LONG,
+                                        centre, comb, gate_contact, strip_via, t_bar_span, tail_fingers, tail_row,
+                                        tie, via_landing)
 
-IREF = 20e-6
-TAIL_FINGER = 2.0
-TAIL_LENGTH = 0.5
 TAIL_FINGERS_MAX = 20
 LENGTH = 0.13
 PAIR_WIDTH_MIN = 2.0
@@ -81,14 +79,7 @@ def check(params):
     width = units.parse(params.get("w", "8.0"), "w")
 
     # both tails: whole 2 um fingers of the 20 uA reference's 1:1 unit
-    if itail <= 0:
-        raise units.ParameterError(f"itail = {params.get('itail')} must be a positive current")
-    tail = itail / IREF
-    if abs(tail - round(tail)) > 1e-6:
-        raise units.ParameterError(f"itail = {params.get('itail')} is not a whole multiple of the 20u reference")
-    tail = round(tail)
-    if tail > TAIL_FINGERS_MAX:
-        raise units.ParameterError(f"itail = {params.get('itail')} needs more than {TAIL_FINGERS_MAX} tail fingers")
+    tail = tail_fingers(itail, params.get("itail"), TAIL_FINGERS_MAX)
 
     # level shifter loads: the low level sits itail x (rload + rcm) below VDD
     if rload <= 0 or rcm <= 0:
@@ -111,18 +102,17 @@ def check(params):
              "w_load": LOAD_WIDTH, "l_load": l_load, "w_cm": CM_WIDTH, "l_cm": l_cm}
     widths = {"shift": width, "amp": draw.snap(width * AMPLIFIER_SHARE), "mirror": draw.snap(width * AMPLIFIER_SHARE)}
     widths.update(INVERTERS)
-    for device, total in widths.items():
-        # Split the amplifier and mirror evenly where one more finger allows it, so that BN reaches the
-        # amplifier's comb as near its left end as B does.
-        split = split_even if device in ("amp", "mirror") else draw.split_fingers
-        try:
-            count, finger = split(total, f"{device} width", finger_min=FINGER_MIN)
-        except draw.DrawError as error:
-            raise units.ParameterError(str(error)) from None
-        sizes[f"w_{device}"] = draw.snap(count * finger)
-        sizes[f"ng_{device}"] = count
-        sizes[f"finger_{device}"] = finger
-    return sizes
+
+    # Split the amplifier and mirror evenly where one more finger allows it, so that BN reaches the
+    # amplifier's comb as near its left end as B does.
+    def split(device, total):
+        splitter = split_even if device in ("amp", "mirror") else draw.split_fingers
+        return splitter(total, f"{device} width", finger_min=FINGER_MIN)
+
+    try:
+        return draw.size_devices(sizes, widths, split)
+    except draw.DrawError as error:
+        raise units.ParameterError(str(error)) from None
 
 
 def netlist_values(sizes):
@@ -161,22 +151,6 @@ def pair_nets(count, source, drains, gates):
     return [strips[0]] + strips + [strips[-1]], [strips[0]] + fingers + [strips[-1]]
 
 
-class PmosRow(draw.Row):
-    """A row of fingers from one kit pmos, its strips and gates named by net"""
-
-    def __init__(self, sketch, name, x, y, fingers, finger, length, nets):
-        self.device = sketch.device(name, "pmos", x, y, w=f"{snap(finger * fingers):g}u", l=f"{length}u",
-                                    ng=str(fingers))
-        self.strip_nets, self.gate_nets = nets
-        strips = sorted(self.device.strips, key=lambda b: b.left)
-        gates = sorted(self.device.gates, key=lambda b: b.left)
-        if len(strips) != len(self.strip_nets) or len(gates) != len(self.gate_nets):
-            raise draw.DrawError(f"{name}: the kit drew {len(strips)} strips and {len(gates)} gates, "
-                                 f"not {len(self.strip_nets)} and {len(self.gate_nets)}")
-        self.strips, self.gates = strips, gates
-        self.bottom, self.top = self.device.activ.bottom, self.device.activ.top
-
-
 def inner(row, *nets):
     """Indices of a row's strips on these nets, the dummies' outer strips left out"""
     return [i for i in range(1, len(row.strips) - 1) if row.strip_nets[i] in nets]
@@ -196,57 +170,6 @@ def tie_ends(sketch, row, left_above, above_y, below_y):
             tie(sketch, gates, strips, row.top, above_y)
         else:
             tie(sketch, gates, strips, row.bottom, below_y)
-
-
-def t_bar_span():
-    tail_top = TAIL_Y + TAIL_FINGER
-    return tail_top + 0.18, tail_top + 0.42
-
-
-def tail_row(sketch, name, x, count):
-    """A tail of count fingers with a dummy at each end, its gates on the bias track; returns the row"""
-    tail = draw.Row(sketch, name, x, TAIL_Y, count + 2, TAIL_FINGER, TAIL_LENGTH, tail_nets(count))
-    tail_comb = (TAIL_Y - GATE_EXTENSION - 0.30, TAIL_Y - GATE_EXTENSION)
-    bar_top = t_bar_span()[1]
-
-    # sources down to VSS, drains up to the T bar, gates combed below the row
-    for strip in tail.strips_of("VSS"):
-        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.top)
-    for strip in tail.strips_of("T"):
-        sketch.box("Metal1", strip.left, strip.bottom, strip.right, bar_top)
-    active = tail.gates[1:-1]
-    for gate in active:
-        sketch.box("GatPoly", gate.left, tail_comb[0], gate.right, gate.bottom + 0.01)
-    sketch.box("GatPoly", active[0].left, tail_comb[0], active[-1].right, tail_comb[1])
-
-    # dummies tied below the row to their end strip's net
-    comb_y = (tail_comb[0] + tail_comb[1]) / 2
-    for dummy, outer, net in ((tail.gates[0], tail.strips[0], tail.strip_nets[0]),
-                              (tail.gates[-1], tail.strips[-1], tail.strip_nets[-1])):
-        x_dummy = centre(dummy)
-        sketch.box("GatPoly", dummy.left, comb_y, dummy.right, dummy.bottom + 0.01)
-        gate_contact(sketch, x_dummy, comb_y)
-        floor = template.VSS_RAIL[1] - 0.1 if net == "VSS" else comb_y - 0.08
-        sketch.box("Metal1", min(outer.left, x_dummy - 0.13), floor, max(outer.right, x_dummy + 0.13), comb_y + 0.08)
-        sketch.box("Metal1", outer.left, floor, outer.right, outer.bottom + 0.05)
-
-    # VBN: contact on the comb under the first drain, or under the one finger, up to the bias track on Metal2
-    if count > 1:
-        bias_x = centre(tail.strips_of("T")[0])
-        gate_contact(sketch, bias_x, comb_y)
-        via_landing(sketch, bias_x, comb_y)
-        via_y = comb_y
-    else:
-        bias_x = centre(active[0])
-        gate_contact(sketch, bias_x, comb_y)
-        via_y = comb_y + 0.05
-        sketch.square("Via1", bias_x, via_y, draw.VIA)
-        sketch.box("Metal1", bias_x - VIA1_PAD / 2, via_y - VIA1_PAD_LONG / 2, bias_x + VIA1_PAD / 2,
-                   via_y - VIA1_PAD_LONG / 2 + 0.45)
-    sketch.via2(bias_x, template.BIAS_TRACK_Y, horizontal=False)
-    sketch.box("Metal2", bias_x - 0.13, via_y - 0.145, bias_x + 0.13, template.BIAS_TRACK_Y + 0.145)
-    tail.bias_x = bias_x
-    return tail
 
 
 def t_bar(sketch, tail, row, source):
@@ -428,8 +351,8 @@ def build(sketch, params):
     wire(sketch, x_bn, bn_y, x, bn_y)
 
     # draw the mirror strip for strip over the amplifier
-    mirror = PmosRow(sketch, "mirror", x_amp, mirror_y, 2 * n_amp + 2, f_amp, LENGTH,
-                     pair_nets(n_amp, "VDD", ("PD", "OUT"), ("PD", "PD")))
+    mirror = draw.Row(sketch, "mirror", x_amp, mirror_y, 2 * n_amp + 2, f_amp, LENGTH,
+                      pair_nets(n_amp, "VDD", ("PD", "OUT"), ("PD", "PD")), pcell="pmos")
     for i in inner(amp, "PD", "OUT"):
         strip = amp.strips[i]
         sketch.box("Metal1", strip.left, amp.top - 0.05, strip.right, mirror.bottom + 0.05)

@@ -4,14 +4,11 @@ import klayout.db as db
 
 from jetsam import template, units
 from jetsam.pcells import draw
-from jetsam.pcells.jd_cml_latch import (CLOCK_COMB_LEVEL, GATE_EXTENSION, PITCH_PAIR, PITCH_TAIL, RPPD_MARGIN,
-                                        TAIL_Y, TRACK_WIDTH, VIA1_PAD, VIA1_PAD_LONG, VIA_EDGE, centre, comb,
-                                        dummies_of, gate_contact, strip_via, tail_nets, tie, via_landing, via_pair)
+from jetsam.pcells.jd_cml_latch import (CLOCK_COMB_LEVEL, PITCH_PAIR, PITCH_TAIL, RPPD_MARGIN, TAIL_FINGER,
+                                        TAIL_LENGTH, TRACK_WIDTH, VIA1_PAD, VIA_EDGE, centre, comb, dummies_of,
+                                        gate_contact, strip_via, t_bar_span, tail_fingers, tail_row, tie, via_landing,
+                                        via_pair)
 
-IREF = 20e-6
-TAIL_FINGER = 2.0
-TAIL_LENGTH = 0.5
-TAIL_FINGERS_MAX = 40
 PAIR_LENGTH = 0.13
 PAIR_WIDTH_MIN = 0.75
 PAIR_WIDTH_MAX = 32.0
@@ -61,14 +58,7 @@ def check(params):
     rcm = units.parse(params.get("rcm", "600"), "rcm")
 
     # tail: whole 2 um fingers of the 20 uA reference's 1:1 unit
-    if itail <= 0:
-        raise units.ParameterError(f"itail = {params.get('itail')} must be a positive current")
-    tail = itail / IREF
-    if abs(tail - round(tail)) > 1e-6:
-        raise units.ParameterError(f"itail = {params.get('itail')} is not a whole multiple of the 20u reference")
-    tail = round(tail)
-    if tail > TAIL_FINGERS_MAX:
-        raise units.ParameterError(f"itail = {params.get('itail')} needs more than {TAIL_FINGERS_MAX} tail fingers")
+    tail = tail_fingers(itail, params.get("itail"))
 
     # pair: fingers of at most 2 um on the kit grid
     if not PAIR_WIDTH_MIN <= width <= PAIR_WIDTH_MAX:
@@ -162,58 +152,15 @@ def build(sketch, params):
     pin_a, pin_an = template.pin_track_x(track + 2), template.pin_track_x(track + 3)
 
     # heights from the bottom: tail comb, tail, T bar, AN comb, pair row
-    tail_y = TAIL_Y
-    tail_top = tail_y + TAIL_FINGER
-    tail_comb = (tail_y - GATE_EXTENSION - 0.30, tail_y - GATE_EXTENSION)
-    t_bar = (tail_top + 0.18, tail_top + 0.42)
+    t_bar = t_bar_span()
     pair_y = draw.snap(t_bar[1] + 0.18 + draw.CONT / 2 + (CLOCK_COMB_LEVEL[0] + CLOCK_COMB_LEVEL[1]) / 2)
 
     # place the rows
     x_pair = draw.snap(axis - pair_span / 2)
     x_tail = draw.snap(axis - tail_span / 2)
     pair = draw.Row(sketch, "pair", x_pair, pair_y, pair_fingers, finger, PAIR_LENGTH, pair_nets(count))
-    tail = draw.Row(sketch, "tail", x_tail, tail_y, tail_count + 2, TAIL_FINGER, TAIL_LENGTH, tail_nets(tail_count))
+    tail = tail_row(sketch, "tail", x_tail, tail_count)
     x_riser = (draw.snap(axis - riser_offset), draw.snap(axis + riser_offset))
-
-    # tail: sources down across the comb to VSS, drains up to the T bar, gates to VBN below the row
-    for strip in tail.strips_of("VSS"):
-        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.top)
-    for strip in tail.strips_of("T"):
-        sketch.box("Metal1", strip.left, strip.bottom, strip.right, t_bar[1])
-    active = tail.gates[1:-1]
-    for gate in active:
-        sketch.box("GatPoly", gate.left, tail_comb[0], gate.right, gate.bottom + 0.01)
-    sketch.box("GatPoly", active[0].left, tail_comb[0], active[-1].right, tail_comb[1])
-
-    # tail dummies tied below the row to their end strip's net, VSS at the rail or T by the end strip run down
-    comb_y = (tail_comb[0] + tail_comb[1]) / 2
-    for dummy, outer, net in ((tail.gates[0], tail.strips[0], tail.strip_nets[0]),
-                              (tail.gates[-1], tail.strips[-1], tail.strip_nets[-1])):
-        x = centre(dummy)
-        sketch.box("GatPoly", dummy.left, comb_y, dummy.right, dummy.bottom + 0.01)
-        gate_contact(sketch, x, comb_y)
-        floor = template.VSS_RAIL[1] - 0.1 if net == "VSS" else comb_y - 0.08
-        sketch.box("Metal1", min(outer.left, x - 0.13), floor, max(outer.right, x + 0.13), comb_y + 0.08)
-        sketch.box("Metal1", outer.left, floor, outer.right, outer.bottom + 0.05)
-
-    # VBN: contact on the comb under a drain column between two tail fingers, or under the one finger,
-    # up to the bias track on Metal2
-    drains = tail.strips_of("T")
-    if tail_count > 1:
-        bias_x = centre(drains[0])
-        gate_contact(sketch, bias_x, comb_y)
-        via_landing(sketch, bias_x, comb_y)
-        via_y = comb_y
-    else:
-        # Land the via on Metal1 that rises into the finger, clear of the rail and of the source strip.
-        bias_x = centre(active[0])
-        gate_contact(sketch, bias_x, comb_y)
-        via_y = comb_y + 0.05
-        sketch.square("Via1", bias_x, via_y, draw.VIA)
-        sketch.box("Metal1", bias_x - VIA1_PAD / 2, via_y - VIA1_PAD_LONG / 2, bias_x + VIA1_PAD / 2,
-                   via_y - VIA1_PAD_LONG / 2 + 0.45)
-    sketch.via2(bias_x, template.BIAS_TRACK_Y, horizontal=False)
-    sketch.box("Metal2", bias_x - 0.13, via_y - 0.145, bias_x + 0.13, template.BIAS_TRACK_Y + 0.145)
 
     # T strips down to the T bar's height and, as the image of that under a half turn, as far up
     reach = pair.bottom - t_bar[0]
@@ -254,7 +201,7 @@ def build(sketch, params):
 
     # T plates: Metal1 below the row, taking in the T bar, and its image above, so that the Y and YN tracks
     # see the same T metal and neither sees the tail between the T strips
-    t_strips = drains + pair.strips_of("T")
+    t_strips = tail.strips_of("T") + pair.strips_of("T")
     left = min(min(s.left for s in t_strips), x_riser[0] - 0.13 - PLATE_PAST)
     right = max(max(s.right for s in t_strips), x_riser[1] + 0.13 + PLATE_PAST)
     below = [(an_x - 0.225, an_y - 0.08, an_x + 0.225, an_via + VIA1_PAD / 2)]

@@ -62,6 +62,19 @@ RPPD_MARGIN = 0.61
 PIN_TOP = 12.0
 
 
+def tail_fingers(itail, text, maximum=TAIL_FINGERS_MAX):
+    """Whole 2 um fingers of the 20 uA reference's 1:1 unit that carry itail, at most maximum of them"""
+    if itail <= 0:
+        raise units.ParameterError(f"itail = {text} must be a positive current")
+    fingers = itail / IREF
+    if abs(fingers - round(fingers)) > 1e-6:
+        raise units.ParameterError(f"itail = {text} is not a whole multiple of the 20u reference")
+    fingers = round(fingers)
+    if fingers > maximum:
+        raise units.ParameterError(f"itail = {text} needs more than {maximum} tail fingers")
+    return fingers
+
+
 def check(params):
     """Parse and check a CmlLatch parameter set; returns the sizes the generator and the netlist use"""
     itail = units.parse(params.get("itail", "200u"), "itail")
@@ -69,14 +82,7 @@ def check(params):
     width = units.parse(params.get("w", "12.0"), "w")
 
     # tail: whole 2 um fingers of the 20 uA reference's 1:1 unit
-    if itail <= 0:
-        raise units.ParameterError(f"itail = {params.get('itail')} must be a positive current")
-    fingers = itail / IREF
-    if abs(fingers - round(fingers)) > 1e-6:
-        raise units.ParameterError(f"itail = {params.get('itail')} is not a whole multiple of the 20u reference")
-    fingers = round(fingers)
-    if fingers > TAIL_FINGERS_MAX:
-        raise units.ParameterError(f"itail = {params.get('itail')} needs more than {TAIL_FINGERS_MAX} tail fingers")
+    fingers = tail_fingers(itail, params.get("itail"))
 
     # pairs: fingers of at most 2 um on the kit grid
     if width < FINGER_MIN or width > PAIR_WIDTH_MAX:
@@ -167,6 +173,61 @@ def tail_nets(count):
 
 def centre(box):
     return (box.left + box.right) / 2
+
+
+def t_bar_span():
+    """Height of the Metal1 bar that joins the tail's drains to the pair above"""
+    tail_top = TAIL_Y + TAIL_FINGER
+    return tail_top + 0.18, tail_top + 0.42
+
+
+def tail_row(sketch, name, x, count):
+    """A tail of count fingers with a dummy at each end at TAIL_Y, its drains up to the T bar's top and its gates
+    on the bias track; returns the row, with the bias contact's x as bias_x"""
+    tail = draw.Row(sketch, name, x, TAIL_Y, count + 2, TAIL_FINGER, TAIL_LENGTH, tail_nets(count))
+    tail_comb = (TAIL_Y - GATE_EXTENSION - 0.30, TAIL_Y - GATE_EXTENSION)
+    bar_top = t_bar_span()[1]
+
+    # sources down across the comb to VSS, drains up to the T bar, gates combed below the row
+    for strip in tail.strips_of("VSS"):
+        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.top)
+    for strip in tail.strips_of("T"):
+        sketch.box("Metal1", strip.left, strip.bottom, strip.right, bar_top)
+    active = tail.gates[1:-1]
+    for gate in active:
+        sketch.box("GatPoly", gate.left, tail_comb[0], gate.right, gate.bottom + 0.01)
+    sketch.box("GatPoly", active[0].left, tail_comb[0], active[-1].right, tail_comb[1])
+
+    # dummies tied below the row to their end strip's net, VSS at the rail or T by the end strip run down
+    comb_y = (tail_comb[0] + tail_comb[1]) / 2
+    for dummy, outer, net in ((tail.gates[0], tail.strips[0], tail.strip_nets[0]),
+                              (tail.gates[-1], tail.strips[-1], tail.strip_nets[-1])):
+        x_dummy = centre(dummy)
+        sketch.box("GatPoly", dummy.left, comb_y, dummy.right, dummy.bottom + 0.01)
+        gate_contact(sketch, x_dummy, comb_y)
+        floor = template.VSS_RAIL[1] - 0.1 if net == "VSS" else comb_y - 0.08
+        sketch.box("Metal1", min(outer.left, x_dummy - 0.13), floor, max(outer.right, x_dummy + 0.13), comb_y + 0.08)
+        sketch.box("Metal1", outer.left, floor, outer.right, outer.bottom + 0.05)
+
+    # VBN: contact on the comb under a drain column between two tail fingers, or under the one finger,
+    # up to the bias track on Metal2
+    if count > 1:
+        bias_x = centre(tail.strips_of("T")[0])
+        gate_contact(sketch, bias_x, comb_y)
+        via_landing(sketch, bias_x, comb_y)
+        via_y = comb_y
+    else:
+        # Land the via on Metal1 that rises into the finger, clear of the rail and of the source strip.
+        bias_x = centre(active[0])
+        gate_contact(sketch, bias_x, comb_y)
+        via_y = comb_y + 0.05
+        sketch.square("Via1", bias_x, via_y, draw.VIA)
+        sketch.box("Metal1", bias_x - VIA1_PAD / 2, via_y - VIA1_PAD_LONG / 2, bias_x + VIA1_PAD / 2,
+                   via_y - VIA1_PAD_LONG / 2 + 0.45)
+    sketch.via2(bias_x, template.BIAS_TRACK_Y, horizontal=False)
+    sketch.box("Metal2", bias_x - 0.13, via_y - 0.145, bias_x + 0.13, template.BIAS_TRACK_Y + 0.145)
+    tail.bias_x = bias_x
+    return tail
 
 
 def strip_via(sketch, strip, y):
@@ -263,9 +324,9 @@ def build(sketch, params):
     pad = max(1, math.ceil((MIN_FINGERS - 4 * count) / 2))
     data_fingers = 4 * count + 2 * pad
     clock_fingers = 2 * sizes["ng_clock"] + 2 * pad
-    tail_fingers = tail_count + 2
+    tail_row_fingers = tail_count + 2
     data_span = draw.row_span(data_fingers, PITCH_PAIR)
-    tail_span = draw.row_span(tail_fingers, PITCH_TAIL)
+    tail_span = draw.row_span(tail_row_fingers, PITCH_TAIL)
     if clock_fingers != data_fingers:
         raise draw.DrawError("the clock row must match the data row finger for finger")
 
@@ -291,10 +352,7 @@ def build(sketch, params):
     pin_ck, pin_ckn = template.pin_track_x(track - 5), template.pin_track_x(track - 4)
 
     # heights from the bottom: tail comb, tail, T bar, clock row, data row
-    tail_y = TAIL_Y
-    tail_top = tail_y + TAIL_FINGER
-    tail_comb = (tail_y - GATE_EXTENSION - 0.30, tail_y - GATE_EXTENSION)
-    t_bar = (tail_top + 0.18, tail_top + 0.42)
+    t_bar = t_bar_span()
     clock_y = draw.snap(t_bar[1] + 0.18 + draw.CONT / 2 + (CLOCK_COMB_LEVEL[0] + CLOCK_COMB_LEVEL[1]) / 2)
     clock_top = clock_y + clock_finger
     data_y = draw.snap(clock_top + CLOCK_COMB_LEVEL[1] + 0.18 + COMB_LEVEL[1] + ROW_GAP)
@@ -308,50 +366,13 @@ def build(sketch, params):
     data = draw.Row(sketch, "data", x_data, data_y, data_fingers, finger, PAIR_LENGTH, data_nets(count, pad))
     clock = draw.Row(sketch, "clock", x_data, clock_y, clock_fingers, clock_finger, PAIR_LENGTH,
                 clock_nets(sizes["ng_clock"], pad))
-    tail = draw.Row(sketch, "tail", x_tail, tail_y, tail_fingers, TAIL_FINGER, TAIL_LENGTH, tail_nets(tail_count))
+    tail = tail_row(sketch, "tail", x_tail, tail_count)
     left_end, right_end = data.strips[0], data.strips[-1]
     x_s2 = (draw.snap(left_end.left - s2_offset), draw.snap(right_end.right + s2_offset))
     x_riser = (draw.snap(x_data - riser_offset), draw.snap(x_data + data.device.activ.width() + riser_offset))
 
-    # tail: sources down across the comb to VSS, drains up to the T bar, gates to VBN below the row
-    for strip in tail.strips_of("VSS"):
-        sketch.box("Metal1", strip.left, template.VSS_RAIL[1] - 0.1, strip.right, strip.top)
-    for strip in tail.strips_of("T"):
-        sketch.box("Metal1", strip.left, strip.bottom, strip.right, t_bar[1])
-    active = tail.gates[1:-1]
-    for gate in active:
-        sketch.box("GatPoly", gate.left, tail_comb[0], gate.right, gate.bottom + 0.01)
-    sketch.box("GatPoly", active[0].left, tail_comb[0], active[-1].right, tail_comb[1])
-
-    # tail dummies tied below the row to their end strip's net, VSS at the rail or T by the end strip run down
-    comb_y = (tail_comb[0] + tail_comb[1]) / 2
-    for dummy, outer, net in ((tail.gates[0], tail.strips[0], tail.strip_nets[0]),
-                              (tail.gates[-1], tail.strips[-1], tail.strip_nets[-1])):
-        x = centre(dummy)
-        sketch.box("GatPoly", dummy.left, comb_y, dummy.right, dummy.bottom + 0.01)
-        gate_contact(sketch, x, comb_y)
-        floor = template.VSS_RAIL[1] - 0.1 if net == "VSS" else comb_y - 0.08
-        sketch.box("Metal1", min(outer.left, x - 0.13), floor, max(outer.right, x + 0.13), comb_y + 0.08)
-        sketch.box("Metal1", outer.left, floor, outer.right, outer.bottom + 0.05)
-
-    # VBN: contact on the comb under a drain column between two tail fingers, or under the one finger,
-    # up to the bias track on Metal2
+    # tail under the clock row, its drains up to the T bar
     drains = tail.strips_of("T")
-    if tail_count > 1:
-        bias_x = centre(drains[0])
-        gate_contact(sketch, bias_x, comb_y)
-        via_landing(sketch, bias_x, comb_y)
-        via_y = comb_y
-    else:
-        # Land the via on Metal1 that rises into the finger, clear of the rail and of the source strip.
-        bias_x = centre(active[0])
-        gate_contact(sketch, bias_x, comb_y)
-        via_y = comb_y + 0.05
-        sketch.square("Via1", bias_x, via_y, draw.VIA)
-        sketch.box("Metal1", bias_x - VIA1_PAD / 2, via_y - VIA1_PAD_LONG / 2, bias_x + VIA1_PAD / 2,
-                   via_y - VIA1_PAD_LONG / 2 + 0.45)
-    sketch.via2(bias_x, template.BIAS_TRACK_Y, horizontal=False)
-    sketch.box("Metal2", bias_x - 0.13, via_y - 0.145, bias_x + 0.13, template.BIAS_TRACK_Y + 0.145)
 
     # T bar across the tail drains and the clock row's sources
     t_strips = drains + clock.strips_of("T")

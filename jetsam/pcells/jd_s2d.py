@@ -23,17 +23,14 @@ def check(params):
     width = units.parse(params.get("w", "2.0"), "w")
     if not W_MIN <= width <= W_MAX:
         raise units.ParameterError(f"w = {params.get('w')} um lies outside {W_MIN} to {W_MAX} um")
-    sizes = {"w": width, "l": LENGTH}
-    for device, ratio in RATIOS.items():
-        total = draw.snap(width * ratio)
-        try:
-            count, finger = draw.split_fingers(total, f"{device} width", finger_max=FINGER_MAX[device[0]])
-        except draw.DrawError as error:
-            raise units.ParameterError(str(error)) from None
-        sizes[f"w_{device}"] = draw.snap(count * finger)
-        sizes[f"ng_{device}"] = count
-        sizes[f"finger_{device}"] = finger
-    return sizes
+    def split(device, total):
+        return draw.split_fingers(total, f"{device} width", finger_max=FINGER_MAX[device[0]])
+
+    widths = {device: draw.snap(width * ratio) for device, ratio in RATIOS.items()}
+    try:
+        return draw.size_devices({"w": width, "l": LENGTH}, widths, split)
+    except draw.DrawError as error:
+        raise units.ParameterError(str(error)) from None
 
 
 def netlist_values(sizes):
