@@ -29,7 +29,7 @@ Findings of the first review
      - high
      - Nothing turned the Schmitt trigger's single-ended output into the differential input of the buffer; tying AN to a fixed level collapses the tail for half of each cycle.
      - New cell jd_s2d with complementary full-swing outputs of matched delay; skew row of 15 ps at most.
-     - Not yet built (issue "The CML chain cells: jd_s2d, jd_cml_buf_x1 and jd_cml2cmos").
+     - jd_s2d is drawn and signed off. On the extracted netlists its skew into the buffer's input is 3.40 ps at tt and 6.86 ps at ss against the s2d_skew row's 15 ps, where the kit's sg13g2_buf_2 and sg13g2_inv_2 on the same load give 45.0 and 72.8 ps (run check-jd_s2d-20261220-a90cdd5). The chain bench, jd_s2d driving jd_cml_buf_x1 clocking a two-latch divider, divides at 1 GHz at tt and ss (run check-jd_cml_buf_x1-20261220-a90cdd5). The refdiv_divides row comes with the slice.
    * - DR4
      - high
      - The planned BiCMOS output stage stalls the rising edge at 0.3 to 0.4 V and holds the low state at about one VBE.
@@ -370,3 +370,38 @@ The levers were studied with ``python benches/study/study.py`` at commit eab74f4
      - 16.6
 
 The clock pair's gate sets the tail node, so neither the tail length nor the load moves it. A higher clock level lifts it at no cost in area or delay, but the buffer's common-mode resistor would have to fall from about 1 kΩ to 0.75 kΩ (hand arithmetic at 200 µA), and the clock pair loses more of its drain-source voltage than with a wider pair. The 24 µm clock pair is chosen: it is the least width that meets the budget with margin (20 µm leaves 3 mV), its row spans the data row finger for finger, so it costs no cell width, and the cell shrank by 14.5 µm². It costs about 10 ps of delay and 86% more capacitance on each clock pin. No lever, nor any mix of them, keeps the clock pair saturated at ss, because the data-pair source stays near 0.42 V whatever they do, and only wider data and hold pairs move it (0.477 V with 24 µm, at 153 ps). That stays open as brief:budget:latch-stack-ss.
+
+The CML chain cells
+-------------------
+
+jd_s2d, jd_cml_buf_x1 and jd_cml2cmos were sized on schematic netlists, drawn, signed off and measured on the netlists that ``signoff extract`` writes. The items below are decisions and findings beyond the specification rows, each with the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Item
+     - Case
+     - Decision
+     - Run or test
+   * - CH1
+     - The architecture puts about 1 kΩ between VDD and the buffer's loads, for a clock high level near VDD - 0.2 V. Clocked by the buffer's own edges, which are slower than an ideal source's, a two-latch divider's mean tail node fell below the 0.27 V budget at ss for 900 Ω and above, in a hand sweep on schematic netlists that was not kept.
+     - RCM is 600 Ω, which puts the clock high level near VDD - 0.12 V. The higher clock level lowers the clock pair's drain-source voltage, which stays open as brief:budget:latch-stack-ss.
+     - The chain bench gives a mean tail node of 0.304 V and a least of 0.254 V at ss, with the clock high at 0.927 V against the architecture's 0.80 to 0.85 V (run check-jd_cml_buf_x1-20261220-a90cdd5). ``make chain`` fails below 0.27 V unless the miss is pending.
+   * - CH2
+     - An nmos pair whose gates sit at the data level's high (VDD) runs in triode when its drains sit one pmos gate-source voltage below VDD, so a single pair with a pmos mirror load converts slowly and depends on the corner.
+     - jd_cml2cmos first moves the common mode down with a CML level shifter (a pair with loads hung from VDD through RCM, the buffer's own scheme), then drives an nmos pair into a pmos mirror and two inverters, after the level converter of the thesis A Design of a Full-Swing BiCMOS Schmitt Trigger Circuit, section 3.6.
+     - cml2cmos_vol and cml2cmos_voh are met at tt and ss with a 200 mV input swing at 1 GHz, and the levels agree with a DC sweep of the input within 0.1% of VDD. The converter is slower than the kit's sg13g2_buf_1 from a full-swing input (224 against 82 ps at tt, 270 against 123 ps at ss) and draws 225 µA against 24 µA (run check-jd_cml2cmos-20261220-a90cdd5). The loss is reported in its datasheet.
+   * - CH3
+     - Each buffer output drives the 24 µm clock pairs of two latches, near 100 fF, so it settles with a time constant near 150 ps, and at 1 GHz it reaches only about 90% of itail x rload by the end of a half-period.
+     - The swing row holds (281 and 283 mV at tt and ss against 200 mV), and the cross-check of the swing against itail x rload allows down to 0.80. The output common mode, which does not depend on the settling, is checked against itail x (rcm + rload / 2) within 5%.
+     - Run check-jd_cml_buf_x1-20261220-a90cdd5; tests/test_chain_checks.py holds each bound with a case just inside and just outside it.
+   * - CH4
+     - A slice carries VBN on the bias track through every cell, but jd_s2d has no tail and no VBN port.
+     - jd_s2d draws the bias track without a pin, so that the track runs through it and its ports stay those of the architecture. The LEF lists the track as an obstruction.
+     - The template check's bias rule passes on jd_s2d, and signoff's lef, drc and lvs items pass.
+   * - CH5
+     - Some legal variants of the chain cells miss the matching rule, and jd_cml2cmos's input pins are 28% apart in wiring capacitance.
+     - The library cells meet the rule on their outputs. The misses stand in signoff/pending as brief:case:chain-variant-wiring and brief:case:converter-input-wiring.
+     - ``make wiring`` holds Y and YN of jd_s2d and jd_cml_buf_x1, and B and BN of jd_cml2cmos, to the rule.
+

@@ -123,7 +123,7 @@ FIGURES = {
         ("tail_v", "latch tail node, mean, the lower latch", "V"),
         ("tail_min_v", "latch tail node, least", "V"),
         ("itail_ua", "latch tail current, mean, the lower latch", "uA"),
-        ("supply_ua", "supply current of the converter, buffer and divider", "uA"),
+        ("supply_ua", "supply current of jd_s2d, the buffer and the divider", "uA"),
     ],
 }
 

@@ -78,7 +78,7 @@ KIT = {
     "jd_s2d": {"cells": ("sg13g2_buf_2", "sg13g2_inv_2"),
                "words": "sg13g2_buf_2 for Y and sg13g2_inv_2 for YN, on the same input and the same load",
                "rows": [("skew between Y and YN", "s2d.skew_ps", "s2d.kit_skew_ps", "ps"),
-                        ("delay to Y, slower edge", "s2d.delay_ps", "s2d.kit_delay_ps", "ps"),
+                        ("delay, slowest edge (this cell to Y or YN, the kit to Y)", "s2d.delay_ps", "s2d.kit_delay_ps", "ps"),
                         ("supply current at 1 GHz", "s2d.supply_ua", "s2d.kit_supply_ua", "µA")]},
     "jd_cml_buf_x1": {"cells": ("sg13g2_buf_2", "sg13g2_inv_2"),
                       "words": ("sg13g2_buf_2 for Y and sg13g2_inv_2 for YN from a full-swing copy of the input, "
@@ -215,6 +215,27 @@ LAYOUT = {
         "with two Via1 or more on every branch that carries tail current. The QN half of the cell is the Q half "
         "turned half a turn about the centre of the data row: Q collects its drains and MH1 gates above the row, "
         "QN below it, and each reaches its load by a riser at its own end of the row."),
+    "jd_s2d": (
+        "The pmos devices stand in one row in the NWell over the nmos row, with the gate combs in the gap between "
+        "them. From left to right lie the input inverter, the output inverter to Y and the transmission gate to "
+        "YN, whose gates are tied to VDD and VSS by Metal1 lines at the right. The drains of Y and of YN join on "
+        "Metal2 tracks over the rows and rise to their pins on adjacent tracks, with their strips set back "
+        "equally from the risers. The cell has no tail, so the Metal3 bias track crosses it without a pin, to "
+        "carry VBN through a slice."),
+    "jd_cml_buf_x1": (
+        "The tail row is the latch's, at the same height and pitch. The pair lies above it in one row with a "
+        "dummy at each end, MA and MAN drains alternating between shared T sources, so that the row turned half "
+        "a turn swaps the two devices. Metal1 plates on T lie under and over the row, so that the Y and YN "
+        "tracks see the same T metal. Y runs on a Metal2 track along the top of the row and YN along the bottom, "
+        "each to a riser at its own end of the row, and the loads R1 and R2 are mirror images about the cell's "
+        "axis with RCM centred under the VDD rail and a CM bar over both outer heads. The Y riser runs a little "
+        "below the YN track, by a measured trim, to give both outputs the same wiring capacitance."),
+    "jd_cml2cmos": (
+        "The two tails sit side by side on the latch's tail row. The level shifter takes the left half of the "
+        "cell: its pair is one interleaved row with dummies, which turned half a turn swaps B and BN, and its "
+        "loads and RCM lie above it, left-aligned, so that one Metal1 bar joins the CM heads. The amplifier pair "
+        "takes the right half with the pmos mirror directly above it strip for strip, and the two inverters sit "
+        "beside them under the NWell. BN's load lies below B's, which brings B and BN within the matching rule."),
 }
 
 
@@ -261,8 +282,9 @@ def figures_table(record):
 
 def budget_words(least, most, figure_unit):
     if least is not None and most is not None:
-        return f"{least:g} to {most:g} {figure_unit}"
-    return f"at least {least:g} {figure_unit}" if least is not None else f"at most {most:g} {figure_unit}"
+        return f"{least:g} to {most:g} {figure_unit}".rstrip()
+    words = f"at least {least:g} {figure_unit}" if least is not None else f"at most {most:g} {figure_unit}"
+    return words.rstrip()
 
 
 def budget_table(record):
@@ -284,10 +306,11 @@ def budget_table(record):
         figure_unit = "V" if budget["figure"].endswith("_v") else ""
         words = budget_words(budget["least"], budget["most"], figure_unit)
         if budget["status"] != "met":
-            misses.append(f"{budget['meaning']} is {number(budget['value'])} {figure_unit} at {budget['corner']} "
-                          f"against a budget of {words}")
-        lines.append(f"| {budget['meaning']} | {budget['corner']} | {words} | {number(budget['value'])} "
-                     f"{figure_unit} ({budget['figure']}) | {budget['status']} |")
+            misses.append(f"{budget['meaning']} is {number(budget['value'])} {figure_unit}".rstrip() +
+                          f" at {budget['corner']} against a budget of {words}")
+        measured = f"{number(budget['value'])} {figure_unit}".rstrip()
+        lines.append(f"| {budget['meaning']} | {budget['corner']} | {words} | {measured} ({budget['figure']}) | "
+                     f"{budget['status']} |")
 
     # quantities shown for comparison
     for key, quantity, budget, figure_unit in COMPARED[record["cell"]]:
