@@ -152,13 +152,18 @@ def close(what, value, reference, tolerance, unit):
     return verdict, f"{what}: {value:.4g} and {reference:.4g} {unit}, {apart:.3g} apart (at most {tolerance:g})"
 
 
+def cycles_against_one(figures, what, worst, edges, word):
+    """Each edge's figure over every cycle against the same figure of one cycle by ngspice's own measure"""
+    if figure(figures, worst) != max(figure(figures, edge) for edge, _, _ in edges):
+        raise CrossCheckError(f"the reported {what} is not the {word} of its two edges")
+    return [close(f"{what} {words}, every cycle against one cycle by ngspice", figure(figures, edge),
+                  figure(figures, one), ONE_CYCLE_PS, "ps") for edge, one, words in edges]
+
+
 def skew_two_ways(figures):
-    if figure(figures, "skew_ps") != max(figure(figures, "skew_rise_ps"), figure(figures, "skew_fall_ps")):
-        raise CrossCheckError("the reported skew is not the larger of its two edges")
-    return [close("skew on rising input edges, every cycle against one cycle by ngspice",
-                  figure(figures, "skew_rise_ps"), figure(figures, "skew_one_rise_ps"), ONE_CYCLE_PS, "ps"),
-            close("skew on falling input edges, every cycle against one cycle by ngspice",
-                  figure(figures, "skew_fall_ps"), figure(figures, "skew_one_fall_ps"), ONE_CYCLE_PS, "ps")]
+    return cycles_against_one(figures, "skew", "skew_ps",
+                              [("skew_rise_ps", "skew_one_rise_ps", "on rising input edges"),
+                               ("skew_fall_ps", "skew_one_fall_ps", "on falling input edges")], "larger")
 
 
 def levels_against_dc(figures):
@@ -169,12 +174,9 @@ def levels_against_dc(figures):
 
 
 def converter_delay_two_ways(figures):
-    if figure(figures, "delay_ps") != max(figure(figures, "delay_rise_ps"), figure(figures, "delay_fall_ps")):
-        raise CrossCheckError("the reported delay is not the slower of its two edges")
-    return [close("converter delay, Y rising, every cycle against one cycle by ngspice",
-                  figure(figures, "delay_rise_ps"), figure(figures, "delay_one_rise_ps"), ONE_CYCLE_PS, "ps"),
-            close("converter delay, Y falling, every cycle against one cycle by ngspice",
-                  figure(figures, "delay_fall_ps"), figure(figures, "delay_one_fall_ps"), ONE_CYCLE_PS, "ps")]
+    return cycles_against_one(figures, "converter delay", "delay_ps",
+                              [("delay_rise_ps", "delay_one_rise_ps", "with Y rising"),
+                               ("delay_fall_ps", "delay_one_fall_ps", "with Y falling")], "slower")
 
 
 def division_by_count(figures):

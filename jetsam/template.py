@@ -75,6 +75,15 @@ def snap_width(width):
     return round(steps * PITCH, 3)
 
 
+def axial_width(inner):
+    """Smallest legal width that holds inner between the side keep-outs, with an even count of pitches so that
+    two pin tracks straddle the axis"""
+    width = snap_width(inner + 2 * SIDE_KEEPOUT)
+    if round(width / PITCH) % 2:
+        width = round(width + PITCH, 3)
+    return width
+
+
 def stack_positions(width):
     """Centres of the rail via stacks for a cell of this width"""
     span = width - 2 * STACK_EDGE

@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from jetsam import template, units
 from jetsam.pcells import draw
 from jetsam.pcells.draw import snap
-from jetsam.pcells.jd_cml_latch import (PITCH_TAIL, RPPD_MARGIN, TAIL_FINGER, TAIL_LENGTH, VIA1_PAD, VIA1_PAD_LONG,
-                                        centre, comb, gate_contact, strip_via, t_bar_span, tail_fingers, tail_row,
-                                        tie, via_landing)
+from jetsam.pcells.jd_cml_latch import (PITCH_PAIR, PITCH_TAIL, RPPD_MARGIN, TAIL_FINGER, TAIL_LENGTH, TRACK_WIDTH,
+                                        VIA1_PAD, VIA1_PAD_LONG, VIA_EDGE, centre, comb, gate_contact, strip_via,
+                                        t_bar_span, tail_fingers, tail_row, tie, via_landing)
 
 TAIL_FINGERS_MAX = 20
 LENGTH = 0.13
@@ -25,14 +25,11 @@ AMPLIFIER_SHARE = 0.5
 INVERTERS = {"n3": 1.0, "p3": 2.0, "n4": 1.0, "p4": 2.0}
 
 # rows at L = 0.13 um: the shifter and amplifier pairs top-aligned above the T bars, the mirror over the amplifier
-PITCH_PAIR = 0.51
 ROW_BOTTOM = 4.74
 LOW_COMB = (0.36, 0.66)
 MIRROR_COMB = (0.20, 0.50)
 MIRROR_LIFT = 1.35
 MIRROR_TIE = 0.35
-VIA_EDGE = 0.145
-TRACK_WIDTH = 0.22
 TAIL_GAP = 0.30
 
 # B and BN risers between the shifter pair and the amplifier

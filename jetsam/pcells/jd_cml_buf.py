@@ -142,9 +142,7 @@ def build(sketch, params):
     load_span = round(l_load + 2 * RPPD_MARGIN, 3)
     cm_span = round(l_cm + 2 * RPPD_MARGIN, 3)
     inner = max(2 * riser_offset + template.PIN_WIDTH, tail_span, 2 * load_span + LOAD_GAP, cm_span)
-    width = template.snap_width(inner + 2 * template.SIDE_KEEPOUT)
-    if round(width / template.PITCH) % 2:
-        width = round(width + template.PITCH, 3)
+    width = template.axial_width(inner)
     axis = width / 2
     draw.outline(sketch, width)
     track = round(width / template.PITCH) // 2 - 1

@@ -341,9 +341,7 @@ def build(sketch, params):
 
     # width: an even count of pitches, so that two pin tracks straddle the axis
     inner = max(data_span + 2 * end, tail_span, 2 * load_span + LOAD_GAP)
-    width = template.snap_width(inner + 2 * template.SIDE_KEEPOUT)
-    if round(width / template.PITCH) % 2:
-        width = round(width + template.PITCH, 3)
+    width = template.axial_width(inner)
     axis = width / 2
     draw.outline(sketch, width)
     track = round(width / template.PITCH) // 2 - 1
