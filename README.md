@@ -190,7 +190,7 @@ The command builds every library cell (the named one with the given parameters, 
 | 2 | an unknown cell or bad arguments |
 | 3 | a step could not run: a missing tool, a failed build or extraction, or an unreadable report or figure |
 
-The cross-checks compare the swing with itail x rload from the same run, the tail current with 10 x IREF, and the clock-to-output delay by the differential crossing with the delay by one side's crossing. For the latch the command also reads the extracted netlist with jetsam.netcap, compares its sum of capacitors with signoff's own wiring figure, and holds Q and QN to the matching rule. It judges the architecture's stack budget at the slow corner (the tail node in the divider at 0.27 V or more, the clock pair's drain-source voltage, the data pair's gate-source voltage and source, and the stack headroom) and counts a missed budget as a failure unless signoff/pending holds it.
+The cross-checks compare the swing with itail x rload from the same run, the tail current with 10 x IREF, and the clock-to-output delay by the differential crossing with the delay by one side's crossing. For the chain cells they compare the buffer's swing with itail x rload and its output common mode with VDD less itail x (rcm + rload / 2), the skew and the converter's delay over every cycle with one cycle by ngspice's own measure, the converter's levels with a DC sweep of its input, and the chain's division verdict with its counted edges. For the latch the command also reads the extracted netlist with jetsam.netcap, compares its sum of capacitors with signoff's own wiring figure, and holds Q and QN to the matching rule. It judges the architecture's stack budget at the slow corner (the tail node in the divider at 0.27 V or more, the clock pair's drain-source voltage, the data pair's gate-source voltage and source, and the stack headroom) and, for the buffer, the chain bench's division at tt and ss and its mean tail node of 0.27 V or more at ss, and counts a missed budget as a failure unless signoff/pending holds it. The same budgets and cross-checks judge the runs of `make test` through `python -m jetsam.benchcheck`, which exits 1 on a failure and 2 on an unknown bench.
 
 ### Studies
 
