@@ -300,6 +300,10 @@ class Row:
         self.strips, self.gates = strips, gates
         self.bottom, self.top = self.device.activ.bottom, self.device.activ.top
 
+    @property
+    def activ(self):
+        return self.device.activ
+
     def strips_of(self, net):
         return [s for s, n in zip(self.strips, self.strip_nets) if n == net]
 

@@ -6,8 +6,8 @@ from jetsam import template, units
 from jetsam.pcells import draw
 from jetsam.pcells.draw import snap
 from jetsam.pcells.jd_cml_latch import (PITCH_PAIR, PITCH_TAIL, RPPD_MARGIN, TAIL_FINGER, TAIL_LENGTH, TRACK_WIDTH,
-                                        VIA1_PAD, VIA1_PAD_LONG, VIA_EDGE, centre, comb, gate_contact, strip_via,
-                                        t_bar_span, tail_fingers, tail_row, tie, via_landing)
+                                        VIA1_PAD, VIA1_PAD_LONG, VIA_EDGE, centre, comb, gate_contact, rppd_body,
+                                        strip_via, t_bar_span, tail_fingers, tail_row, tie, via_landing)
 
 TAIL_FINGERS_MAX = 20
 LENGTH = 0.13
@@ -85,11 +85,8 @@ def check(params):
         raise units.ParameterError(
             f"itail x (rload + rcm) = {itail * (rload + rcm):.3f} V takes the shifter's low level more than "
             f"{SHIFTER_DROP_MAX} V below VDD")
-    l_load = draw.snap(draw.rppd_length(rload, LOAD_WIDTH))
-    l_cm = draw.snap(draw.rppd_length(rcm, CM_WIDTH))
-    for name, length in (("rload", l_load), ("rcm", l_cm)):
-        if length < 0.5:
-            raise units.ParameterError(f"{name} = {params.get(name)} needs an rppd shorter than the kit's 0.5 um minimum")
+    l_load = rppd_body(rload, LOAD_WIDTH, "rload", params.get("rload"))
+    l_cm = rppd_body(rcm, CM_WIDTH, "rcm", params.get("rcm"))
 
     # pairs and mirror
     if not PAIR_WIDTH_MIN <= width <= PAIR_WIDTH_MAX:

@@ -6,8 +6,8 @@ from jetsam import template, units
 from jetsam.pcells import draw
 from jetsam.pcells.jd_cml_latch import (CLOCK_COMB_LEVEL, PITCH_PAIR, PITCH_TAIL, RPPD_MARGIN, TAIL_FINGER,
                                         TAIL_LENGTH, TRACK_WIDTH, VIA1_PAD, VIA_EDGE, centre, comb, dummies_of,
-                                        gate_contact, strip_via, t_bar_span, tail_fingers, tail_row, tie, via_landing,
-                                        via_pair)
+                                        gate_contact, rppd_body, strip_via, t_bar_span, tail_fingers, tail_row, tie,
+                                        via_landing, via_pair)
 
 PAIR_LENGTH = 0.13
 PAIR_WIDTH_MIN = 0.75
@@ -77,11 +77,8 @@ def check(params):
     if itail * (rload + rcm) > DROP_MAX + 1e-9:
         raise units.ParameterError(
             f"itail x (rload + rcm) = {itail * (rload + rcm):.3f} V puts the low level more than {DROP_MAX} V below VDD")
-    l_load = draw.snap(draw.rppd_length(rload, LOAD_WIDTH))
-    l_cm = draw.snap(draw.rppd_length(rcm, CM_WIDTH))
-    for name, length in (("rload", l_load), ("rcm", l_cm)):
-        if length < 0.5:
-            raise units.ParameterError(f"{name} = {params.get(name)} needs an rppd shorter than the kit's 0.5 um minimum")
+    l_load = rppd_body(rload, LOAD_WIDTH, "rload", params.get("rload"))
+    l_cm = rppd_body(rcm, CM_WIDTH, "rcm", params.get("rcm"))
 
     return {"itail": itail, "rload": rload, "rcm": rcm,
             "ng_tail": tail, "w_tail": draw.snap(TAIL_FINGER * tail), "l_tail": TAIL_LENGTH,

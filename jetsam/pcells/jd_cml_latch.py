@@ -75,6 +75,14 @@ def tail_fingers(itail, text, maximum=TAIL_FINGERS_MAX):
     return fingers
 
 
+def rppd_body(resistance, width, name, text):
+    """Body length of an rppd of this resistance and width, on the grid and no shorter than the kit allows"""
+    length = draw.snap(draw.rppd_length(resistance, width))
+    if length < 0.5:
+        raise units.ParameterError(f"{name} = {text} needs an rppd shorter than the kit's 0.5 um minimum")
+    return length
+
+
 def check(params):
     """Parse and check a CmlLatch parameter set; returns the sizes the generator and the netlist use"""
     itail = units.parse(params.get("itail", "200u"), "itail")
@@ -103,9 +111,7 @@ def check(params):
     if itail * rload > SWING_MAX + 1e-9:
         raise units.ParameterError(
             f"itail x rload = {itail * rload:.3f} V exceeds the {SWING_MAX} V swing that a 1.2 V stack can hold")
-    length = draw.snap(draw.rppd_length(rload, LOAD_WIDTH))
-    if length < 0.5:
-        raise units.ParameterError(f"rload = {params.get('rload')} needs an rppd shorter than the kit's 0.5 um minimum")
+    length = rppd_body(rload, LOAD_WIDTH, "rload", params.get("rload"))
 
     return {"itail": itail, "rload": rload,
             "ng_tail": fingers, "w_tail": draw.snap(TAIL_FINGER * fingers), "l_tail": TAIL_LENGTH,

@@ -79,24 +79,6 @@ TIE_OFFSET = 0.215
 TIE_SPACE = 0.34
 
 
-class Fingers:
-    """One kit nmos or pmos of several fingers, its strips named by net"""
-
-    def __init__(self, sketch, name, pcell, x, y, count, finger, nets):
-        self.device = sketch.device(name, pcell, x, y, w=f"{draw.snap(finger * count):g}u", l=f"{LENGTH}u",
-                                    ng=str(count))
-        self.strips = sorted(self.device.strips, key=lambda b: b.left)
-        self.gates = sorted(self.device.gates, key=lambda b: b.left)
-        self.nets = nets
-        self.activ = self.device.activ
-        if len(self.strips) != count + 1 or len(self.gates) != count:
-            raise draw.DrawError(f"{name}: the kit drew {len(self.strips)} strips and {len(self.gates)} gates "
-                                 f"for {count} fingers")
-
-    def strips_of(self, net):
-        return [strip for strip, name in zip(self.strips, self.nets) if name == net]
-
-
 def span(count):
     return draw.row_span(count, STRIP_PITCH)
 
@@ -263,7 +245,8 @@ def build(sketch, params):
             count, finger = sizes[f"ng_{row}{suffix}"], sizes[f"finger_{row}{suffix}"]
             y = PMOS_Y if row == "p" else draw.snap(NMOS_TOP - finger)
             name = f"M{row.upper()}{suffix.upper()}"
-            devices[name] = Fingers(sketch, name, pcell, left, y, count, finger, nets(count))
+            devices[name] = draw.Row(sketch, name, left, y, count, finger, LENGTH, (nets(count), [name] * count),
+                                     pcell=pcell)
     mp1, mp2, mpt = devices["MP1"], devices["MP2"], devices["MPT"]
     mn1, mn2, mnt = devices["MN1"], devices["MN2"], devices["MNT"]
 
