@@ -29,7 +29,7 @@ Findings of the first review
      - high
      - Nothing turned the Schmitt trigger's single-ended output into the differential input of the buffer; tying AN to a fixed level collapses the tail for half of each cycle.
      - New cell jd_s2d with complementary full-swing outputs of matched delay; skew row of 15 ps at most.
-     - jd_s2d is drawn and signed off. On the extracted netlists its skew into the buffer's input is 3.40 ps at tt and 6.86 ps at ss against the s2d_skew row's 15 ps, where the kit's sg13g2_buf_2 and sg13g2_inv_2 on the same load give 45.0 and 72.8 ps (run check-jd_s2d-20261220-c9abb17). The chain bench, jd_s2d driving jd_cml_buf_x1 clocking a two-latch divider, divides at 1 GHz at tt and ss (run check-jd_cml_buf_x1-20261220-c9abb17). The refdiv_divides row comes with the slice.
+     - jd_s2d is drawn and signed off. On the extracted netlists its skew into the buffer's input is 3.40 ps at tt and 6.86 ps at ss against the s2d_skew row's 15 ps, where the kit's sg13g2_buf_2 and sg13g2_inv_2 on the same load give 45.0 and 72.8 ps (run check-jd_s2d-20261221-c9abb17). The chain bench, jd_s2d driving jd_cml_buf_x1 clocking a two-latch divider, divides at 1 GHz at tt and ss (run check-jd_cml_buf_x1-20261221-c9abb17). The refdiv_divides row comes with the slice.
    * - DR4
      - high
      - The planned BiCMOS output stage stalls the rising edge at 0.3 to 0.4 V and holds the low state at about one VBE.
@@ -387,15 +387,15 @@ jd_s2d, jd_cml_buf_x1 and jd_cml2cmos were sized on schematic netlists, drawn, s
    * - CH1
      - The architecture puts about 1 kΩ between VDD and the buffer's loads, for a clock high level near VDD - 0.2 V. Clocked by the buffer's own edges, which are slower than an ideal source's, a two-latch divider's mean tail node fell below the 0.27 V budget at ss for 900 Ω and above, in a hand sweep on schematic netlists that was not kept.
      - RCM is 600 Ω, which puts the clock high level near VDD - 0.12 V. The higher clock level lowers the clock pair's drain-source voltage, which stays open as brief:budget:latch-stack-ss.
-     - The chain bench gives a mean tail node of 0.304 V and a least of 0.254 V at ss, with the clock high at 0.927 V against the architecture's 0.80 to 0.85 V (run check-jd_cml_buf_x1-20261220-c9abb17). ``make chain`` fails below 0.27 V unless the miss is pending.
+     - The chain bench gives a mean tail node of 0.304 V and a least of 0.254 V at ss, with the clock high at 0.927 V against the architecture's 0.80 to 0.85 V (run check-jd_cml_buf_x1-20261221-c9abb17). ``make chain`` fails below 0.27 V unless the miss is pending.
    * - CH2
      - An nmos pair whose gates sit at the data level's high (VDD) runs in triode when its drains sit one pmos gate-source voltage below VDD, so a single pair with a pmos mirror load converts slowly and depends on the corner.
      - jd_cml2cmos first moves the common mode down with a CML level shifter (a pair with loads hung from VDD through RCM, the buffer's own scheme), then drives an nmos pair into a pmos mirror and two inverters, after the level converter of the thesis A Design of a Full-Swing BiCMOS Schmitt Trigger Circuit, section 3.6.
-     - cml2cmos_vol and cml2cmos_voh are met at tt and ss with a 200 mV input swing at 1 GHz, and the levels agree with a DC sweep of the input within 0.1% of VDD. The converter is slower than the kit's sg13g2_buf_1 from a full-swing input (224 against 82 ps at tt, 270 against 123 ps at ss) and draws 225 µA against 24 µA (run check-jd_cml2cmos-20261220-c9abb17). The loss is reported in its datasheet.
+     - cml2cmos_vol and cml2cmos_voh are met at tt and ss with a 200 mV input swing at 1 GHz, and the levels agree with a DC sweep of the input within 0.1% of VDD. The converter is slower than the kit's sg13g2_buf_1 from a full-swing input (224 against 82 ps at tt, 270 against 123 ps at ss) and draws 225 µA against 24 µA (run check-jd_cml2cmos-20261221-c9abb17). The loss is reported in its datasheet.
    * - CH3
      - Each buffer output drives the 24 µm clock pairs of two latches, near 100 fF, so it settles with a time constant near 150 ps, and at 1 GHz it reaches only about 90% of itail x rload by the end of a half-period.
      - The swing row holds (281 and 283 mV at tt and ss against 200 mV), and the cross-check of the swing against itail x rload allows down to 0.80. The output common mode, which does not depend on the settling, is checked against itail x (rcm + rload / 2) within 5%.
-     - Run check-jd_cml_buf_x1-20261220-c9abb17; tests/test_chain_checks.py holds each bound with a case just inside and just outside it.
+     - Run check-jd_cml_buf_x1-20261221-c9abb17; tests/test_chain_checks.py holds each bound with a case just inside and just outside it.
    * - CH4
      - A slice carries VBN on the bias track through every cell, but jd_s2d has no tail and no VBN port.
      - jd_s2d draws the bias track without a pin, so that the track runs through it and its ports stay those of the architecture. The LEF lists the track as an obstruction.
