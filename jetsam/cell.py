@@ -213,7 +213,20 @@ class Cml2Cmos(BuiltCell):
     pcell = "Cml2Cmos"
 
 
-CONSTRUCTORS = {constructor.pcell: constructor for constructor in (Bias, CmlLatch, S2d, CmlBuf, Cml2Cmos)}
+class SchmBicmos(BuiltCell):
+    """jd_schm_bicmos and its variants, the BiCMOS Schmitt trigger"""
+
+    pcell = "SchmBicmos"
+
+
+class SchmCmos(BuiltCell):
+    """jd_schm_cmos and its variants, the CMOS Schmitt trigger baseline"""
+
+    pcell = "SchmCmos"
+
+
+CONSTRUCTORS = {constructor.pcell: constructor
+                for constructor in (Bias, CmlLatch, S2d, CmlBuf, Cml2Cmos, SchmBicmos, SchmCmos)}
 
 
 def build(cell_name, params=None, name=None, build_dir=None, views=VIEWS):
@@ -246,12 +259,14 @@ def main(argv=None):
     parser.add_argument("--w", help="switching-pair width per device in um, for example 12.0")
     parser.add_argument("--rfilter", help="bias filter resistance, for example 4k")
     parser.add_argument("--rcm", help="common-mode resistance of a buffer or converter, for example 600")
+    parser.add_argument("--wp", help="output pmos width of a Schmitt trigger in um, for example 16.0")
+    parser.add_argument("--nx", help="emitters of each npn13G2 of jd_schm_bicmos, for example 2")
     parser.add_argument("--name", help="name of the built cell, for a parameter set other than the library's")
     parser.add_argument("--build", help="build folder (default build/)")
     parser.add_argument("--views", default=",".join(VIEWS), help="views to write, from gds,cdl,lef (default all)")
     args = parser.parse_args(argv)
 
-    params = {key: getattr(args, key) for key in ("itail", "rload", "w", "rfilter", "rcm") if getattr(args, key) is not None}
+    params = {key: getattr(args, key) for key in ("itail", "rload", "w", "rfilter", "rcm", "wp", "nx") if getattr(args, key) is not None}
     try:
         build(args.cell, params, args.name, args.build, tuple(args.views.split(",")))
     except (BuildError, units.ParameterError, kit.KitError, lef.LefError) as error:

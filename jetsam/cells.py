@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from jetsam.pcells import jd_bias, jd_cml2cmos, jd_cml_buf, jd_cml_latch, jd_s2d
+from jetsam.pcells import jd_bias, jd_cml2cmos, jd_cml_buf, jd_cml_latch, jd_s2d, jd_schm_bicmos, jd_schm_cmos
 from jetsam.ports import PORTS
 
 
@@ -35,4 +35,9 @@ CELLS = {
     "jd_cml2cmos": Cell(name="jd_cml2cmos", pcell="Cml2Cmos", generator=jd_cml2cmos,
                         defaults={"itail": "100u", "rload": "3k", "rcm": "1.5k", "w": "8.0"},
                         ports=PORTS["jd_cml2cmos"], benches=("cml2cmos",)),
+    "jd_schm_bicmos": Cell(name="jd_schm_bicmos", pcell="SchmBicmos", generator=jd_schm_bicmos,
+                           defaults={"wp": "16.0", "nx": "2"}, ports=PORTS["jd_schm_bicmos"],
+                           benches=("schm_bicmos",)),
+    "jd_schm_cmos": Cell(name="jd_schm_cmos", pcell="SchmCmos", generator=jd_schm_cmos,
+                         defaults={"wp": "16.0"}, ports=PORTS["jd_schm_cmos"], benches=("schm_cmos",)),
 }

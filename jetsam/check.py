@@ -24,7 +24,7 @@ PENDING = "signoff/pending"
 CORNERS = ("tt", "ss")
 CELL_CHECKS = ("drc", "lvs", "pex", "lef", "original", "logic")
 TOOLS = ("signoff", "ngspice")
-PARAMETERS = ("itail", "rload", "w", "rfilter", "rcm")
+PARAMETERS = ("itail", "rload", "w", "rfilter", "rcm", "wp", "nx")
 
 # exit codes: the cell misses a check, row or cross-check; bad usage; a step could not run
 CELL_FAILED = 1

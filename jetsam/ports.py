@@ -15,6 +15,8 @@ PORTS = {
                       ("YN", "OUTPUT", "SIGNAL"), ("VBN", "INPUT", "ANALOG")) + SUPPLIES,
     "jd_cml2cmos": (("A", "INPUT", "SIGNAL"), ("AN", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
                     ("VBN", "INPUT", "ANALOG")) + SUPPLIES,
+    "jd_schm_bicmos": (("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL")) + SUPPLIES,
+    "jd_schm_cmos": (("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL")) + SUPPLIES,
 }
 
 

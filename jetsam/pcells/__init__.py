@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from jetsam import kit, template
-from jetsam.pcells import draw, jd_bias, jd_cml2cmos, jd_cml_buf, jd_cml_latch, jd_s2d
+from jetsam.pcells import draw, jd_bias, jd_cml2cmos, jd_cml_buf, jd_cml_latch, jd_s2d, jd_schm_bicmos, jd_schm_cmos
 
 LIBRARY = "JETSAM"
 
@@ -79,13 +79,27 @@ class Cml2CmosPCell(_Generator):
              ("w", "Level shifter pair width per device in um", "8.0"))
 
 
+class SchmBicmosPCell(_Generator):
+    pcell = "SchmBicmos"
+    generator = jd_schm_bicmos
+    names = (("wp", "Output pmos shunt width in um", "16.0"),
+             ("nx", "Emitters of each npn13G2", "2"))
+
+
+class SchmCmosPCell(_Generator):
+    pcell = "SchmCmos"
+    generator = jd_schm_cmos
+    names = (("wp", "Output pmos width in um", "16.0"),)
+
+
 class JetsamLibrary(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "jetsam-divider CML and Schmitt-trigger cells for IHP SG13G2"
         self.layout().dbu = template.DBU
         self.layout().technology_name = kit.TECH
-        for declaration in (BiasPCell, CmlLatchPCell, S2dPCell, CmlBufPCell, Cml2CmosPCell):
+        for declaration in (BiasPCell, CmlLatchPCell, S2dPCell, CmlBufPCell, Cml2CmosPCell, SchmBicmosPCell,
+                            SchmCmosPCell):
             self.layout().register_pcell(declaration.pcell, declaration())
         self.register(LIBRARY)
 

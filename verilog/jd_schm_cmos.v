@@ -1,0 +1,8 @@
+// jd_schm_cmos behavioural model
+
+module jd_schm_cmos (A, Y);
+    input A;
+    output Y;
+
+    assign Y = A;
+endmodule
