@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CELLS := jd_bias jd_cml_latch_x1 jd_s2d jd_cml_buf_x1 jd_cml2cmos
+CELLS := jd_bias jd_cml_latch_x1 jd_s2d jd_cml_buf_x1 jd_cml2cmos jd_schm_bicmos jd_schm_cmos
 
 NARROW := --itail 200u --rload 3k --w 2.0
 NARROW_TAG := jd_cml_latch_x1-itail200u-rload3k-w2.0
@@ -34,7 +34,7 @@ signoff:
 
 # cross-checks of the benches that the sign-off has just run
 benches:
-	$(PYTHON) -m jetsam.benchcheck build/signoff/jetsam/spec s2d buf_x1 cml2cmos
+	$(PYTHON) -m jetsam.benchcheck build/signoff/jetsam/spec s2d buf_x1 cml2cmos schm_bicmos schm_cmos
 
 # the chain from jd_s2d through jd_cml_buf_x1 to a two-latch divider, on the extracted netlists
 chain:
@@ -77,6 +77,10 @@ datasheets:
 	done
 	$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/jd_cml_latch_x1.json \
 		--side doc/datasheets/runs/$(NARROW_TAG).json --out doc/datasheets/jd_cml_latch_x1.md
+	$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/jd_schm_cmos.json \
+		--plot doc/datasheets/jd_schm_cmos_transfer.png --out doc/datasheets/jd_schm_cmos.md
+	$(PYTHON) -m jetsam.datasheet doc/datasheets/runs/jd_schm_bicmos.json --baseline doc/datasheets/runs/jd_schm_cmos.json \
+		--plot doc/datasheets/jd_schm_bicmos_transfer.png --out doc/datasheets/jd_schm_bicmos.md
 
 clean:
 	rm -rf build

@@ -52,17 +52,36 @@ xvtp vtpd vtpg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 evtpg vtpg 0 vdd vtg 1
 vvtpd vtpd 0 0
 
-* Keep the trapezoidal rule and relax the tolerances, because the kit's npn13G2 (VBIC with self-heating) otherwise
-* stops with a timestep too small while Q2 sits saturated under the shunt nmos.
-.option method=trap reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11
-
 .control
+* Switch off the npn13G2 self-heating (rth = 0, as the kit's selft = 0 does), because ngspice otherwise stops
+* with a timestep too small while Q2 sits saturated under the shunt nmos. Q2 dissipates about 55 uW there.
+altermod xtri.xq1:npn13g2_nx_vbic rth=0
+altermod xtri.xq2:npn13g2_nx_vbic rth=0
+altermod xsin.xq1:npn13g2_nx_vbic rth=0
+altermod xsin.xq2:npn13g2_nx_vbic rth=0
+altermod xd05.xq1:npn13g2_nx_vbic rth=0
+altermod xd05.xq2:npn13g2_nx_vbic rth=0
+altermod xd1.xq1:npn13g2_nx_vbic rth=0
+altermod xd1.xq2:npn13g2_nx_vbic rth=0
+altermod xd5.xq1:npn13g2_nx_vbic rth=0
+altermod xd5.xq2:npn13g2_nx_vbic rth=0
+altermod xpw.xq1:npn13g2_nx_vbic rth=0
+altermod xpw.xq2:npn13g2_nx_vbic rth=0
+altermod xpw1.xq1:npn13g2_nx_vbic rth=0
+altermod xpw1.xq2:npn13g2_nx_vbic rth=0
+altermod xpw5.xq1:npn13g2_nx_vbic rth=0
+altermod xpw5.xq2:npn13g2_nx_vbic rth=0
+altermod xlow.xq1:npn13g2_nx_vbic rth=0
+altermod xlow.xq2:npn13g2_nx_vbic rth=0
+altermod xhigh.xq1:npn13g2_nx_vbic rth=0
+altermod xhigh.xq2:npn13g2_nx_vbic rth=0
 set wr_singlescale
 set wr_vecnames
 
 * DC states: output levels and supply currents
 op
 let supply_v = v(vdd)
+let vdd_v = supply_v
 let high_v = v(yhigh)
 let low_v = v(ylow)
 let idd_high_ua = i(vsupplyhigh) * 1e6
@@ -73,7 +92,7 @@ let veb_q1_low_v = v(ylow) - v(xlow.b1)
 let veb_q1_high_v = v(yhigh) - v(xhigh.b1)
 let veb_q2_low_v = -v(xlow.b2)
 let veb_q2_high_v = -v(xhigh.b2)
-print high_v low_v idd_high_ua idd_low_ua vce_q1_low_v vce_q2_high_v veb_q1_low_v veb_q1_high_v veb_q2_low_v veb_q2_high_v
+print vdd_v high_v low_v idd_high_ua idd_low_ua vce_q1_low_v vce_q2_high_v veb_q1_low_v veb_q1_high_v veb_q2_low_v veb_q2_high_v
 
 * threshold voltages at 100 nA x W/L, for equations 6.1 and 6.2
 dc vvtg 0 1.4 0.005

@@ -52,9 +52,6 @@ xvtp vtpd vtpg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 evtpg vtpg 0 vdd vtg 1
 vvtpd vtpd 0 0
 
-* Use the tolerances of the jd_schm_bicmos bench, so that the two cells are compared alike.
-.option method=trap reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -62,11 +59,12 @@ set wr_vecnames
 * DC states: output levels and supply currents
 op
 let supply_v = v(vdd)
+let vdd_v = supply_v
 let high_v = v(yhigh)
 let low_v = v(ylow)
 let idd_high_ua = i(vsupplyhigh) * 1e6
 let idd_low_ua = i(vsupplylow) * 1e6
-print high_v low_v idd_high_ua idd_low_ua
+print vdd_v high_v low_v idd_high_ua idd_low_ua
 
 * threshold voltages at 100 nA x W/L, for equations 6.1 and 6.2
 dc vvtg 0 1.4 0.005
@@ -97,7 +95,7 @@ meas tran outfall when v(y05)=$&half fall=2
 let delay_one_rise_ps = (outrise - inrise) * 1e12
 let delay_one_fall_ps = (outfall - infall) * 1e12
 print supply_ua supply_1p_ua supply_5p_ua delay_one_rise_ps delay_one_fall_ps
-wrdata schm_bicmos.txt v(vdd) v(edge) v(y05) v(y1) v(y5) v(ref) v(ypw) v(ypw1) v(ypw5) v(xd05.b1) v(xd05.b2) v(xd1.b1) v(xd1.b2) v(xd5.b1) v(xd5.b2) v(xpw.b1) v(xpw.b2) v(xpw1.b1) v(xpw1.b2) v(xpw5.b1) v(xpw5.b2) @q.xd05.xq1.qnpn13g2[ic] @q.xd05.xq2.qnpn13g2[ic] @q.xd1.xq1.qnpn13g2[ic] @q.xd1.xq2.qnpn13g2[ic] @q.xd5.xq1.qnpn13g2[ic] @q.xd5.xq2.qnpn13g2[ic] @q.xpw.xq1.qnpn13g2[ic] @q.xpw.xq2.qnpn13g2[ic] @q.xpw1.xq1.qnpn13g2[ic] @q.xpw1.xq2.qnpn13g2[ic] @q.xpw5.xq1.qnpn13g2[ic] @q.xpw5.xq2.qnpn13g2[ic]
+wrdata schm_cmos.txt v(vdd) v(edge) v(y05) v(y1) v(y5) v(ref) v(ypw) v(ypw1) v(ypw5)
 
 * slow triangle and one period of the 1 MHz sine, in steps of at most 50 ps
 tran 0.5n 1.05u 0 50p
@@ -106,7 +104,7 @@ meas tran tri_rise find v(tri) when v(ytri)=$&half rise=1
 meas tran tri_fall find v(tri) when v(ytri)=$&half fall=1
 let hyst_tri_one_mv = (tri_rise - tri_fall) * 1e3
 print hyst_tri_one_mv
-wrdata schm_bicmos_slow.txt v(vdd) v(tri) v(ytri) v(sin) v(ysin) v(xtri.b1) v(xtri.b2) v(xsin.b1) v(xsin.b2) @q.xtri.xq1.qnpn13g2[ic] @q.xtri.xq2.qnpn13g2[ic] @q.xsin.xq1.qnpn13g2[ic] @q.xsin.xq2.qnpn13g2[ic]
+wrdata schm_cmos_slow.txt v(vdd) v(tri) v(ytri) v(sin) v(ysin)
 .endc
 
 .end

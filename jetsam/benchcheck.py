@@ -30,7 +30,7 @@ def judge(bench, folder, corner, pending):
     try:
         for verdict, text in crosscheck.run(bench, folder):
             say(f"{verdict} {bench} {corner} {text}")
-            if verdict != "PASS":
+            if verdict not in ("PASS", "NOTE"):
                 failures.append(f"cross-check of {bench} at {corner}: {text}")
     except crosscheck.CrossCheckError as error:
         failures.append(f"cross-checks of {bench} at {corner}: {error}")

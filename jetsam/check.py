@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from jetsam import crosscheck, netcap
+from jetsam import crosscheck, measure, netcap, schmitt
 from jetsam.cells import CELLS
 from jetsam.pcells import describe
 
@@ -114,6 +114,58 @@ FIGURES = {
         ("kit_delay_ps", "sg13g2_buf_1 on the same load from a full-swing input, slower edge", "ps"),
         ("kit_supply_ua", "sg13g2_buf_1, supply current at 1 GHz", "uA"),
     ],
+    "schm_bicmos": [
+        ("vt_rise_v", "rising threshold, slow triangle (Y crosses VDD/2)", "V"),
+        ("vt_fall_v", "falling threshold, slow triangle", "V"),
+        ("hyst_tri_mv", "hysteresis, slow triangle", "mV"),
+        ("vt_offset_max_mv", "larger of VT+ - VDD/2 and VDD/2 - VT-", "mV"),
+        ("hyst_sine_mv", "hysteresis, 1 MHz sine from 0 to VDD into 0.5 pF", "mV"),
+        ("vt_plus_hand_v", "rising threshold by equation 6.1 with the kit's VTn (not judged)", "V"),
+        ("vt_minus_hand_v", "falling threshold by equation 6.2 with the kit's VTp (not judged)", "V"),
+        ("delay_ps", "A to Y into 0.5 pF, slower edge", "ps"),
+        ("delay_rise_ps", "A to Y into 0.5 pF, Y rising", "ps"),
+        ("delay_fall_ps", "A to Y into 0.5 pF, Y falling", "ps"),
+        ("delay_1p_rise_ps", "A to Y into 1 pF, Y rising", "ps"),
+        ("delay_1p_fall_ps", "A to Y into 1 pF, Y falling", "ps"),
+        ("delay_5p_rise_ps", "A to Y into 5 pF, Y rising", "ps"),
+        ("delay_5p_fall_ps", "A to Y into 5 pF, Y falling", "ps"),
+        ("supply_ua", "supply current, REFIN at 156.25 MHz into 0.5 pF", "uA"),
+        ("supply_1p_ua", "supply current, REFIN at 156.25 MHz into 1 pF", "uA"),
+        ("supply_5p_ua", "supply current, REFIN at 156.25 MHz into 5 pF", "uA"),
+        ("high_v", "output high level, A at VDD", "V"),
+        ("low_v", "output low level, A at VSS", "V"),
+        ("idd_high_ua", "DC supply current, output high", "uA"),
+        ("idd_low_ua", "DC supply current, output low", "uA"),
+        ("vce_max_v", "largest npn13G2 collector-emitter voltage, every transient", "V"),
+        ("veb_rev_max_v", "largest npn13G2 reverse emitter-base voltage, every transient", "V"),
+        ("ic_max_ma", "largest npn13G2 collector current per emitter, every transient", "mA"),
+        ("ic_edge05_ma", "largest npn13G2 collector current per emitter, edges into 0.5 pF", "mA"),
+        ("ic_edge1_ma", "largest npn13G2 collector current per emitter, edges into 1 pF", "mA"),
+        ("ic_edge5_ma", "largest npn13G2 collector current per emitter, edges into 5 pF", "mA"),
+    ],
+    "schm_cmos": [
+        ("vt_rise_v", "rising threshold, slow triangle (Y crosses VDD/2)", "V"),
+        ("vt_fall_v", "falling threshold, slow triangle", "V"),
+        ("hyst_tri_mv", "hysteresis, slow triangle", "mV"),
+        ("vt_offset_max_mv", "larger of VT+ - VDD/2 and VDD/2 - VT-", "mV"),
+        ("hyst_sine_mv", "hysteresis, 1 MHz sine from 0 to VDD into 0.5 pF", "mV"),
+        ("vt_plus_hand_v", "rising threshold by equation 6.1 with the kit's VTn (not judged)", "V"),
+        ("vt_minus_hand_v", "falling threshold by equation 6.2 with the kit's VTp (not judged)", "V"),
+        ("delay_ps", "A to Y into 0.5 pF, slower edge", "ps"),
+        ("delay_rise_ps", "A to Y into 0.5 pF, Y rising", "ps"),
+        ("delay_fall_ps", "A to Y into 0.5 pF, Y falling", "ps"),
+        ("delay_1p_rise_ps", "A to Y into 1 pF, Y rising", "ps"),
+        ("delay_1p_fall_ps", "A to Y into 1 pF, Y falling", "ps"),
+        ("delay_5p_rise_ps", "A to Y into 5 pF, Y rising", "ps"),
+        ("delay_5p_fall_ps", "A to Y into 5 pF, Y falling", "ps"),
+        ("supply_ua", "supply current, REFIN at 156.25 MHz into 0.5 pF", "uA"),
+        ("supply_1p_ua", "supply current, REFIN at 156.25 MHz into 1 pF", "uA"),
+        ("supply_5p_ua", "supply current, REFIN at 156.25 MHz into 5 pF", "uA"),
+        ("high_v", "output high level, A at VDD", "V"),
+        ("low_v", "output low level, A at VSS", "V"),
+        ("idd_high_ua", "DC supply current, output high", "uA"),
+        ("idd_low_ua", "DC supply current, output low", "uA"),
+    ],
     "chain": [
         ("divides", "divides by two at 1 GHz (1 = divides)", ""),
         ("swing_mv", "divider swing, half the peak-to-peak of V(Q) - V(QN) per output half-period", "mV"),
@@ -126,6 +178,9 @@ FIGURES = {
         ("supply_ua", "supply current of jd_s2d, the buffer and the divider", "uA"),
     ],
 }
+
+# benches whose slow triangle gives the transfer curve of the datasheet
+TRANSFER_BENCHES = ("schm_bicmos", "schm_cmos")
 
 # netcap's sum of every capacitor against signoff's own wiring figure for the same netlist
 WIRING_AGREEMENT = 0.001
@@ -151,6 +206,14 @@ BUDGETS = [
 # sources that decide a cell's measured figures, besides its own generator and schematic
 SHARED_SOURCES = ("jetsam/pcells/draw.py", "jetsam/template.py", "jetsam/measure.py",
                   "jetsam/pcells/jd_bias.py", "schematics/jd_bias.sch")
+
+
+# modules that a cell's generator or bench draws on beyond its own files
+IMPORTED_SOURCES = {
+    "jd_schm_cmos": ("jetsam/pcells/jd_cml_latch.py", "jetsam/pcells/jd_s2d.py", "jetsam/schmitt.py"),
+    "jd_schm_bicmos": ("jetsam/pcells/jd_cml_latch.py", "jetsam/pcells/jd_s2d.py", "jetsam/pcells/jd_schm_cmos.py",
+                       "jetsam/pcells/npn.py", "jetsam/schmitt.py"),
+}
 
 
 class CheckError(RuntimeError):
@@ -213,6 +276,7 @@ def sources(cell):
     entry = CELLS[cell]
     paths = [Path(entry.generator.__file__).relative_to(ROOT).as_posix(), f"schematics/{cell}.sch"]
     paths += [f"benches/{bench}.sp" for bench in entry.benches] + list(SHARED_SOURCES)
+    paths += list(IMPORTED_SOURCES.get(cell, ()))
     return {path: hashlib.sha256((ROOT / path).read_bytes()).hexdigest() for path in sorted(set(paths))}
 
 
@@ -445,16 +509,23 @@ def check(cell, params, build_dir, out, corners=CORNERS):
 
     figures = {}
     cross = {}
+    curves = {}
     for bench in benches:
         for corner in corners:
             table, run_folder = bench_figures(folders[bench], bench, corner)
+            if bench in TRANSFER_BENCHES:
+                try:
+                    slow = measure.read_table(run_folder / f"{bench}_slow.txt")
+                    curves.setdefault(corner, {})[bench] = schmitt.transfer_curve(slow)
+                except measure.MeasureError as error:
+                    raise CheckError(f"transfer curve of {bench} at {corner}: {error}") from None
             figures.setdefault(corner, {}).update({f"{bench}.{name}": value for name, value in table.items()})
             try:
                 results_here = crosscheck.run(bench, run_folder)
             except crosscheck.CrossCheckError as error:
                 raise CheckError(f"cross-checks of {bench} at {corner}: {error}") from None
             cross.setdefault(corner, []).extend({"verdict": v, "text": t} for v, t in results_here)
-            failures.extend(f"cross-check at {corner}: {t}" for v, t in results_here if v != "PASS")
+            failures.extend(f"cross-check at {corner}: {t}" for v, t in results_here if v not in ("PASS", "NOTE"))
 
     # wiring of the extracted netlist, against signoff's total and the matching rule
     wiring = None
@@ -478,7 +549,7 @@ def check(cell, params, build_dir, out, corners=CORNERS):
         "commit": commit, "changed": changed, "date": f"{datetime.date.today():%Y-%m-%d}",
         "signoff": report.get("version"), "verdict_checks": checks,
         "area_um2": area, "checks": results, "rows": row_results, "figures": figures, "crosschecks": cross,
-        "wiring": wiring, "budgets": budgets, "failures": failures,
+        "wiring": wiring, "budgets": budgets, "failures": failures, "curves": curves,
     }
     out.mkdir(parents=True, exist_ok=True)
     (out / "record.json").write_text(json.dumps(record, indent=1) + "\n")

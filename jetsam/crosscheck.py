@@ -189,6 +189,99 @@ def division_by_count(figures):
     return [(verdict, f"divide-by-two verdict {divides:g} against {output:g} output edges over {clock:g} clock periods")]
 
 
+# Schmitt triggers
+
+# the bench's sine (1 MHz, 0 to VDD), triangle (0 to VDD in 0.5 us) and REFIN frequency
+SINE_HZ = 1e6
+TRIANGLE_RAMP_S = 0.5e-6
+REFIN_HZ = 156.25e6
+# interpolation of the crossings, in mV
+THRESHOLD_RESOLUTION_MV = 1.0
+# Near a threshold the input overdrives the core only slowly, so the cell takes up to a few ns from the DC
+# threshold to Y at VDD/2 on each edge, on either input (about 1.5 ns at tt and 2.4 ns at ss).
+DECISION_MAX_S = 5e-9
+# Each cycle charges the extra load to VDD once where the output settles within a half-period, as it does into
+# 0.5 and 1 pF, so the supply current grows by C x VDD x f between those loads.
+LOAD_CHARGE_OVER_CVF = (0.90, 1.10)
+# The edges add their kick to the stress of the DC states, never take from it; a swapped sense would read a
+# forward VBE of 0.8 V or more.
+STRESS_OVER_DC_V = (-0.001, 0.30)
+COLLECTOR_AGREEMENT = 0.01
+
+
+def between(what, value, low, high, unit):
+    if not all(math.isfinite(v) for v in (value, low, high)):
+        raise CrossCheckError(f"{what}: cannot judge {value!r} against {low!r} to {high!r}")
+    verdict = "PASS" if low <= value <= high else "FAIL"
+    return verdict, f"{what}: {value:.4g} {unit} (from {low:.4g} to {high:.4g})"
+
+
+def note(what, value, reference, unit):
+    return "NOTE", f"{what}: {value:.4g} against {reference:.4g} {unit}, not judged"
+
+
+def schmitt_delay_two_ways(figures):
+    return cycles_against_one(figures, "Schmitt delay into 0.5 pF", "delay_ps",
+                              [("delay_rise_ps", "delay_one_rise_ps", "with Y rising"),
+                               ("delay_fall_ps", "delay_one_fall_ps", "with Y falling")], "slower")
+
+
+def hysteresis_two_methods(figures):
+    """Each method reads its thresholds late by its input's travel while the cell decides and drives Y to VDD/2,
+    so the sine's hysteresis exceeds the triangle's by at most the sine's peak slope over both edges' decision
+    times, and falls short of it by at most the triangle's slope over the same"""
+    vdd = figure(figures, "vdd_v")
+    delays = 2 * DECISION_MAX_S
+    sine_slope = 2 * math.pi * SINE_HZ * vdd / 2
+    triangle_slope = vdd / TRIANGLE_RAMP_S
+    tri, sine = figure(figures, "hyst_tri_mv"), figure(figures, "hyst_sine_mv")
+    if tri <= 0 or sine <= 0:
+        raise CrossCheckError(f"no hysteresis to compare: {tri:g} mV by the triangle, {sine:g} mV by the sine")
+    low = -triangle_slope * delays * 1e3 - THRESHOLD_RESOLUTION_MV
+    high = sine_slope * delays * 1e3 + THRESHOLD_RESOLUTION_MV
+    return [between("hysteresis, 1 MHz sine into 0.5 pF less slow triangle", sine - tri, low, high, "mV"),
+            close("hysteresis, triangle over the waveform against ngspice's measure", tri,
+                  figure(figures, "hyst_tri_one_mv"), THRESHOLD_RESOLUTION_MV, "mV")]
+
+
+def thresholds_against_hand(figures):
+    """Equations 6.1 and 6.2 of the thesis with the kit's threshold voltages, printed and not judged"""
+    return [note("rising threshold against equation 6.1", figure(figures, "vt_rise_v"),
+                 figure(figures, "vt_plus_hand_v"), "V"),
+            note("falling threshold against equation 6.2", figure(figures, "vt_fall_v"),
+                 figure(figures, "vt_minus_hand_v"), "V")]
+
+
+def supply_against_load_charge(figures):
+    vdd = figure(figures, "vdd_v")
+    results = []
+    for smaller, larger, step_pf in (("supply_ua", "supply_1p_ua", 0.5),):
+        charge = step_pf * 1e-12 * vdd * REFIN_HZ * 1e6
+        results.append(within(f"supply current from {larger} less {smaller} against {step_pf:g} pF x VDD x f",
+                              figure(figures, larger) - figure(figures, smaller), charge, LOAD_CHARGE_OVER_CVF))
+    return results
+
+
+def stress_against_dc(figures):
+    vce_dc = max(figure(figures, "vce_q1_low_v"), figure(figures, "vce_q2_high_v"))
+    veb_dc = max(figure(figures, name) for name in ("veb_q1_low_v", "veb_q1_high_v", "veb_q2_low_v",
+                                                    "veb_q2_high_v"))
+    low, high = STRESS_OVER_DC_V
+    return [between("largest npn13G2 VCE over the transients less that of the DC states",
+                    figure(figures, "vce_max_v") - vce_dc, low, high, "V"),
+            between("largest npn13G2 reverse VEB over the transients less that of the DC states",
+                    figure(figures, "veb_rev_max_v") - veb_dc, low, high, "V")]
+
+
+def collector_two_ways(figures):
+    total = max(figure(figures, "ic_q1_total_ma"), figure(figures, "ic_q2_total_ma"))
+    per_emitter = figure(figures, "ic_edge5_ma")
+    if figure(figures, "ic_max_ma") < per_emitter:
+        raise CrossCheckError("the largest collector current is below that of the 5 pF edges")
+    return [agree("collector current into 5 pF, per emitter x emitters against ngspice's measure",
+                  per_emitter * figure(figures, "npn_emitters"), total, COLLECTOR_AGREEMENT)]
+
+
 CHECKS = {
     "bias": [tail_against_mirror],
     "latch_x1": [swing_against_ir, tail_against_mirror, delay_two_ways],
@@ -197,6 +290,10 @@ CHECKS = {
     "s2d": [skew_two_ways],
     "cml2cmos": [levels_against_dc, converter_delay_two_ways],
     "chain": [division_by_count, tail_against_mirror],
+    "schm_bicmos": [schmitt_delay_two_ways, hysteresis_two_methods, thresholds_against_hand,
+                    supply_against_load_charge, stress_against_dc, collector_two_ways],
+    "schm_cmos": [schmitt_delay_two_ways, hysteresis_two_methods, thresholds_against_hand,
+                  supply_against_load_charge],
 }
 
 
@@ -227,7 +324,7 @@ def main(argv=None):
             continue
         for verdict, text in results:
             print(f"{verdict} {text}")
-            if verdict != "PASS":
+            if verdict not in ("PASS", "NOTE"):
                 status = 1
     return status
 

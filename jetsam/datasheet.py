@@ -42,6 +42,22 @@ FUNCTION = {
         "common-mode resistor) moves the input's common mode down from VDD, so that the next nmos pair stays in "
         "saturation. That pair drives a pmos current mirror, whose output swings nearly rail to rail, and two "
         "inverters restore the full swing and drive Y. Both tails are mirrors of jd_bias on VBN."),
+    "jd_schm_bicmos": (
+        "jd_schm_bicmos is the non-inverting full-swing BiCMOS Schmitt trigger of the thesis A Design of a "
+        "Full-Swing BiCMOS Schmitt Trigger Circuit, section 6.1, re-sized for npn13G2 and sg13_lv devices at "
+        "1.2 V. It squares the sine reference REFIN. The threshold control (M1 to M6, thesis equations 6.1 to 6.4) "
+        "sets both thresholds near VDD/2, because REFIN is a 400 mV peak-to-peak sine about VDD/2. Its output X "
+        "drives a pre-driver of two inverters (XB and XD). The output stage is the one of the architecture after "
+        "design-review findings DR4 to DR6: Q1, an npn13G2 emitter follower from VDD to Y, has its base driven "
+        "high by a pmos from XD and discharged into Y by an nmos, so that its reverse emitter-base voltage stays "
+        "near zero. Q2, an npn13G2 from Y to VSS, has its base fed from VDD through a pmos from XB and "
+        "discharged to VSS by an nmos. A pmos and an nmos shunt, both driven by XD, carry Y to the rails."),
+    "jd_schm_cmos": (
+        "jd_schm_cmos is the plain CMOS Schmitt trigger of the thesis A Design of a Full-Swing BiCMOS Schmitt "
+        "Trigger Circuit, figure 6.1, drawn by the project as the baseline of jd_schm_bicmos. It has the same "
+        "threshold control (M1 to M6) and the same two-inverter pre-driver, and an output inverter whose pmos is "
+        "as wide as jd_schm_bicmos's pmos shunt and whose nmos is half that width. The two cells therefore differ "
+        "only in the output stage, so that their comparison measures what the npn13G2 devices add."),
 }
 
 LEVELS = {
@@ -49,6 +65,8 @@ LEVELS = {
     "jd_s2d": {"A": "full swing", "Y": "full swing", "YN": "full swing"},
     "jd_cml_buf_x1": {"A": "data or full swing", "AN": "data or full swing", "Y": "clock", "YN": "clock"},
     "jd_cml2cmos": {"A": "data", "AN": "data", "Y": "full swing"},
+    "jd_schm_bicmos": {"A": "sine or full swing", "Y": "full swing"},
+    "jd_schm_cmos": {"A": "sine or full swing", "Y": "full swing"},
 }
 
 # quantities of the architecture's hand budget at the slow corner that are shown for comparison beside the
@@ -70,6 +88,8 @@ COMPARED = {
         ("buf_x1.swing_settled_mv", "swing", "300 mV", "mV"),
     ],
     "jd_cml2cmos": [],
+    "jd_schm_bicmos": [],
+    "jd_schm_cmos": [],
 }
 
 # the kit's cells that each cell is compared with on its own bench: bench figures of the kit cell and of ours,
@@ -91,6 +111,11 @@ KIT = {
                              ("supply current at 1 GHz", "cml2cmos.supply_ua", "cml2cmos.kit_supply_ua", "µA")]},
 }
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+# the BiCMOS Schmitt trigger against its CMOS baseline: bench of each cell, loads and their figure suffixes
+BASELINE = {"jd_schm_bicmos": ("schm_bicmos", "jd_schm_cmos", "schm_cmos")}
+BASELINE_LOADS = (("0.5 pF", ""), ("1 pF", "_1p"), ("5 pF", "_5p"))
+TRANSFER = {"jd_schm_bicmos": "schm_bicmos", "jd_schm_cmos": "schm_cmos"}
 
 
 class DatasheetError(ValueError):
@@ -164,6 +189,23 @@ def sizes_table(record):
                 device_row(sizes, "p2", "Output inverter to Y", "sg13_lv_pmos"),
                 device_row(sizes, "nt", "Transmission gate to YN", "sg13_lv_nmos"),
                 device_row(sizes, "pt", "Transmission gate to YN", "sg13_lv_pmos")]
+    if record["cell"] in ("jd_schm_bicmos", "jd_schm_cmos"):
+        rows = [("p1", "M1, threshold control", "sg13_lv_pmos"), ("p2", "M2, threshold control", "sg13_lv_pmos"),
+                ("p3", "M3, feedback", "sg13_lv_pmos"), ("n4", "M4, threshold control", "sg13_lv_nmos"),
+                ("n5", "M5, threshold control", "sg13_lv_nmos"), ("n6", "M6, feedback", "sg13_lv_nmos"),
+                ("pi", "MPI, pre-driver X to XB", "sg13_lv_pmos"), ("ni", "MNI, pre-driver X to XB", "sg13_lv_nmos"),
+                ("pd", "MPD, pre-driver XB to XD", "sg13_lv_pmos"), ("nd", "MND, pre-driver XB to XD", "sg13_lv_nmos"),
+                ("ps", "MPS, output pmos", "sg13_lv_pmos"), ("ns", "MNS, output nmos", "sg13_lv_nmos")]
+        if record["cell"] == "jd_schm_bicmos":
+            rows += [("pb1", "MPB1, drives Q1's base", "sg13_lv_pmos"),
+                     ("nb1", "MNB1, discharges Q1's base into Y", "sg13_lv_nmos"),
+                     ("pb2", "MPB2, feeds Q2's base", "sg13_lv_pmos"),
+                     ("nb2", "MNB2, discharges Q2's base", "sg13_lv_nmos")]
+        lines = ["| Device | Size |", "|---|---|"] + [device_row(sizes, *row) for row in rows]
+        if record["cell"] == "jd_schm_bicmos":
+            lines += [f"| Q1 and Q2, npn13G2 | each {sizes['nx']} emitter{'' if sizes['nx'] == 1 else 's'} "
+                      "of 0.07 µm by 0.9 µm |"]
+        return lines
     if record["cell"] == "jd_cml2cmos":
         return ["| Device | Size |", "|---|---|",
                 f"| Tails MT1 and MT2, sg13_lv_nmos | each {fingers(sizes['ng_tail'])} of "
@@ -236,6 +278,20 @@ LAYOUT = {
         "loads and RCM lie above it, left-aligned, so that one Metal1 bar joins the CM heads. The amplifier pair "
         "takes the right half with the pmos mirror directly above it strip for strip, and the two inverters sit "
         "beside them under the NWell. BN's load lies below B's, which brings B and BN within the matching rule."),
+    "jd_schm_cmos": (
+        "The pmos devices stand in one row in the NWell over the nmos row, with the gate combs of A and X in the "
+        "gap between them. From left to right lie M3, M1 and M2 over M4 and the two-finger M5 and M6, then the "
+        "pre-driver inverters and the output inverter. N3 and N4 join on Metal2 tracks over their rows, and X, XB "
+        "and XD rise on Metal2 between the devices. Y is the output inverter's Metal2 riser. The cell has no tail, "
+        "so the Metal3 bias track crosses it without a pin, to carry VBN through a slice."),
+    "jd_schm_bicmos": (
+        "The threshold control and the pre-driver are drawn as in jd_schm_cmos. To their right stand MPB1, MPS "
+        "and MPB2 in the NWell over MNB1, MNS and MNB2, each pair on its own Metal2 riser (B1, Y and B2), and "
+        "then Q1 and Q2 in the lower part of the cell. Each npn13G2 keeps the kit's substrate ring, whose lower "
+        "arm lies on the ptap strip under VSS, and Q2 shares a ring arm with Q1 and is turned half a turn. The Y "
+        "pin lies on Q1's emitter bar, a Metal2 strap joins it to Q2's collector, and Q2's emitter is tied to "
+        "VSS by metal through the far ring arm. Every nmos stays 1.21 µm from the npn13G2 devices' TRANS layer, as "
+        "the kit's rules require. The Metal3 bias track crosses the cell without a pin."),
 }
 
 
@@ -361,6 +417,87 @@ def kit_table(record):
     return lines
 
 
+def baseline_rows(record, baseline):
+    """Delay and supply current of the cell and its baseline at each load and corner, with their ratio"""
+    ours, name, theirs = BASELINE[record["cell"]]
+    rows = []
+    for corner in ("tt", "ss"):
+        mine, base = record["figures"][corner], baseline["figures"][corner]
+        for load, suffix in BASELINE_LOADS:
+            for quantity, figure_name, figure_unit in (
+                    ("delay, Y rising", f"delay{suffix}_rise_ps", "ps"),
+                    ("delay, Y falling", f"delay{suffix}_fall_ps", "ps"),
+                    ("supply current, REFIN at 156.25 MHz", f"supply{suffix}_ua", "µA")):
+                first, second = mine.get(f"{ours}.{figure_name}"), base.get(f"{theirs}.{figure_name}")
+                if first is None or second is None or second <= 0:
+                    raise DatasheetError(f"the run records have no figure {figure_name} of both cells at {corner}")
+                rows.append((corner, load, quantity, first, second, figure_unit))
+    return rows
+
+
+def baseline_section(record, baseline):
+    ours, name, _ = BASELINE[record["cell"]]
+    if baseline["cell"] != name:
+        raise DatasheetError(f"the baseline run measures {baseline['cell']}, not {name}")
+    rows = baseline_rows(record, baseline)
+    lines = [f"{record['cell']} and its baseline {name} are measured by their own benches on the same loads and "
+             f"inputs (runs {record['run']} and {baseline['run']}). A ratio below 1 favours {record['cell']}.", "",
+             f"| Corner | Load | Quantity | {record['cell']} | {name} | Ratio |", "|---|---|---|---|---|---|"]
+    for corner, load, quantity, first, second, figure_unit in rows:
+        lines.append(f"| {corner} | {load} | {quantity} | {number(first)} {figure_unit} | {number(second)} "
+                     f"{figure_unit} | {first / second:.2f} |")
+    if record["area_um2"] is not None and baseline["area_um2"] is not None:
+        lines.append(f"| - | - | area | {record['area_um2']:.2f} µm² | {baseline['area_um2']:.2f} µm² | "
+                     f"{record['area_um2'] / baseline['area_um2']:.2f} |")
+
+    # where the npn13G2 devices help and where they do not
+    helps = [f"{quantity} into {load} at {corner} ({first / second:.2f})" for corner, load, quantity, first, second, _
+             in rows if quantity.startswith("delay") and first < second]
+    loses = [f"{quantity} into {load} at {corner} ({first / second:.2f})" for corner, load, quantity, first, second, _
+             in rows if quantity.startswith("delay") and first >= second]
+    costs = [f"into {load} at {corner} ({first / second:.2f})" for corner, load, quantity, first, second, _
+             in rows if quantity.startswith("supply") and first > second]
+    lines += ["", "At 1.2 V the pull-up Q1 lifts Y only to about VDD less one VBE, so the rising edge past VDD/2 is "
+              "carried by the pmos shunt, and Q2 carries the falling edge down to its saturation voltage "
+              "(design-review finding DR6).", ""]
+    lines.append("The npn13G2 devices shorten " + ("; ".join(helps) if helps else "no edge") + ".")
+    lines.append("They do not shorten " + ("; ".join(loses) if loses else "any other edge") + ".")
+    if costs:
+        lines.append("The cell draws more supply current than its baseline " + "; ".join(costs) + ", because Q2's "
+                     "base is fed from VDD for as long as Y is low.")
+    return lines
+
+
+def transfer_plot(record, path):
+    """Y against A over the slow triangle at both corners, as a PNG"""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    bench = TRANSFER[record["cell"]]
+    curves = record.get("curves", {})
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    for corner, colour in (("tt", "tab:blue"), ("ss", "tab:red")):
+        halves = curves.get(corner, {}).get(bench)
+        if not halves or not halves.get("rise") or not halves.get("fall"):
+            pyplot.close(figure)
+            raise DatasheetError(f"the run record has no transfer curve of {bench} at {corner}")
+        for half, style in (("rise", "-"), ("fall", "--")):
+            a, y = zip(*halves[half])
+            words = "A rising" if half == "rise" else "A falling"
+            axes.plot(a, y, style, color=colour, linewidth=1.2, label=f"{CORNER_WORDS[corner]}, {words}")
+    axes.set_xlabel("A (V)")
+    axes.set_ylabel("Y (V)")
+    axes.set_title(f"{record['cell']}, slow triangle, run {record['run']}", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="center right")
+    figure.tight_layout()
+    figure.savefig(path, format="png", metadata={"Software": None,
+                                                 "Description": f"Generated by python -m jetsam.datasheet from "
+                                                                f"{record['run']}; do not edit."})
+    pyplot.close(figure)
+
+
 def crosscheck_lines(record):
     lines = []
     for corner in ("tt", "ss"):
@@ -399,10 +536,11 @@ def unmet(record):
     return found
 
 
-def render(record, side=None):
+def render(record, side=None, baseline=None, plot=None):
     cell = record["cell"]
+    runs = [other["run"] for other in (side, baseline) if other]
     out = [f"<!-- Generated by python -m jetsam.datasheet from {record['run']}"
-           f"{' and ' + side['run'] if side else ''}; do not edit. -->", f"# {cell}", "", FUNCTION[cell], ""]
+           f"{''.join(' and ' + run for run in runs)}; do not edit. -->", f"# {cell}", "", FUNCTION[cell], ""]
 
     out += ["## Ports", ""] + ports_table(cell) + [""]
     out += ["## Parameters", "",
@@ -438,6 +576,13 @@ def render(record, side=None):
     kit = kit_table(record)
     if kit:
         out += ["## Against the kit's cells", ""] + kit + [""]
+    if plot:
+        out += ["### Transfer curve", "", f"Y against A over the slow triangle, from run {record['run']}.", "",
+                f"![Transfer curve of {cell}]({plot})", ""]
+    if cell in BASELINE:
+        if baseline is None:
+            raise DatasheetError(f"the datasheet of {cell} needs the run of {BASELINE[cell][1]}")
+        out += [f"## Against {BASELINE[cell][1]}", ""] + baseline_section(record, baseline) + [""]
 
     out += ["## Cross-checks", "", f"Each figure is compared with a hand value or a second method, from run "
             f"{record['run']}.", ""] + crosscheck_lines(record) + [""]
@@ -463,14 +608,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jetsam.datasheet", description="Write a cell's datasheet")
     parser.add_argument("record", help="record.json of a jetsam.check run of the library cell")
     parser.add_argument("--side", help="record.json of a run of another parameter set, shown as a side table")
+    parser.add_argument("--baseline", help="record.json of the baseline cell's run, for a cell compared with one")
+    parser.add_argument("--plot", help="PNG of the transfer curve to write beside the datasheet")
     parser.add_argument("--out", required=True, help="the datasheet to write")
     args = parser.parse_args(argv)
     try:
         record = load(args.record)
         side = load(args.side) if args.side else None
+        baseline = load(args.baseline) if args.baseline else None
         if side and side["cell"] != record["cell"]:
             raise DatasheetError(f"the side run measures {side['cell']}, not {record['cell']}")
-        text = render(record, side)
+        plot = Path(args.plot) if args.plot else None
+        text = render(record, side, baseline, plot.name if plot else None)
+        if plot:
+            transfer_plot(record, plot)
     except DatasheetError as error:
         print(f"jetsam.datasheet: {error}", file=sys.stderr)
         return 1
