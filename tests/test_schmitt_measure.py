@@ -1,0 +1,270 @@
+"""Waveform figures of the Schmitt-trigger benches, on synthetic waveforms"""
+
+import math
+
+import pytest
+
+from jetsam import schmitt
+from jetsam.measure import MeasureError
+
+VDD = 1.2
+
+
+def hysteretic(source, rising, falling, start_high=False):
+    """An ideal Schmitt output of source with thresholds rising and falling"""
+    high, out = start_high, []
+    for value in source:
+        if not high and value >= rising:
+            high = True
+        elif high and value <= falling:
+            high = False
+        out.append(VDD if high else 0.0)
+    return out
+
+
+def slow_table(rising=0.69, falling=0.52, sine_extra=0.002, points=4001):
+    time = [i * 1.05e-6 / (points - 1) for i in range(points)]
+    triangle = [VDD * (t / 0.5e-6 if t <= 0.5e-6 else max(0.0, 2 - t / 0.5e-6)) for t in time]
+    sine = [VDD / 2 - VDD / 2 * math.cos(2 * math.pi * 1e6 * t) for t in time]
+    table = {"time": time, "v(vdd)": [VDD] * points, "v(tri)": triangle,
+             "v(ytri)": hysteretic(triangle, rising, falling),
+             "v(sin)": sine, "v(ysin)": hysteretic(sine, rising + sine_extra, falling - sine_extra)}
+    for unit, output in (("xtri", "v(ytri)"), ("xsin", "v(ysin)")):
+        table[f"v({unit}.b1)"] = list(table[output])
+        table[f"v({unit}.b2)"] = [0.0] * points
+        table[f"@q.{unit}.xq1.qnpn13g2[ic]"] = [1e-3] * points
+        table[f"@q.{unit}.xq2.qnpn13g2[ic]"] = [1e-3] * points
+    return table
+
+
+def pulse(time, delay_rise=0.0, delay_fall=0.0):
+    """The bench's edges (VDD from 1 to 9 ns and from 17 to 25 ns, 50 ps ramps) moved later by the delays"""
+    def value(t):
+        for start, stop in ((1e-9, 9e-9), (17e-9, 25e-9)):
+            up, down = start + delay_rise, stop + delay_fall
+            if up <= t < up + 50e-12:
+                return VDD * (t - up) / 50e-12
+            if up + 50e-12 <= t < down:
+                return VDD
+            if down <= t < down + 50e-12:
+                return VDD * (1 - (t - down) / 50e-12)
+        return 0.0
+    return [value(t) for t in time]
+
+
+def fast_table(delays=((200e-12, 300e-12), (280e-12, 340e-12), (770e-12, 560e-12)), points=8001):
+    time = [i * 40e-9 / (points - 1) for i in range(points)]
+    table = {"time": time, "v(vdd)": [VDD] * points, "v(edge)": pulse(time)}
+    for output, (rise, fall) in zip(("y05", "y1", "y5"), delays):
+        table[f"v({output})"] = pulse(time, rise, fall)
+    for output in ("ypw", "ypw1", "ypw5"):
+        table[f"v({output})"] = [0.0] * points
+    for unit, output in zip(schmitt.FAST_UNITS, schmitt.FAST_OUTPUTS):
+        table[f"v({unit}.b1)"] = list(table[f"v({output})"])
+        table[f"v({unit}.b2)"] = [0.0] * points
+        table[f"@q.{unit}.xq1.qnpn13g2[ic]"] = [1e-3] * points
+        table[f"@q.{unit}.xq2.qnpn13g2[ic]"] = [1e-3] * points
+    return table
+
+
+@pytest.fixture(scope="module")
+def fast():
+    return fast_table()
+
+
+# thresholds and hysteresis
+
+def test_thresholds_and_hysteresis(fast):
+    figures = schmitt.schmitt(fast, slow_table(0.69, 0.52))
+    print({name: round(value, 4) for name, value in figures.items()})
+    assert figures["vt_rise_v"] == pytest.approx(0.69, abs=1e-3)
+    assert figures["vt_fall_v"] == pytest.approx(0.52, abs=1e-3)
+    assert figures["hyst_tri_mv"] == pytest.approx(170, abs=2)
+    assert figures["hyst_sine_mv"] == pytest.approx(174, abs=2)
+
+
+@pytest.mark.parametrize("rising, falling, offset", [(0.70, 0.55, 100), (0.65, 0.45, 150)])
+def test_offset_is_the_larger_side(fast, rising, falling, offset):
+    figures = schmitt.schmitt(fast, slow_table(rising, falling))
+    print(f"VT+ {rising}, VT- {falling}: offset {figures['vt_offset_max_mv']:.1f} mV")
+    assert figures["vt_offset_max_mv"] == pytest.approx(offset, abs=1.5)
+
+
+def test_chattering_output_fails(fast):
+    slow = slow_table()
+    output = slow["v(ytri)"]
+    first = output.index(VDD)
+    output[first + 5:first + 10] = [0.0] * 5
+    with pytest.raises(MeasureError, match="triangle: .*exactly one of each"):
+        schmitt.schmitt(fast, slow)
+
+
+def test_output_that_never_switches_fails(fast):
+    slow = slow_table()
+    slow["v(ysin)"] = [0.0] * len(slow["time"])
+    with pytest.raises(MeasureError, match="sine: .*0 times upward"):
+        schmitt.schmitt(fast, slow)
+
+
+# delays at each load
+
+def test_delays_at_each_load(fast):
+    figures = schmitt.schmitt(fast, slow_table())
+    for name, expected in (("delay_rise_ps", 200), ("delay_fall_ps", 300), ("delay_ps", 300),
+                           ("delay_1p_rise_ps", 280), ("delay_1p_fall_ps", 340),
+                           ("delay_5p_rise_ps", 770), ("delay_5p_fall_ps", 560), ("delay_5p_ps", 770)):
+        print(f"{name}: {figures[name]:.2f} ps against {expected}")
+        assert figures[name] == pytest.approx(expected, abs=1)
+
+
+def test_supplies_must_agree(fast):
+    slow = slow_table()
+    slow["v(vdd)"] = [1.08] * len(slow["time"])
+    with pytest.raises(MeasureError, match="different supplies"):
+        schmitt.schmitt(fast, slow)
+
+
+# npn13G2 stress and collector current
+
+def stressed(q1_vce=0.0, q2_vce=0.0, q1_veb=0.0, q2_veb=0.0, peak=None):
+    """A fast table whose xd1 unit carries the given excursions on top of the plain waveforms"""
+    table = fast_table()
+    length = len(table["time"])
+    middle = length // 2
+    y, b1, b2 = list(table["v(y1)"]), list(table["v(xd1.b1)"]), list(table["v(xd1.b2)"])
+    y[middle] = -q1_vce if q1_vce else y[middle]
+    y[middle + 1] = VDD + q2_vce if q2_vce else y[middle + 1]
+    b1[middle + 2] = y[middle + 2] - q1_veb if q1_veb else b1[middle + 2]
+    b2[middle + 3] = -q2_veb if q2_veb else b2[middle + 3]
+    table.update({"v(y1)": y, "v(xd1.b1)": b1, "v(xd1.b2)": b2})
+    if peak:
+        unit, device, value = peak
+        current = list(table[f"@q.{unit}.xq{device}.qnpn13g2[ic]"])
+        current[middle] = value
+        table[f"@q.{unit}.xq{device}.qnpn13g2[ic]"] = current
+    return table
+
+
+@pytest.mark.parametrize("q1_vce, q2_vce, expected", [(0.10, 0.05, VDD + 0.10), (0.05, 0.10, VDD + 0.10)],
+                         ids=["Q1 larger", "Q2 larger"])
+def test_vce_is_the_larger_device(q1_vce, q2_vce, expected):
+    # the delays shift the y1 edges, so rebuild the slow table alone
+    figures = schmitt.schmitt(stressed(q1_vce=q1_vce, q2_vce=q2_vce), slow_table(), npn_emitters=2)
+    print(f"Q1 {q1_vce} V over, Q2 {q2_vce} V over: vce_max_v {figures['vce_max_v']:.4f}")
+    assert figures["vce_max_v"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("q1_veb, q2_veb, expected", [(0.30, 0.10, 0.30), (0.10, 0.30, 0.30)],
+                         ids=["Q1 larger", "Q2 larger"])
+def test_reverse_veb_is_the_larger_device(q1_veb, q2_veb, expected):
+    figures = schmitt.schmitt(stressed(q1_veb=q1_veb, q2_veb=q2_veb), slow_table(), npn_emitters=2)
+    print(f"Q1 {q1_veb} V, Q2 {q2_veb} V reverse: veb_rev_max_v {figures['veb_rev_max_v']:.4f}")
+    assert figures["veb_rev_max_v"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_forward_base_is_not_reverse_stress():
+    # Q1's base above Y and Q2's base above VSS are forward, so the reading stays at the plain waveforms' zero
+    figures = schmitt.schmitt(stressed(q1_veb=-0.8, q2_veb=-0.8), slow_table(), npn_emitters=2)
+    assert figures["veb_rev_max_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("peak, edge5", [(("xd5", 1, 8e-3), 4.0), (("xpw5", 2, 8e-3), 0.5)],
+                         ids=["on the 5 pF edges", "on REFIN into 5 pF"])
+def test_collector_peak_per_emitter(peak, edge5):
+    figures = schmitt.schmitt(stressed(peak=peak), slow_table(), npn_emitters=2)
+    print(f"peak {peak}: ic_max_ma {figures['ic_max_ma']:.3f}, ic_edge5_ma {figures['ic_edge5_ma']:.3f}")
+    assert figures["ic_max_ma"] == pytest.approx(4.0)
+    assert figures["ic_edge5_ma"] == pytest.approx(edge5)
+
+
+def test_missing_base_vector_fails():
+    table = fast_table()
+    del table["v(xd5.b2)"]
+    with pytest.raises(MeasureError, match="no vector v\\(xd5.b2\\)"):
+        schmitt.schmitt(table, slow_table(), npn_emitters=2)
+
+
+# emitter count from the cells' netlist
+
+NETLIST = """* cells
+.subckt jd_schm_bicmos A Y VDD VSS
+XQ1 VDD b1 Y VSS npn13g2 nx={first}
+XQ2 Y b2 VSS VSS npn13g2 nx={second}
+.ends
+.subckt other A Y
+XQ1 A Y 0 0 npn13g2 nx=7
+.ends
+"""
+
+
+def test_emitters_read_from_the_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.format(first=3, second=3))
+    assert schmitt.emitters(path, "jd_schm_bicmos") == 3
+
+
+@pytest.mark.parametrize("first, second, says", [(2, 3, "emitter counts \\[2, 3\\]"), ("x", 2, "no emitter count")])
+def test_emitters_refuse(tmp_path, first, second, says):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.format(first=first, second=second))
+    with pytest.raises(MeasureError, match=says):
+        schmitt.emitters(path, "jd_schm_bicmos")
+
+
+def test_emitters_missing_cell_and_file(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.format(first=2, second=2))
+    with pytest.raises(MeasureError, match="emitter counts \\[\\]"):
+        schmitt.emitters(path, "jd_schm_cmos")
+    with pytest.raises(MeasureError, match="cannot read"):
+        schmitt.emitters(tmp_path / "none.spice", "jd_schm_bicmos")
+
+
+# transfer curve and the command
+
+def test_transfer_curve_halves():
+    halves = schmitt.transfer_curve(slow_table(0.69, 0.52), points=100)
+    rise, fall = halves["rise"], halves["fall"]
+    assert len(rise) == len(fall) == 101
+    assert rise[0][0] == pytest.approx(0) and rise[-1][0] == pytest.approx(VDD, abs=0.01)
+    switch_up = next(a for a, y in rise if y > VDD / 2)
+    switch_down = next(a for a, y in fall if y < VDD / 2)
+    print(f"curve switches up at {switch_up:.3f} V and down at {switch_down:.3f} V")
+    assert switch_up == pytest.approx(0.69, abs=0.02) and switch_down == pytest.approx(0.52, abs=0.02)
+
+
+def write_table(path, table):
+    names = list(table)
+    lines = [" ".join(names)] + [" ".join(f"{table[name][i]:.9e}" for name in names)
+                                  for i in range(len(table["time"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_main_prints_figures(tmp_path, capsys, fast):
+    write_table(tmp_path / "schm_cmos.txt", fast)
+    write_table(tmp_path / "schm_cmos_slow.txt", slow_table())
+    assert schmitt.main(["schm_cmos", str(tmp_path / "schm_cmos.txt")]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "hyst_tri_mv = " in printed and "delay_5p_fall_ps = " in printed
+
+
+def test_main_fails_without_slow_table(tmp_path, capsys, fast):
+    write_table(tmp_path / "schm_cmos.txt", fast)
+    assert schmitt.main(["schm_cmos", str(tmp_path / "schm_cmos.txt")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_main_fails_on_garbled_table(tmp_path, capsys, fast):
+    write_table(tmp_path / "schm_bicmos.txt", fast)
+    write_table(tmp_path / "schm_bicmos_slow.txt", slow_table())
+    text = (tmp_path / "schm_bicmos_slow.txt").read_text().splitlines()
+    text[10] = text[10].replace("e", "x", 1)
+    (tmp_path / "schm_bicmos_slow.txt").write_text("\n".join(text) + "\n")
+    (tmp_path / "cells.spice").write_text(NETLIST.format(first=2, second=2))
+    assert schmitt.main(["schm_bicmos", str(tmp_path / "schm_bicmos.txt")]) == 1
+    assert "is not a number" in capsys.readouterr().err
+
+
+def test_main_usage(capsys):
+    assert schmitt.main(["nokit"]) == 2
