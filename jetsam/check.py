@@ -138,6 +138,7 @@ FIGURES = {
         ("idd_low_ua", "DC supply current, output low", "uA"),
         ("vce_max_v", "largest npn13G2 collector-emitter voltage, every transient", "V"),
         ("veb_rev_max_v", "largest npn13G2 reverse emitter-base voltage, every transient", "V"),
+        ("node_max_v", "largest voltage on Y, B1 or B2, every transient", "V"),
         ("ic_max_ma", "largest npn13G2 collector current per emitter, every transient", "mA"),
         ("ic_edge05_ma", "largest npn13G2 collector current per emitter, edges into 0.5 pF", "mA"),
         ("ic_edge1_ma", "largest npn13G2 collector current per emitter, edges into 1 pF", "mA"),

@@ -36,6 +36,15 @@ def npn_stress(table, units, outputs):
     return max(vce), max(veb)
 
 
+def node_peak(table, units, outputs):
+    """Largest voltage above VSS on Y, B1 or B2 of any unit"""
+    peaks = []
+    for unit, output in zip(units, outputs):
+        for name in (f"v({output})", f"v({unit}.b1)", f"v({unit}.b2)"):
+            peaks.append(max(column(table, name)))
+    return max(peaks)
+
+
 def collector_peak(table, units):
     """Largest collector current of Q1 or Q2 over units, in A"""
     peaks = [max(column(table, f"@q.{unit}.xq{device}.qnpn13g2[ic]")) for unit in units for device in (1, 2)]
@@ -107,7 +116,9 @@ def schmitt(fast, slow, npn_emitters=None):
         vce_fast, veb_fast = npn_stress(fast, FAST_UNITS, FAST_OUTPUTS)
         vce_slow, veb_slow = npn_stress(slow, SLOW_UNITS, SLOW_OUTPUTS)
         peak = max(collector_peak(fast, FAST_UNITS), collector_peak(slow, SLOW_UNITS))
+        node = max(node_peak(fast, FAST_UNITS, FAST_OUTPUTS), node_peak(slow, SLOW_UNITS, SLOW_OUTPUTS))
         figures.update({"vce_max_v": max(vce_fast, vce_slow), "veb_rev_max_v": max(veb_fast, veb_slow),
+                        "node_max_v": node,
                         "ic_max_ma": peak / npn_emitters * 1e3, "npn_emitters": npn_emitters,
                         "ic_edge05_ma": collector_peak(fast, ("xd05",)) / npn_emitters * 1e3,
                         "ic_edge1_ma": collector_peak(fast, ("xd1",)) / npn_emitters * 1e3,

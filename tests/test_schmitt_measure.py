@@ -162,6 +162,17 @@ def test_reverse_veb_is_the_larger_device(q1_veb, q2_veb, expected):
     assert figures["veb_rev_max_v"] == pytest.approx(expected, abs=1e-9)
 
 
+@pytest.mark.parametrize("node, expected", [("v(xd1.b1)", 1.33), ("v(y1)", 1.25)])
+def test_node_peak_over_the_units(node, expected):
+    table = fast_table()
+    values = list(table[node])
+    values[len(values) // 2] = expected
+    table[node] = values
+    figures = schmitt.schmitt(table, slow_table(), npn_emitters=2)
+    print(f"{node} peaks at {expected} V: node_max_v {figures['node_max_v']}")
+    assert figures["node_max_v"] == pytest.approx(expected)
+
+
 def test_forward_base_is_not_reverse_stress():
     # Q1's base above Y and Q2's base above VSS are forward, so the reading stays at the plain waveforms' zero
     figures = schmitt.schmitt(stressed(q1_veb=-0.8, q2_veb=-0.8), slow_table(), npn_emitters=2)
