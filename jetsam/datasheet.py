@@ -117,6 +117,19 @@ BASELINE = {"jd_schm_bicmos": ("schm_bicmos", "jd_schm_cmos", "schm_cmos")}
 BASELINE_LOADS = (("0.5 pF", ""), ("1 pF", "_1p"), ("5 pF", "_5p"))
 TRANSFER = {"jd_schm_bicmos": "schm_bicmos", "jd_schm_cmos": "schm_cmos"}
 
+# device limits of the architecture that a bench reads: cell, figure, quantity, limit, unit, source
+DEVICE_LIMITS = {
+    "jd_schm_bicmos": [
+        ("schm_bicmos.vce_max_v", "largest npn13G2 collector-emitter voltage", 1.4, "V", "BVCEO"),
+        ("schm_bicmos.veb_rev_max_v", "largest npn13G2 reverse emitter-base voltage", 1.0, "V", "BVEBO"),
+        ("schm_bicmos.ic_edge05_ma", "npn13G2 collector current per emitter, edges into 0.5 pF", 3.5, "mA", "ICMAX"),
+        ("schm_bicmos.ic_edge1_ma", "npn13G2 collector current per emitter, edges into 1 pF", 3.5, "mA", "ICMAX"),
+        ("schm_bicmos.ic_edge5_ma", "npn13G2 collector current per emitter, edges into 5 pF", 3.5, "mA", "ICMAX"),
+        ("schm_bicmos.ic_max_ma", "npn13G2 collector current per emitter, every transient", 3.5, "mA", "ICMAX"),
+        ("schm_bicmos.node_max_v", "largest voltage on Y, B1 or B2", 1.32, "V", "lv rating at ff"),
+    ],
+}
+
 
 class DatasheetError(ValueError):
     pass
@@ -320,7 +333,8 @@ def rows_table(record):
         by_row.setdefault(row["row"], {})[row["corner"]] = row
     for name, corners in by_row.items():
         first = next(iter(corners.values()))
-        status = "met" if all(row["status"] == "met" for row in corners.values()) else "not met"
+        statuses = {row["status"] for row in corners.values()}
+        status = "stretch" if statuses == {"stretch"} else "met" if statuses == {"met"} else "not met"
         values = [f"{number(corners[c]['value'])} {unit(first['unit'])}" if c in corners else "-" for c in ("tt", "ss")]
         lines.append(f"| {name} | {first['figure']} | {values[0]} | {values[1]} | {first['limit']} | {status} |")
     return lines
@@ -417,6 +431,22 @@ def kit_table(record):
     return lines
 
 
+def device_limits(record):
+    """Rows of the device-limit table and the limits exceeded"""
+    lines = ["| Quantity | Limit | tt | ss | Within the limit |", "|---|---|---|---|---|"]
+    exceeded = []
+    for key, quantity, limit, figure_unit, source in DEVICE_LIMITS.get(record["cell"], []):
+        values = [record["figures"][corner].get(key) for corner in ("tt", "ss")]
+        if None in values:
+            raise DatasheetError(f"the run record has no figure {key} at both corners")
+        over = [corner for corner, value in zip(("tt", "ss"), values) if value > limit]
+        exceeded += [f"The {quantity} is {number(value)} {figure_unit} at {corner} against {limit:g} {figure_unit} "
+                     f"({source})" for corner, value in zip(("tt", "ss"), values) if value > limit]
+        lines.append(f"| {quantity} | {limit:g} {figure_unit} ({source}) | {number(values[0])} {figure_unit} | "
+                     f"{number(values[1])} {figure_unit} | {'no, at ' + ' and '.join(over) if over else 'yes'} |")
+    return lines, exceeded
+
+
 def baseline_rows(record, baseline):
     """Delay and supply current of the cell and its baseline at each load and corner, with their ratio"""
     ours, name, theirs = BASELINE[record["cell"]]
@@ -451,20 +481,26 @@ def baseline_section(record, baseline):
                      f"{record['area_um2'] / baseline['area_um2']:.2f} |")
 
     # where the npn13G2 devices help and where they do not
-    helps = [f"{quantity} into {load} at {corner} ({first / second:.2f})" for corner, load, quantity, first, second, _
-             in rows if quantity.startswith("delay") and first < second]
-    loses = [f"{quantity} into {load} at {corner} ({first / second:.2f})" for corner, load, quantity, first, second, _
-             in rows if quantity.startswith("delay") and first >= second]
-    costs = [f"into {load} at {corner} ({first / second:.2f})" for corner, load, quantity, first, second, _
+    def edges(faster):
+        found = [f"{quantity.split(', ')[1]} into {load} at {corner} (ratio {first / second:.2f})"
+                 for corner, load, quantity, first, second, _ in rows
+                 if quantity.startswith("delay") and (first < second) == faster]
+        return ", ".join(found) if found else "none"
+
+    costs = [f"into {load} at {corner} (ratio {first / second:.2f})" for corner, load, quantity, first, second, _
              in rows if quantity.startswith("supply") and first > second]
+    sizes = record["sizes"]
     lines += ["", "At 1.2 V the pull-up Q1 lifts Y only to about VDD less one VBE, so the rising edge past VDD/2 is "
-              "carried by the pmos shunt, and Q2 carries the falling edge down to its saturation voltage "
-              "(design-review finding DR6).", ""]
-    lines.append("The npn13G2 devices shorten " + ("; ".join(helps) if helps else "no edge") + ".")
-    lines.append("They do not shorten " + ("; ".join(loses) if loses else "any other edge") + ".")
+              "carried by the pmos shunt, while Q2 carries the falling edge down to its saturation voltage "
+              "(design-review finding DR6). The nmos shunt of this cell is a quarter of wp, against half of it in "
+              f"the baseline, and Q2's base is fed by a {sizes['w_pb2']:g} µm pmos.", "",
+              f"- The npn13G2 devices shorten these edges: {edges(True)}.",
+              f"- They do not shorten these: {edges(False)}."]
     if costs:
-        lines.append("The cell draws more supply current than its baseline " + "; ".join(costs) + ", because Q2's "
-                     "base is fed from VDD for as long as Y is low.")
+        idle = record["figures"]["tt"].get(f"{ours}.idd_low_ua")
+        words = f" ({number(idle)} µA at tt with A held low)" if idle is not None else ""
+        lines.append(f"- The cell draws more supply current than its baseline {', '.join(costs)}, because Q2's base "
+                     f"is fed from VDD for as long as Y is low{words}.")
     return lines
 
 
@@ -516,7 +552,7 @@ def checks_lines(record):
 def unmet(record):
     found = []
     for row in record["rows"]:
-        if row["status"] != "met":
+        if row["status"] not in ("met", "stretch"):
             found.append(f"Row {row['row']} is {row['status']} at {row['corner']}: {number(row['value'])} "
                          f"{unit(row['unit'])} against {row['limit']}.")
     for item in record["checks"]:
@@ -524,7 +560,7 @@ def unmet(record):
             found.append(f"Check {item['check']} fails for {item['name']}: {item['text']}.")
     for corner in ("tt", "ss"):
         for result in record["crosschecks"].get(corner, []):
-            if result["verdict"] != "PASS":
+            if result["verdict"] not in ("PASS", "NOTE"):
                 found.append(f"Cross-check at {corner} fails: {result['text']}.")
     wiring = record.get("wiring") or {"limits": [], "crosscheck": {"verdict": "PASS"}}
     for limit in wiring["limits"]:
@@ -576,6 +612,13 @@ def render(record, side=None, baseline=None, plot=None):
     kit = kit_table(record)
     if kit:
         out += ["## Against the kit's cells", ""] + kit + [""]
+    limits, exceeded = device_limits(record)
+    if len(limits) > 2:
+        out += ["### Device limits", "",
+                f"The architecture's device limits, against the largest values over every transient of run "
+                f"{record['run']}. The bench switches the npn13G2 self-heating off (rth = 0), because ngspice "
+                "otherwise stops with a timestep too small where Q2 saturates, and signoff/pending holds that case. "
+                "The ff corner, where VDD is 1.32 V, is not run here.", ""] + limits + [""]
     if plot:
         out += ["### Transfer curve", "", f"Y against A over the slow triangle, from run {record['run']}.", "",
                 f"![Transfer curve of {cell}]({plot})", ""]
@@ -588,7 +631,7 @@ def render(record, side=None, baseline=None, plot=None):
             f"{record['run']}.", ""] + crosscheck_lines(record) + [""]
     out += ["## Sign-off checks of the cell", "", f"From run {record['run']}:", ""] + checks_lines(record) + [""]
 
-    found = unmet(record) + [f"The {miss}." for miss in misses]
+    found = unmet(record) + [f"The {miss}." for miss in misses] + [f"{line}." for line in device_limits(record)[1]]
     out += ["## Not met", ""]
     out += [f"- {line}" for line in found] if found else ["Every row, check and budget of this run is met."]
     out += [""]

@@ -274,6 +274,10 @@ def test_build_function_refuses_unknown_cell(tmp_path):
     ("jd_cml_latch_x1", ["--rload", "199"]),
     ("jd_bias", ["--rfilter", "396"]),
     ("jd_bias", ["--rfilter", "4.25k"]),
+    ("jd_schm_cmos", ["--wp", "4.0"]),
+    ("jd_schm_cmos", ["--wp", "24.0"]),
+    ("jd_schm_bicmos", ["--wp", "4.0", "--nx", "1"]),
+    ("jd_schm_bicmos", ["--wp", "24.0", "--nx", "4"]),
 ])
 def test_legal_variants_keep_the_template(tmp_path, library_cell, args):
     from jetsam import template_check
@@ -289,14 +293,17 @@ def test_legal_variants_keep_the_template(tmp_path, library_cell, args):
     assert findings and not failed
 
 
-# legal parameter sets that stress the latch's floorplan, each clean in the kit's DRC and LVS
+# legal parameter sets that stress a floorplan, each clean in the kit's DRC and LVS
 
 VARIANTS = {
-    "narrowest pair": ["--w", "0.75"],
-    "narrow example": ["--itail", "200u", "--rload", "3k", "--w", "2.0"],
-    "two fingers a device": ["--w", "3.0"],
-    "odd tail": ["--itail", "100u", "--rload", "3k"],
-    "one-finger tail": ["--itail", "20u", "--rload", "20k"],
+    "narrowest pair": ("jd_cml_latch_x1", ["--w", "0.75"]),
+    "narrow example": ("jd_cml_latch_x1", ["--itail", "200u", "--rload", "3k", "--w", "2.0"]),
+    "two fingers a device": ("jd_cml_latch_x1", ["--w", "3.0"]),
+    "odd tail": ("jd_cml_latch_x1", ["--itail", "100u", "--rload", "3k"]),
+    "one-finger tail": ("jd_cml_latch_x1", ["--itail", "20u", "--rload", "20k"]),
+    "narrow Schmitt shunts, one emitter": ("jd_schm_bicmos", ["--wp", "4.0", "--nx", "1"]),
+    "wide Schmitt shunts, four emitters": ("jd_schm_bicmos", ["--wp", "24.0", "--nx", "4"]),
+    "odd Schmitt output": ("jd_schm_cmos", ["--wp", "10.3"]),
 }
 
 
@@ -305,10 +312,10 @@ def signed_variants(tmp_path_factory):
     """Build each variant beside the library's other cells and run signoff's DRC and LVS on all of them at once"""
     folder = tmp_path_factory.mktemp("variants")
     runs = {}
-    for name, args in VARIANTS.items():
-        build = folder / name.replace(" ", "-")
+    for name, (varied, args) in VARIANTS.items():
+        build = folder / name.replace(" ", "-").replace(",", "")
         for library_cell in CELLS:
-            extra = args if library_cell == "jd_cml_latch_x1" else []
+            extra = args if library_cell == varied else []
             result = run(library_cell, *extra, build=build)
             assert result.returncode == 0, result.stderr
         command = ["signoff", "run", "signoff/jetsam.toml", "-D", f"build={build}", "--only", "drc,lvs",

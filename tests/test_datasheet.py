@@ -19,9 +19,12 @@ NARROW = CASES / "jd_cml_latch_x1-itail200u-rload3k-w2.0.json"
 DATASHEETS = ROOT / "doc" / "datasheets"
 RUNS = DATASHEETS / "runs"
 COMMITTED = [("jd_bias", None), ("jd_cml_latch_x1", "jd_cml_latch_x1-itail200u-rload3k-w2.0"), ("jd_s2d", None),
-             ("jd_cml_buf_x1", None), ("jd_cml2cmos", None)]
+             ("jd_cml_buf_x1", None), ("jd_cml2cmos", None), ("jd_schm_cmos", None), ("jd_schm_bicmos", None)]
 COMMITTED_RECORDS = ["jd_bias", "jd_cml_latch_x1", "jd_cml_latch_x1-itail200u-rload3k-w2.0", "jd_s2d",
-                     "jd_cml_buf_x1", "jd_cml2cmos"]
+                     "jd_cml_buf_x1", "jd_cml2cmos", "jd_schm_cmos", "jd_schm_bicmos"]
+# cells whose datasheet compares them with a baseline's run, and cells with a transfer-curve plot
+BASELINES = {"jd_schm_bicmos": "jd_schm_cmos"}
+PLOTTED = ["jd_schm_cmos", "jd_schm_bicmos"]
 
 TABLE_SECTIONS = ["### Specification rows", "### Bench figures", "## Against the hand budget", "## Cross-checks",
                   "## Sign-off checks of the cell"]
@@ -332,10 +335,22 @@ def test_committed_datasheet_is_rendered(cell, side):
 
     record = datasheet.load(runs[0])
     side_record = datasheet.load(runs[1]) if side else None
+    baseline = datasheet.load(RUNS / f"{BASELINES[cell]}.json") if cell in BASELINES else None
+    plot = f"{cell}_transfer.png" if cell in PLOTTED else None
     print(f"{markdown.relative_to(ROOT)} from {record['run']}")
     assert record["cell"] == cell and record["library_params"], f"{runs[0].name} is not a run of the library {cell}"
-    expected = datasheet.render(record, side_record).encode()
+    expected = datasheet.render(record, side_record, baseline, plot).encode()
     assert markdown.read_bytes() == expected, f"{markdown.relative_to(ROOT)} is not what python -m jetsam.datasheet writes"
+
+
+@pytest.mark.parametrize("cell", PLOTTED)
+def test_committed_plot_is_rendered(cell, tmp_path):
+    committed_plot = DATASHEETS / f"{cell}_transfer.png"
+    committed(committed_plot, RUNS / f"{cell}.json")
+    datasheet.transfer_plot(datasheet.load(RUNS / f"{cell}.json"), tmp_path / "plot.png")
+    print(f"{committed_plot.relative_to(ROOT)}: {committed_plot.stat().st_size} bytes")
+    assert committed_plot.read_bytes() == (tmp_path / "plot.png").read_bytes(), \
+        f"{committed_plot.relative_to(ROOT)} is not what python -m jetsam.datasheet writes"
 
 
 @pytest.mark.parametrize("name", COMMITTED_RECORDS)
@@ -360,3 +375,67 @@ def test_committed_run_is_current(name):
     changed = datasheet.stale(datasheet.load(path))
     print(f"{name}: {len(changed)} sources changed since the run")
     assert changed == [], f"{name} was measured on older sources: {', '.join(changed)}"
+
+
+# Schmitt triggers: device limits, the baseline comparison and the transfer curve
+
+def schmitt_records():
+    return datasheet.load(RUNS / "jd_schm_bicmos.json"), datasheet.load(RUNS / "jd_schm_cmos.json")
+
+
+@pytest.mark.parametrize("value, within", [(3.499, True), (3.501, False)])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_device_limit_at_bound(value, within, corner):
+    record, _ = schmitt_records()
+    for where in ("tt", "ss"):
+        record["figures"][where]["schm_bicmos.ic_edge5_ma"] = 1.0
+        record["figures"][where]["schm_bicmos.ic_max_ma"] = 1.0
+    record["figures"][corner]["schm_bicmos.ic_edge5_ma"] = value
+    lines, exceeded = datasheet.device_limits(record)
+    row = next(line for line in lines if "edges into 5 pF" in line)
+    print(row, exceeded)
+    assert row.endswith("| yes |") == within
+    assert bool(exceeded) != within
+    assert all(corner in text for text in exceeded)
+
+
+def test_device_limit_missing_figure():
+    record, _ = schmitt_records()
+    del record["figures"]["ss"]["schm_bicmos.node_max_v"]
+    with pytest.raises(DatasheetError, match="node_max_v"):
+        datasheet.device_limits(record)
+
+
+@pytest.mark.parametrize("ours, theirs, faster", [(200.0, 300.0, True), (300.0, 200.0, False)])
+def test_baseline_says_which_cell_is_faster(ours, theirs, faster):
+    record, baseline = schmitt_records()
+    for where in ("tt", "ss"):
+        for load in ("", "_1p", "_5p"):
+            for edge in ("rise", "fall"):
+                record["figures"][where][f"schm_bicmos.delay{load}_{edge}_ps"] = ours
+                baseline["figures"][where][f"schm_cmos.delay{load}_{edge}_ps"] = theirs
+    lines = datasheet.baseline_section(record, baseline)
+    shorten = next(line for line in lines if line.startswith("- The npn13G2 devices shorten"))
+    print(shorten)
+    assert ("none" not in shorten) == faster
+    assert f"ratio {ours / theirs:.2f}" in "\n".join(lines)
+
+
+def test_baseline_of_another_cell_is_refused():
+    record, _ = schmitt_records()
+    with pytest.raises(DatasheetError, match="not jd_schm_cmos"):
+        datasheet.baseline_section(record, datasheet.load(RUNS / "jd_s2d.json"))
+
+
+def test_bicmos_datasheet_needs_its_baseline():
+    record, _ = schmitt_records()
+    with pytest.raises(DatasheetError, match="needs the run of jd_schm_cmos"):
+        datasheet.render(record)
+
+
+def test_transfer_plot_needs_both_corners(tmp_path):
+    record, _ = schmitt_records()
+    del record["curves"]["ss"]
+    with pytest.raises(DatasheetError, match="no transfer curve of schm_bicmos at ss"):
+        datasheet.transfer_plot(record, tmp_path / "plot.png")
+    assert not (tmp_path / "plot.png").exists()

@@ -6,7 +6,7 @@ Every cell is drawn by the project's own generators on top of the kit's SG13_dev
 
 ## Set-up
 
-You need the machine's EDA tools on PATH (KLayout, xschem, ngspice, Magic, Netgen), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with the packages `klayout`, `psutil` and `pytest`, and the sign-off command `signoff`. The project relies on `signoff` for DRC, LVS, extraction, LEF, originality, logic and the measured specification, and only a run whose last line is `SIGNOFF PASS` is signed off.
+You need the machine's EDA tools on PATH (KLayout, xschem, ngspice, Magic, Netgen), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with the packages `klayout`, `psutil`, `matplotlib` and `pytest`, and the sign-off command `signoff`. The project relies on `signoff` for DRC, LVS, extraction, LEF, originality, logic and the measured specification, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 On a fresh machine, two commands build the library and test it:
 
@@ -26,6 +26,8 @@ make test       # cells, template check, wiring, pytest, the whole sign-off, ben
 | jd_s2d | Single-ended full swing to complementary full swing with matched delay: an input inverter, then an inverter to Y against an always-on transmission gate to YN | A Y YN VDD VSS | S2d(w="2.0") |
 | jd_cml_buf_x1 | CML buffer, Y = A, with a data-level or full-swing input and a clock-level output | A AN Y YN VBN VDD VSS | CmlBuf(itail="200u", rload="1.5k", w="12.0", rcm="600") |
 | jd_cml2cmos | CML to full-swing CMOS level converter: a CML level shifter, an nmos pair into a pmos mirror and two inverters, Y = A | A AN Y VBN VDD VSS | Cml2Cmos(itail="100u", rload="3k", rcm="1.5k", w="8.0") |
+| jd_schm_bicmos | Non-inverting full-swing BiCMOS Schmitt trigger, the squarer of the sine reference: the threshold control of the thesis (section 6.1), a two-inverter pre-driver, npn13G2 pull-up Q1 and pull-down Q2 with their base switches, and MOS shunts to the rails, Y = A | A Y VDD VSS | SchmBicmos(wp="16.0", nx="2") |
+| jd_schm_cmos | Plain CMOS Schmitt trigger, the baseline of jd_schm_bicmos: the same threshold control and pre-driver into a CMOS output inverter, Y = A | A Y VDD VSS | SchmCmos(wp="16.0") |
 
 The other cells of the architecture are not drawn yet and stand in signoff/pending. The datasheets in doc/datasheets/ give each drawn cell's measured figures.
 
@@ -74,6 +76,16 @@ python -m jetsam.netcap build/extracted/jd_cml_latch_x1.spice --pair Q:QN --coup
 | jd_cml2cmos | itail | tail current of each of the two stages | a whole multiple of 20 µA, up to 400 µA |
 | jd_cml2cmos | rload, rcm | level shifter loads (rppd, 0.5 µm wide) and common-mode resistor (rppd, 1 µm wide) | itail x (rload + rcm) at most 0.6 V |
 | jd_cml2cmos | w | level shifter pair width per device in µm; the amplifier pair and the pmos mirror are each w / 2 | 2 to 16 µm |
+
+### Schmitt trigger parameters
+
+| Cell | Parameter | Meaning | Legal values |
+|---|---|---|---|
+| jd_schm_cmos | wp | output pmos width in µm; the output nmos is wp / 2 | 4 to 24 µm, in steps of 0.1 µm |
+| jd_schm_bicmos | wp | pmos shunt width in µm; the nmos shunt is wp / 4, because Q2 carries the falling edge | 4 to 24 µm, in steps of 0.1 µm |
+| jd_schm_bicmos | nx | emitters of each npn13G2 (0.07 µm by 0.9 µm each) | 1 to 4 |
+
+The threshold control and the pre-driver are fixed, so both thresholds stay near VDD/2 for every parameter set.
 
 ## Building one cell
 
@@ -170,6 +182,10 @@ benches/buf_x1.sp drives jd_cml_buf_x1 at data level and 1 GHz into the clocks o
 
 benches/cml2cmos.sp drives jd_cml2cmos at data level with a 200 mV single-ended swing at 1 GHz into the D input of an sg13g2_dfrbp_1 and 10 fF. `python -m jetsam.measure cml2cmos` reads the output at each input crossing, where it still holds the level that the previous edge set, and prints the highest low level and the lowest high level in % of VDD (judged by cml2cmos_vol and cml2cmos_voh) and the delay from the differential input crossing to Y at VDD/2. A second converter is swept in DC over a 200 mV differential input, for the cross-check of the levels and the input offset. The kit's sg13g2_buf_1 drives the same load from a full-swing copy of A.
 
+benches/schm_bicmos.sp and benches/schm_cmos.sp measure the two Schmitt triggers alike. A slow triangle (0 to VDD and back in 1 µs, 10 fF on Y) gives the two thresholds where Y crosses VDD/2, the hysteresis hyst_tri_mv and the larger offset from VDD/2, vt_offset_max_mv. A 1 MHz sine from 0 to VDD into 0.5 pF, the thesis's test condition (section 5.2.3), gives hyst_sine_mv. Full-swing edges with 50 ps ramps give the delay to Y at VDD/2 into 0.5, 1 and 5 pF, and REFIN (400 mV peak to peak about VDD/2 at 156.25 MHz) gives the average supply current into the same loads. Two more copies hold A at VSS and at VDD for the output levels and the DC supply current of each state. For jd_schm_bicmos the bench also prints the largest collector-emitter and reverse emitter-base voltage of Q1 and Q2 over every transient (judged by schm_bicmos_vce and schm_bicmos_veb), the largest collector current per emitter and the largest voltage on Y, B1 and B2. `python -m jetsam.schmitt` reads the waveforms of both transients. The bench switches the npn13G2 self-heating off, because ngspice otherwise stops with a timestep too small where Q2 saturates; signoff/pending holds that case.
+
+The cross-checks compare the two hysteresis methods (the sine's reading exceeds the triangle's by the input's travel while the cell decides, at most the sine's peak slope over 2 x 5 ns), the delay over every edge with one edge by ngspice's own measure, the supply current's growth from 0.5 to 1 pF with 0.5 pF x VDD x 156.25 MHz, the transient npn13G2 stress with that of the DC states, and the collector current per emitter with ngspice's own measure. The thresholds by the thesis's equations 6.1 and 6.2, with the kit's threshold voltages at 100 nA x W/L, are printed beside the measured ones and not judged.
+
 benches/chain.sp is the first proof that the clock level works end to end: jd_s2d, driven by a full-swing square wave at 1 GHz, drives jd_cml_buf_x1, which clocks two jd_cml_latch_x1 wired as a divider. No specification row reads it. `make chain` runs it with `signoff sim` at tt and ss on the extracted netlists, and `python -m jetsam.benchcheck` fails unless it divides (divides = 1, with a second verdict from the counted edges) and the latches' mean tail node is 0.27 V or more at ss, or signoff/pending holds the miss.
 
 A single-ended maximum less minimum would read the swing about 60 mV high, because the hold pair kicks both outputs together at each clock edge. The differential reading cancels that kick, but it still holds the data input's feedthrough while the latch holds, so it reads above the settled swing. Both are printed.
@@ -198,7 +214,7 @@ benches/study/ holds the study that chose the latch's clock-pair width. `python 
 
 ## Datasheets
 
-doc/datasheets/ holds a datasheet for each built cell, generated by `python -m jetsam.datasheet` from a run record that is committed in doc/datasheets/runs/. Every table names the run that made it. `make datasheets` measures the cells again and rewrites both, and a test fails when a datasheet no longer matches its record or when the generator, schematic or bench has changed since the run.
+doc/datasheets/ holds a datasheet for each built cell, generated by `python -m jetsam.datasheet` from a run record that is committed in doc/datasheets/runs/. The Schmitt triggers' datasheets carry their transfer curve as a PNG plot (drawn with matplotlib) and jd_schm_bicmos's compares it with jd_schm_cmos. Every table names the run that made it. `make datasheets` measures the cells again and rewrites both, and a test fails when a datasheet no longer matches its record or when the generator, schematic or bench has changed since the run.
 
 ## Planted faults
 
@@ -210,6 +226,7 @@ Each planted fault is a patch under tests/faults/ whose first lines say it is a 
 | Bias line moved onto the VDD rail | bias_on_vdd_rail | the build: the VBN pin lands inside the VDD pin, and the LEF writer refuses the short |
 | Bias line drawn one Metal3 track too high | bias_track_one_track_up | the template check (bias, and with it pins, keepout and metals) |
 | Tail mirror width halved (1 µm tail fingers) | tail_mirror_halved | the specification row latch_x1_swing |
+| Q1's base discharged to VSS instead of into Y in jd_schm_bicmos (design-review finding DR5) | q1_base_to_vss | the specification row schm_bicmos_veb |
 
 Both bias faults move the line that draw.outline draws, never the template constant that the check reads.
 
@@ -221,7 +238,7 @@ signoff/pending lists every specification row that is not met yet, every cell an
 
 | Folder | Contents |
 |---|---|
-| jetsam/ | the Python package: pcells/, benchcheck.py, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, netcap.py, ports.py, template.py, template_check.py |
+| jetsam/ | the Python package: pcells/ (with npn.py, the npn13G2 placement), benchcheck.py, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, netcap.py, ports.py, schmitt.py, template.py, template_check.py |
 | schematics/ | xschem schematics and symbols |
 | benches/ | ngspice benches, and study/ for studies run by hand |
 | verilog/, lef/ | committed views |
