@@ -57,7 +57,8 @@ FUNCTION = {
         "Trigger Circuit, figure 6.1, drawn by the project as the baseline of jd_schm_bicmos. It has the same "
         "threshold control (M1 to M6) and the same two-inverter pre-driver, and an output inverter whose pmos is "
         "as wide as jd_schm_bicmos's pmos shunt and whose nmos is half that width. The two cells therefore differ "
-        "only in the output stage, so that their comparison measures what the npn13G2 devices add."),
+        "only in the output stage, where jd_schm_bicmos adds the npn13G2 devices with their base switches and has "
+        "an nmos shunt half as wide, so that their comparison shows what that stage gains and costs."),
 }
 
 LEVELS = {
