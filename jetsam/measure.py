@@ -383,10 +383,10 @@ BENCHES = {"latch_x1": latch_x1, "latch_x1_div2": latch_x1_div2, "buf_x1": buf_x
            "cml2cmos": cml2cmos, "chain": chain}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in BENCHES or len(argv) > 2:
-        print(f"usage: python -m jetsam.measure {{{','.join(BENCHES)}}} [TABLE]", file=sys.stderr)
+def command(argv, benches, program, figures_of):
+    """Run figures_of(bench, table path) for a bench named in argv and print its figures; returns the exit code"""
+    if not argv or argv[0] not in benches or len(argv) > 2:
+        print(f"usage: python -m {program} {{{','.join(benches)}}} [TABLE]", file=sys.stderr)
         return 2
     bench = argv[0]
     if len(argv) == 2:
@@ -394,17 +394,22 @@ def main(argv=None):
     elif os.environ.get("SIGNOFF_DIR"):
         path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.txt")
     else:
-        print("jetsam.measure: name the table, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+        print(f"{program}: name the table, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[bench](read_table(path))
+        figures = figures_of(bench, path)
     except MeasureError as error:
         text = str(error) if str(error).startswith(path) else f"{path}: {error}"
-        print(f"jetsam.measure: {bench}: {text}", file=sys.stderr)
+        print(f"{program}: {bench}: {text}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    return command(argv, BENCHES, "jetsam.measure", lambda bench, path: BENCHES[bench](read_table(path)))
 
 
 if __name__ == "__main__":

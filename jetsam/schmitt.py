@@ -3,7 +3,7 @@
 import os
 import sys
 
-from jetsam.measure import (MeasureError, column, crossings, following_delays, read_table, supply_level,
+from jetsam.measure import (MeasureError, column, command, crossings, following_delays, read_table, supply_level,
                             value_at)
 
 LOADS = (("", "y05"), ("_1p", "y1"), ("_5p", "y5"))
@@ -151,32 +151,17 @@ def schm_cmos(fast, slow, netlist_path=None):
 BENCHES = {"schm_bicmos": schm_bicmos, "schm_cmos": schm_cmos}
 
 
+def figures_of(bench, path):
+    """Figures of a Schmitt bench from its two tables and the cells' netlist in the folder of the first"""
+    folder = os.path.dirname(path)
+    fast = read_table(path)
+    slow = read_table(os.path.join(folder, f"{bench}_slow.txt"))
+    return BENCHES[bench](fast, slow, os.path.join(folder, "cells.spice"))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in BENCHES or len(argv) > 2:
-        print(f"usage: python -m jetsam.schmitt {{{','.join(BENCHES)}}} [TABLE]", file=sys.stderr)
-        return 2
-    bench = argv[0]
-    if len(argv) == 2:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.txt")
-    else:
-        print("jetsam.schmitt: name the table, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
-
-    # read the slow run's table and the cells' netlist beside the first table
-    folder = os.path.dirname(path)
-    try:
-        fast = read_table(path)
-        slow = read_table(os.path.join(folder, f"{bench}_slow.txt"))
-        figures = BENCHES[bench](fast, slow, os.path.join(folder, "cells.spice"))
-    except MeasureError as error:
-        print(f"jetsam.schmitt: {bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command(argv, BENCHES, "jetsam.schmitt", figures_of)
 
 
 if __name__ == "__main__":
