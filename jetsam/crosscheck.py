@@ -253,13 +253,9 @@ def thresholds_against_hand(figures):
 
 
 def supply_against_load_charge(figures):
-    vdd = figure(figures, "vdd_v")
-    results = []
-    for smaller, larger, step_pf in (("supply_ua", "supply_1p_ua", 0.5),):
-        charge = step_pf * 1e-12 * vdd * REFIN_HZ * 1e6
-        results.append(within(f"supply current from {larger} less {smaller} against {step_pf:g} pF x VDD x f",
-                              figure(figures, larger) - figure(figures, smaller), charge, LOAD_CHARGE_OVER_CVF))
-    return results
+    charge = 0.5e-12 * figure(figures, "vdd_v") * REFIN_HZ * 1e6
+    return [within("supply current into 1 pF less that into 0.5 pF against 0.5 pF x VDD x f",
+                   figure(figures, "supply_1p_ua") - figure(figures, "supply_ua"), charge, LOAD_CHARGE_OVER_CVF)]
 
 
 def stress_against_dc(figures):
