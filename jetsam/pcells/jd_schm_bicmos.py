@@ -2,12 +2,12 @@
 
 from jetsam import template, units
 from jetsam.pcells import draw, npn
-from jetsam.pcells.jd_cml_latch import VIA_EDGE, centre, comb, gate_contact
-from jetsam.pcells.jd_s2d import (ACTIV_SPACE, METAL2_SPACE, NEAR, NMOS_TOP, PMOS_Y, PSD_ENCLOSURE, STRIP_END,
+from jetsam.pcells.jd_cml_latch import VIA_EDGE, centre, gate_contact
+from jetsam.pcells.jd_s2d import (ACTIV_SPACE, METAL2_SPACE, NMOS_TOP, PMOS_Y, PSD_ENCLOSURE, STRIP_END,
                                   STRIP_PITCH)
-from jetsam.pcells.jd_schm_cmos import (CORE, MIDDLE, PIN_HALF, PREDRIVER, alternate, contact_via, draw_front, hang,
-                                        join_gates, netlist_values as mos_values, output_width, riser, sized, stand,
-                                        to_rail)
+from jetsam.pcells.jd_schm_cmos import (CORE, MIDDLE, PIN_HALF, PREDRIVER, alternate, draw_front, frame, hang,
+                                        join_gates, link_xd, netlist_values as mos_values, output_width, riser,
+                                        sized, stand, to_rail)
 
 NX_MIN = 1
 NX_MAX = 4
@@ -102,13 +102,7 @@ def wire_switches(sketch, rows, risers, front):
     riser(sketch, risers["B2"], rows["MNB2"].strips_of("B2"), rows["MPB2"].strips_of("B2"))
 
     # comb XD back to a link at the front's end
-    x_link = front.right
-    lower = comb(sketch, rows["MNB1"].gates + rows["MNS"].gates, NEAR, NMOS_TOP, True, reach=x_link)
-    upper = comb(sketch, rows["MPB1"].gates + rows["MPS"].gates, NEAR, PMOS_Y, False, reach=x_link)
-    half = draw.CONT / 2 + draw.POLY_ENCLOSURE
-    sketch.box("GatPoly", x_link - half, lower.bottom, x_link + half, upper.top)
-    contact_via(sketch, x_link, MIDDLE)
-    sketch.box("Metal2", front.xd - PIN_HALF, MIDDLE - PIN_HALF, x_link + PIN_HALF, MIDDLE + PIN_HALF)
+    link_xd(sketch, rows["MNB1"].gates + rows["MNS"].gates, rows["MPB1"].gates + rows["MPS"].gates, front)
 
     # take XB on Metal1 from the front's riser
     join_gates(sketch, rows["MNB2"], rows["MPB2"])
@@ -171,11 +165,5 @@ def build(sketch, params):
     front = draw_front(sketch, sizes, template.SIDE_KEEPOUT)
     rows, risers = switches(sketch, sizes, front)
     wire_switches(sketch, rows, risers, front)
-    width = template.snap_width(bipolars(sketch, sizes, rows, risers) + template.SIDE_KEEPOUT)
-
-    # draw the template
-    draw.outline(sketch, width, bias_pin=False)
-    sketch.box("NWell", 0, template.NWELL_BAND[0], width, template.HEIGHT)
-    draw.supplies(sketch, width)
-    sizes["width"] = width
+    sizes["width"] = frame(sketch, bipolars(sketch, sizes, rows, risers))
     return sizes

@@ -5,8 +5,7 @@ from dataclasses import dataclass
 
 from jetsam import template, units
 from jetsam.pcells import draw
-from jetsam.pcells.jd_cml_latch import (GATE_EXTENSION, STRIP_OFFSET, VIA_EDGE, centre, comb, gate_contact,
-                                        via_landing)
+from jetsam.pcells.jd_cml_latch import STRIP_OFFSET, VIA_EDGE, centre, comb, gate_contact, via_landing
 from jetsam.pcells.jd_s2d import (ACTIV_SPACE, FAR, METAL2_SPACE, NEAR, NMOS_TOP, OUTPUT_TRACK, PMOS_Y,
                                   PSD_ENCLOSURE, STRIP_END, STRIP_PITCH, TRACK_HALF, track)
 
@@ -78,10 +77,6 @@ POLY_SPACE = 0.18
 METAL1_SPACE = 0.18
 PIN_HALF = template.PIN_WIDTH / 2
 
-# The kit draws a finger narrower than this as a dog bone, with contacts only where it is a multiple of 10 nm.
-DOGBONE = 0.3
-DOGBONE_GRID = 0.01
-
 
 @dataclass
 class Front:
@@ -113,10 +108,7 @@ def hang(sketch, name, x, sizes, device, nets, count=None):
     """An nmos row hanging from NMOS_TOP; count overrides the device's own, for two devices in one row"""
     count = count or sizes[f"ng_{device}"]
     finger = sizes[f"finger_{device}"]
-
-    # Measure the Activ, since the kit draws a finger under 0.3 um as a dog bone 0.3 um tall.
-    activ = sketch.measure("nmos", w=f"{draw.snap(finger * count):g}u", l=f"{sizes['l']}u", ng=str(count))
-    return draw.Row(sketch, name, x, draw.snap(NMOS_TOP - activ.top), count, finger, sizes["l"], nets)
+    return draw.Row(sketch, name, x, draw.snap(NMOS_TOP - finger), count, finger, sizes["l"], nets)
 
 
 def span(count):
@@ -244,14 +236,31 @@ def draw_front(sketch, sizes, left):
     return Front(right=right, a=x_a, x=x_x, xb=x_xb, xd=x_xd)
 
 
+def link_xd(sketch, nmos_gates, pmos_gates, front):
+    """Comb gates of both rows back to an XD contact in line with the front's Activ end, which clears MPD's last
+    gate by the poly space, and wire it from the XD riser"""
+    x_contact = front.right
+    lower = comb(sketch, nmos_gates, NEAR, NMOS_TOP, True, reach=x_contact)
+    upper = comb(sketch, pmos_gates, NEAR, PMOS_Y, False, reach=x_contact)
+    half = draw.CONT / 2 + draw.POLY_ENCLOSURE
+    sketch.box("GatPoly", x_contact - half, lower.bottom, x_contact + half, upper.top)
+    contact_via(sketch, x_contact, MIDDLE)
+    sketch.box("Metal2", front.xd - PIN_HALF, MIDDLE - PIN_HALF, x_contact + PIN_HALF, MIDDLE + PIN_HALF)
+    return x_contact
+
+
+def frame(sketch, right):
+    """Draw the template around a cell whose devices end at x = right; returns the cell's width"""
+    width = template.snap_width(right + template.SIDE_KEEPOUT)
+    draw.outline(sketch, width, bias_pin=False)
+    sketch.box("NWell", 0, template.NWELL_BAND[0], width, template.HEIGHT)
+    draw.supplies(sketch, width)
+    return width
+
+
 def draw_output(sketch, sizes, front):
     """Draw the output inverter (MPS, MNS) right of the front, its gates on XD and its drains on the Y pin; returns
     the right end of what it drew"""
-    for device in ("ps", "ns"):
-        finger = sizes[f"finger_{device}"]
-        steps = finger / DOGBONE_GRID
-        if finger < DOGBONE - 1e-9 and abs(steps - round(steps)) > 1e-6:
-            raise draw.DrawError(f"the kit draws a {finger} um finger of M{device.upper()} without contacts")
 
     # place the rows past the front
     x = draw.snap(front.right + ACTIV_SPACE)
@@ -259,20 +268,7 @@ def draw_output(sketch, sizes, front):
     mps = stand(sketch, "MPS", x, sizes, "ps", (alternate(count, "VDD", "Y"), ["XD"] * count))
     count = sizes["ng_ns"]
     mns = hang(sketch, "MNS", x, sizes, "ns", (alternate(count, "VSS", "Y"), ["XD"] * count))
-
-    # comb the gates toward the front and join the combs across the rows
-    # Put the XD contact in line with the front's Activ end, which clears MPD's last gate by the poly space, and
-    # measure each comb from its gates' ends, since a dog bone's gates reach past its Activ by less.
-    x_contact = front.right
-    lower = comb(sketch, mns.gates, NEAR, min(g.top for g in mns.gates) - GATE_EXTENSION, True, reach=x_contact)
-    upper = comb(sketch, mps.gates, NEAR, max(g.bottom for g in mps.gates) + GATE_EXTENSION, False,
-                 reach=x_contact)
-    half = draw.CONT / 2 + draw.POLY_ENCLOSURE
-    sketch.box("GatPoly", x_contact - half, lower.bottom, x_contact + half, upper.top)
-
-    # contact XD and wire it from its riser
-    contact_via(sketch, x_contact, MIDDLE)
-    sketch.box("Metal2", front.xd - PIN_HALF, MIDDLE - PIN_HALF, x_contact, MIDDLE + PIN_HALF)
+    x_contact = link_xd(sketch, mns.gates, mps.gates, front)
 
     # run the sources to the rails
     to_rail(sketch, mps.strips_of("VDD"), True)
@@ -295,10 +291,5 @@ def draw_output(sketch, sizes, front):
 def build(sketch, params):
     sizes = check(params)
     front = draw_front(sketch, sizes, template.SIDE_KEEPOUT)
-    right = draw_output(sketch, sizes, front)
-    width = template.snap_width(right + template.SIDE_KEEPOUT)
-    draw.outline(sketch, width, bias_pin=False)
-    sketch.box("NWell", 0, template.NWELL_BAND[0], width, template.HEIGHT)
-    draw.supplies(sketch, width)
-    sizes["width"] = width
+    sizes["width"] = frame(sketch, draw_output(sketch, sizes, front))
     return sizes
