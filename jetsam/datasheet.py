@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from jetsam.cells import CELLS
-from jetsam.check import BUDGETS, FIGURES, CheckError, judge_budgets, sources
+from jetsam.check import BUDGETS, FIGURES, TRANSFER_BENCHES, CheckError, judge_budgets, sources
 from jetsam.ports import PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,7 +116,6 @@ KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 # the BiCMOS Schmitt trigger against its CMOS baseline: bench of each cell, loads and their figure suffixes
 BASELINE = {"jd_schm_bicmos": ("schm_bicmos", "jd_schm_cmos", "schm_cmos")}
 BASELINE_LOADS = (("0.5 pF", ""), ("1 pF", "_1p"), ("5 pF", "_5p"))
-TRANSFER = {"jd_schm_bicmos": "schm_bicmos", "jd_schm_cmos": "schm_cmos"}
 
 # device limits of the architecture that a bench reads: cell, figure, quantity, limit, unit, source
 DEVICE_LIMITS = {
@@ -511,7 +510,10 @@ def transfer_plot(record, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    bench = TRANSFER[record["cell"]]
+    benches = [bench for bench in CELLS[record["cell"]].benches if bench in TRANSFER_BENCHES]
+    if not benches:
+        raise DatasheetError(f"{record['cell']} has no bench with a transfer curve")
+    bench = benches[0]
     curves = record.get("curves", {})
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner, colour in (("tt", "tab:blue"), ("ss", "tab:red")):
