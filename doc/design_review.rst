@@ -34,17 +34,17 @@ Findings of the first review
      - high
      - The planned BiCMOS output stage stalls the rising edge at 0.3 to 0.4 V and holds the low state at about one VBE.
      - Output stage redrawn: Q1 emitter follower with its base discharged into Y, Q2 pull-down fed from VDD through a PMOS and discharged to VSS, full-swing MOS shunts driven from the pre-driver.
-     - jd_schm_bicmos is drawn with that output stage, behind a two-inverter pre-driver, and signed off. Its logic check passes at tt and ss (24 steps agree at each). The bench gives an output high of 1.2 V and 1.08 V and a low of 6.2 and 5.5 mV at tt and ss, with 0.0013 and 0.0094 µA of DC supply current in the high state and 58.6 and 36.2 µA in the low state, where Q2's base is fed from VDD (run check-jd_schm_bicmos-20261221-03cc52a).
+     - jd_schm_bicmos is drawn with that output stage, behind a two-inverter pre-driver, and signed off. Its logic check passes at tt and ss (24 steps agree at each). The bench gives an output high of 1.2 V and 1.08 V and a low of 6.2 and 5.5 mV at tt and ss, with 0.0013 and 0.0094 µA of DC supply current in the high state and 58.6 and 36.2 µA in the low state, where Q2's base is fed from VDD (run check-jd_schm_bicmos-20261221-36976a0).
    * - DR5
      - high
      - Discharging Q1's base to VSS while Y is high puts about VDD across the reverse emitter-base junction, above BVEBO at every corner.
      - Q1's base is discharged into its own emitter; reverse VEB is a row at tt and ss.
-     - schm_bicmos_veb is met with 0.105 V at tt and 0.153 V at ss, and schm_bicmos_vce with 1.284 and 1.127 V, over every transient of the bench (run check-jd_schm_bicmos-20261221-03cc52a). The planted fault q1_base_to_vss draws and netlists Q1's base discharge to VSS, and ``signoff sim signoff/jetsam.toml schm_bicmos --corner tt`` on a patched copy of commit a2bb590 read 1.173 V of reverse VEB, so the row fails as it must. The ff corner is left to make corners (brief:command:make-corners).
+     - schm_bicmos_veb is met with 0.105 V at tt and 0.153 V at ss, and schm_bicmos_vce with 1.284 and 1.127 V, over every transient of the bench (run check-jd_schm_bicmos-20261221-36976a0). The planted fault q1_base_to_vss draws and netlists Q1's base discharge to VSS, and ``signoff sim signoff/jetsam.toml schm_bicmos --corner tt`` on a patched copy of commit a2bb590 read 1.173 V of reverse VEB, so the row fails as it must. The ff corner is left to make corners (brief:command:make-corners).
    * - DR6
      - medium
      - At 1.2 V the npn13G2 pull-up stops at VDD - VBE, so the 50% delay into 0.5 pF is set by the MOS shunts and the gain over a CMOS Schmitt trigger is not assured.
      - The comparison with jd_schm_cmos is part of the study, and a loss is reported.
-     - Both cells were measured on the same benches (runs check-jd_schm_bicmos-20261221-03cc52a and check-jd_schm_cmos-20261221-03cc52a). Into 0.5 pF the npn13G2 devices gain nothing: Y rises in 223 against 221 ps at tt and 345 against 344 ps at ss, and Y falls in 302 against 248 ps and 487 against 392 ps, slower than the baseline. They gain from 1 pF on the rising edge (286 against 320 ps at tt) and at 5 pF on both edges (772 against 1112 ps rising and 563 against 1084 ps falling at tt). The cell draws 17% more supply current into 0.5 pF at tt (224.5 against 191.3 µA) and is 2.56 times the baseline's area. The datasheet of jd_schm_bicmos tables every load and corner.
+     - Both cells were measured on the same benches (runs check-jd_schm_bicmos-20261221-36976a0 and check-jd_schm_cmos-20261221-36976a0). Into 0.5 pF the npn13G2 devices gain nothing: Y rises in 223 against 221 ps at tt and 345 against 344 ps at ss, and Y falls in 302 against 248 ps and 487 against 392 ps, slower than the baseline. They gain from 1 pF on the rising edge (286 against 320 ps at tt) and at 5 pF on both edges (772 against 1112 ps rising and 563 against 1084 ps falling at tt). The cell draws 17% more supply current into 0.5 pF at tt (224.5 against 191.3 µA) and is 2.56 times the baseline's area. The datasheet of jd_schm_bicmos tables every load and corner.
    * - DR7
      - medium
      - The 5 GHz speed estimate came from the broken 2 µm design point; with 12 to 16 µm pairs about 3 GHz at ss is expected, against 2 to 3 GHz for the kit divider.
@@ -408,7 +408,7 @@ jd_s2d, jd_cml_buf_x1 and jd_cml2cmos were sized on schematic netlists, drawn, s
 The Schmitt triggers
 --------------------
 
-jd_schm_bicmos and jd_schm_cmos were sized on schematic netlists, drawn, signed off and measured on the netlists that ``signoff extract`` writes (runs check-jd_schm_bicmos-20261221-03cc52a and check-jd_schm_cmos-20261221-03cc52a). The items below are decisions and findings beyond the specification rows.
+jd_schm_bicmos and jd_schm_cmos were sized on schematic netlists, drawn, signed off and measured on the netlists that ``signoff extract`` writes (runs check-jd_schm_bicmos-20261221-36976a0 and check-jd_schm_cmos-20261221-36976a0). The items below are decisions and findings beyond the specification rows.
 
 .. list-table::
    :header-rows: 1
@@ -425,19 +425,19 @@ jd_schm_bicmos and jd_schm_cmos were sized on schematic netlists, drawn, signed 
    * - ST2
      - The hand equations 6.1 and 6.2 of the thesis, with the kit's threshold voltages at 100 nA x W/L (0.369 V and 0.381 V at tt), give 0.646 V and 0.576 V, a window narrower than the measured 0.692 V and 0.518 V.
      - The thresholds were set by schematic sweeps at tt, ss, ff, sf and fs (made by hand and not kept), in which both offsets from VDD/2 stayed at or below 109 mV. The equations are printed beside the measured thresholds and not judged.
-     - Run check-jd_schm_bicmos-20261221-03cc52a: vt_offset_max_mv 92.4 mV at tt and 89.3 mV at ss against the 175 mV of schm_bicmos_window.
+     - Run check-jd_schm_bicmos-20261221-36976a0: vt_offset_max_mv 92.4 mV at tt and 89.3 mV at ss against the 175 mV of schm_bicmos_window.
    * - ST3
      - ngspice stops with a timestep too small in the kit's npn13G2 model (VBIC with self-heating) where Q2 sits saturated under the nmos shunt, on the extracted netlist at ss, also with relaxed tolerances, and on the schematic at tt with the gear method. With the self-heating off (rth = 0, what the kit's selft = 0 sets) every run completes.
      - The bench switches the self-heating off in every npn13G2 with altermod. Q2 dissipates about 55 µW in the low state. The case stays open in signoff/pending as brief:case:schmitt-self-heating.
-     - At tt the deck that signoff wrote for run check-jd_schm_bicmos-20261221-a2bb590 (the same figures as run check-jd_schm_bicmos-20261221-03cc52a) was run twice more with ngspice on the same extracted netlist and with relaxed tolerances (reltol=5e-3, vntol=5e-5, abstol=1e-11, rshunt=1e11), once with the self-heating on and once off; those runs were not kept. Every figure agreed within 1.9% (the collector currents the most apart, the hysteresis, thresholds, delays and supply currents within 0.2%). The relaxed tolerances alone read the reverse VEB peak at 0.033 V against 0.105 V with the default ones, so the bench keeps the default tolerances.
+     - At tt the deck that signoff wrote for run check-jd_schm_bicmos-20261221-a2bb590 (the same figures as run check-jd_schm_bicmos-20261221-36976a0) was run twice more with ngspice on the same extracted netlist and with relaxed tolerances (reltol=5e-3, vntol=5e-5, abstol=1e-11, rshunt=1e11), once with the self-heating on and once off; those runs were not kept. Every figure agreed within 1.9% (the collector currents the most apart, the hysteresis, thresholds, delays and supply currents within 0.2%). The relaxed tolerances alone read the reverse VEB peak at 0.033 V against 0.105 V with the default ones, so the bench keeps the default tolerances.
    * - ST4
      - The edges into 5 pF draw 9.16 mA through Q2 at tt, 4.58 mA per emitter against the 3.5 mA ICMAX.
      - The default keeps two emitters, which hold ICMAX into 0.5 and 1 pF (1.69 and 2.69 mA per emitter at tt). The limit is reported in the datasheet and stays open as brief:case:npn-collector-current until the Liberty file bounds the load.
-     - Run check-jd_schm_bicmos-20261221-03cc52a: ic_edge05_ma, ic_edge1_ma and ic_edge5_ma. tests/test_schmitt_checks.py compares the per-emitter reading with ngspice's own measure of the total.
+     - Run check-jd_schm_bicmos-20261221-36976a0: ic_edge05_ma, ic_edge1_ma and ic_edge5_ma. tests/test_schmitt_checks.py compares the per-emitter reading with ngspice's own measure of the total.
    * - ST5
      - Q1's base node B1 is kicked above VDD when XD rises at the falling edge, to 1.306 V at tt and 1.166 V at ss.
      - It is reported as node_max_v. At ff, where VDD is 1.32 V, it would exceed the lv rating, so it stays open as brief:case:schmitt-node-voltage for make corners.
-     - Run check-jd_schm_bicmos-20261221-03cc52a.
+     - Run check-jd_schm_bicmos-20261221-36976a0.
    * - ST6
      - The kit's npn13G2 PCell carries text that the KLayout DRC decks use to recognise the device, and a Metal2 emitter pin. The project's device placement drops PCell text and pin shapes, and the LEF writer refuses unlabelled pins.
      - jetsam/pcells/npn.py puts the device text back inside TRANS and draws the emitter pin as a labelled port pin (Y on Q1, VSS on Q2). Each npn13G2 keeps its substrate ring on the ptap strip, and nmos devices keep 1.21 µm from TRANS.
