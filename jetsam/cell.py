@@ -49,9 +49,8 @@ def layout(cell, params, name):
     return target, top
 
 
-def netlist(cell, name, values):
-    """Netlist the xschem schematic and fill in the cell's parameters; returns the CDL text"""
-    schematic = ROOT / "schematics" / f"{cell.name}.sch"
+def xschem_netlist(schematic, name):
+    """Netlist an xschem schematic whose symbols lie beside it; returns the SPICE text of subcircuit NAME"""
     if not schematic.is_file():
         raise BuildError(f"no schematic {schematic.relative_to(ROOT)}")
     xschem = shutil.which("xschem")
@@ -64,21 +63,29 @@ def netlist(cell, name, values):
         home = Path(work) / "home"
         (home / ".xschem").mkdir(parents=True)
         env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2")
-        command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "-o", work,
-                   "--tcl", "set top_is_subckt 1; set undo_type memory", str(schematic)]
+        setup = f"set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{schematic.parent}"
+        command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "-o", work, "--tcl", setup,
+                   str(schematic)]
         try:
             result = subprocess.run(command, cwd=work, env=env, capture_output=True, text=True,
                                     timeout=XSCHEM_SECONDS)
         except subprocess.TimeoutExpired as error:
             raise BuildError(f"xschem took more than {XSCHEM_SECONDS} s on {schematic.name}") from error
-        spice = Path(work) / f"{cell.name}.spice"
+        spice = Path(work) / f"{name}.spice"
         if result.returncode != 0 or not spice.is_file():
             raise BuildError(f"xschem failed on {schematic.name}: {result.stderr.strip()[-400:]}")
         text = spice.read_text()
-
-    # check the netlist before filling it in
     if "IS MISSING" in text:
         raise BuildError(f"xschem could not find a symbol used in {schematic.name}")
+    return text
+
+
+def netlist(cell, name, values):
+    """Netlist the xschem schematic and fill in the cell's parameters; returns the CDL text"""
+    schematic = ROOT / "schematics" / f"{cell.name}.sch"
+    text = xschem_netlist(schematic, cell.name)
+
+    # check the netlist before filling it in
     header = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.MULTILINE)
     if header is None or header.group(1) != cell.name:
         raise BuildError(f"the netlist of {schematic.name} has no .subckt {cell.name}")

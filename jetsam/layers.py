@@ -17,6 +17,8 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
     "Substrate": (40, 0),
     "prBoundary": (189, 4),
 }

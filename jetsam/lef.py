@@ -15,8 +15,9 @@ class LefError(ValueError):
     pass
 
 
-def text(layout, cell, ports):
-    """The LEF macro of a cell as a string; ports are (name, direction, use) in pin order"""
+def text(layout, cell, ports, obstructed=template.CELL_METALS):
+    """The LEF macro of a cell as a string; ports are (name, direction, use) in pin order, and obstructed names
+    the metals whose shapes outside the pins are written as OBS"""
     cell = _cell(layout, cell)
     _check_ports(ports)
     width, height = _size(layout, cell)
@@ -45,8 +46,8 @@ def text(layout, cell, ports):
 
     # obstruct the metal outside the pins
     obstruction = []
-    for metal in template.CELL_METALS:
-        rest = _region(layout, cell, metal).merged() - taken[metal]
+    for metal in obstructed:
+        rest = _region(layout, cell, metal).merged() - taken.get(metal, db.Region())
         boxes = _rectangles(rest, unit, exact=False)
         if boxes:
             obstruction.append(f"    LAYER {metal} ;")
@@ -58,9 +59,9 @@ def text(layout, cell, ports):
     return "\n".join(lines) + "\n"
 
 
-def write(layout, cell, ports, path):
+def write(layout, cell, ports, path, obstructed=template.CELL_METALS):
     """Write the LEF macro of a cell to path and return its text"""
-    content = text(layout, cell, ports)
+    content = text(layout, cell, ports, obstructed)
     Path(path).write_text(content)
     return content
 

@@ -4,6 +4,9 @@ import argparse
 import re
 import sys
 from fractions import Fraction
+from pathlib import Path
+
+from jetsam import slices
 
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 # Read M as milli and MEG as mega, as SPICE does, and refuse unit letters after the scale (1fF).
@@ -12,6 +15,7 @@ CONTROLS = {".option", ".options", ".global", ".end"}
 TERMINALS = {"r": 2, "l": 2, "v": 2, "i": 2, "d": 2, "q": 3, "j": 3, "m": 4}
 FEMTO = Fraction(10**15)
 GROUND = "0"
+CELLS_FOLDER = Path("build") / "extracted"
 
 # the library's matching rule for differential outputs, with the pairs each cell's report lists
 RULES = {
@@ -189,6 +193,140 @@ def report(path, rules):
     return found
 
 
+# wiring that a slice adds to its cells
+
+def femto_text(value):
+    return f"{float(value * FEMTO):.6g}"
+
+
+def ports_on(placed, net):
+    """Ports of one placed cell on a slice net, matched without case"""
+    return [port for port, found in placed.nets.items() if found.lower() == net.lower()]
+
+
+def pair_cells(layout):
+    """The library cells with a port on either line of some pair, in placement order"""
+    lines = [net for pair in layout.pairs for net in pair]
+    return list(dict.fromkeys(placed.cell for placed in layout.cells
+                              if any(ports_on(placed, net) for net in lines)))
+
+
+def read_cells(cell_paths, layout):
+    """Each cell's netlist, read once however many times the slice places the cell"""
+    # Read only the cells on a pair line: the others, such as the bias and the Schmitt trigger, are not extracted.
+    netlists = {}
+    for cell in pair_cells(layout):
+        if cell not in cell_paths:
+            raise NetcapError(f"{layout.name}: no extracted netlist given for cell {cell}")
+        netlists[cell] = read_netlist(cell_paths[cell])
+    return netlists
+
+
+def cell_net(netlists, cell_paths, placed, port):
+    net = port.lower()
+    if net == GROUND or net not in netlists[placed.cell][0]:
+        raise NetcapError(f"{cell_paths[placed.cell]}: no net {port} for port {port} of {placed.instance}")
+    return net
+
+
+def cell_figures(layout, netlists, cell_paths, pair):
+    """The two lines' totals and their coupling, summed over the cells' own netlists"""
+    figures = [Fraction(0), Fraction(0), Fraction(0)]
+    for placed in layout.cells:
+        ports = [[cell_net(netlists, cell_paths, placed, port) for port in ports_on(placed, line)] for line in pair]
+        if not any(ports):
+            continue
+        totals, capacitors = netlists[placed.cell][1:]
+        for side, found in enumerate(ports):
+            figures[side] += sum((totals[net] for net in found), Fraction(0))
+        figures[2] += sum((coupling(capacitors, (one, other)) for one in ports[0] for other in ports[1]), Fraction(0))
+    return figures
+
+
+def pair_mismatch(name, where, first, second):
+    try:
+        return mismatch(first, second)
+    except NetcapError as error:
+        raise NetcapError(f"{name}, {where}: {error}") from None
+
+
+def slice_report(slice_path, cell_paths, layout):
+    """Each pair's wiring in the slice, in its cells and added by the slice, in fF and percent, with the
+    matching rule judged on the added wiring"""
+    names, totals, capacitors = read_netlist(slice_path)
+    netlists = read_cells(cell_paths, layout)
+
+    found = []
+    for pair in layout.pairs:
+        name = ":".join(pair)
+        for line in pair:
+            if line.lower() == GROUND or line.lower() not in names:
+                raise NetcapError(f"{slice_path}: no net {line} of pair {name} in the slice netlist")
+        if pair[0].lower() == pair[1].lower():
+            raise NetcapError(f"{layout.name}: pair {name} needs two different nets")
+
+        # slice, cells and the difference, kept exact
+        first, second = (line.lower() for line in pair)
+        whole = [totals[first], totals[second], coupling(capacitors, (first, second))]
+        own = cell_figures(layout, netlists, cell_paths, pair)
+        for what, cells, total in zip((f"line {pair[0]}", f"line {pair[1]}", "coupling"), own, whole):
+            if cells > total:
+                raise NetcapError(f"{name}: {what} is {femto_text(cells)} fF in the cells but {femto_text(total)} fF "
+                                  "in the slice, and the added wiring cannot be negative")
+        added = [total - cells for total, cells in zip(whole, own)]
+        whole_mismatch = pair_mismatch(name, "slice", *whole[:2])
+        added_mismatch = pair_mismatch(name, "added wiring", *added[:2])
+
+        # judge the added wiring
+        limits = []
+        for kind, value, limit in (("mismatch", added_mismatch, slices.MISMATCH_MAX),
+                                   ("coupling", added[2] * FEMTO, slices.COUPLING_MAX)):
+            limits.append({"kind": kind, "value": float(value), "limit": limit,
+                           "verdict": "PASS" if value <= limit else "FAIL"})
+
+        found.append({
+            "pair": name, "lines": pair,
+            "slice": {"first_fF": float(whole[0] * FEMTO), "second_fF": float(whole[1] * FEMTO),
+                      "coupling_fF": float(whole[2] * FEMTO), "mismatch_pct": float(whole_mismatch)},
+            "cells": {"first_fF": float(own[0] * FEMTO), "second_fF": float(own[1] * FEMTO),
+                      "coupling_fF": float(own[2] * FEMTO)},
+            "added": {"first_fF": float(added[0] * FEMTO), "second_fF": float(added[1] * FEMTO),
+                      "coupling_fF": float(added[2] * FEMTO), "mismatch_pct": float(added_mismatch)},
+            "limits": limits})
+    return found
+
+
+def slice_main(netlist, layout, folder):
+    print(f"jetsam.netcap: reading slice {layout.name} from {netlist}")
+    print(f"jetsam.netcap: reading cells {', '.join(pair_cells(layout))} from {folder}")
+    try:
+        found = slice_report(netlist, {placed.cell: folder / f"{placed.cell}.spice" for placed in layout.cells},
+                             layout)
+    except NetcapError as error:
+        print(f"jetsam.netcap: {error}", file=sys.stderr)
+        return 2
+
+    # list each pair
+    for row in found:
+        figures = [row[part] for part in ("slice", "cells", "added")]
+        print(f"{'pair ' + row['pair']:<24} {'slice':>10} {'cells':>10} {'added':>10}")
+        for label, key in ((f"{row['lines'][0]} fF", "first_fF"), (f"{row['lines'][1]} fF", "second_fF")):
+            print(f"{label:<24} " + " ".join(f"{part[key]:>10.3f}" for part in figures))
+        print(f"{'mismatch %':<24} {figures[0]['mismatch_pct']:>10.2f} {'-':>10} {figures[2]['mismatch_pct']:>10.2f}")
+        print(f"{'coupling fF':<24} " + " ".join(f"{part['coupling_fF']:>10.3f}" for part in figures))
+
+    # judge the added wiring
+    status = 0
+    for row in found:
+        for limit in row["limits"]:
+            unit = "%" if limit["kind"] == "mismatch" else " fF"
+            print(f"{limit['verdict']} {limit['kind']} {row['pair']} added wiring: {limit['value']:.6g}{unit} "
+                  f"(at most {limit['limit']}{unit})")
+            if limit["verdict"] == "FAIL":
+                status = 1
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jetsam.netcap",
                                      description="Wiring capacitance of each net in an extracted netlist")
@@ -197,10 +335,25 @@ def main(argv=None):
     parser.add_argument("--mismatch-max", action="append", default=[], metavar="A:B:PERCENT")
     parser.add_argument("--coupling-max", action="append", default=[], metavar="A:B:FF")
     parser.add_argument("--rules", choices=sorted(RULES), help="the pairs and limits of a library cell")
+    parser.add_argument("--slice", choices=sorted(slices.SLICES),
+                        help="report the wiring that a slice adds to its cells, with the netlist as the slice's")
+    parser.add_argument("--cells", metavar="FOLDER", help=f"the cells' netlists as CELL.spice (default {CELLS_FOLDER})")
     try:
         options = parser.parse_args(sys.argv[1:] if argv is None else argv)
     except SystemExit as stop:
         return stop.code
+
+    # slice mode, with its pairs and limits from the slice
+    if options.slice:
+        if options.pair or options.mismatch_max or options.coupling_max or options.rules:
+            print("jetsam.netcap: --slice takes its pairs and limits from the slice, "
+                  "not from --pair, --mismatch-max, --coupling-max or --rules", file=sys.stderr)
+            return 2
+        return slice_main(options.netlist, slices.SLICES[options.slice], Path(options.cells or CELLS_FOLDER))
+    if options.cells:
+        print("jetsam.netcap: --cells needs --slice", file=sys.stderr)
+        return 2
+
     if options.rules:
         for key, given in RULES[options.rules].items():
             getattr(options, key).extend(given)

@@ -11,12 +11,14 @@ import klayout.db as db
 
 from jetsam import ports as ports_table
 from jetsam import template
+from jetsam.slices import SLICES
 from jetsam.layers import LAYERS
 
 RULES = ("outline", "ports", "rails", "shadows", "stacks", "taps", "nwell", "bias", "pins", "pairs", "keepout",
          "metals")
 UPPER_LAYERS = {49: "Via3", 50: "Metal4", 66: "Via4", 67: "Metal5",
                 125: "TopVia1", 126: "TopMetal1", 133: "TopVia2", 134: "TopMetal2"}
+SLICE_UPPER_LAYERS = (49, 50)
 SUPPLY_USES = ("POWER", "GROUND")
 TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -304,9 +306,11 @@ def _name(layout, index):
 
 @dataclass
 class Expected:
-    """What the checked cell is held to beyond the template: its ports, and whether it has a bias track"""
+    """What the checked cell is held to beyond the template: its ports, whether it has a bias track, and whether
+    it is a slice, which alone may use the slice interconnect"""
     ports: tuple
     bias: bool = True
+    slice: bool = False
 
 
 def rule_outline(shapes, macro, expected):
@@ -653,21 +657,26 @@ def rule_metals(shapes, macro, expected):
     metal = shapes.region(template.SHADOW_LAYER)
     slice_band = shapes.band(template.SLICE_METAL3)
     inside = metal & slice_band
-    if not inside.is_empty():
+    if not inside.is_empty() and not expected.slice:
         failures.append(f"{template.SHADOW_LAYER} at {shapes.place(inside)} is in the slice interconnect band "
                         f"y {template.SLICE_METAL3[0]:g}..{template.SLICE_METAL3[1]:g}")
     free = shapes.band(template.VSS_RAIL) + shapes.band(template.VDD_RAIL) + shapes.band(template.BIAS_TRACK)
     stray = metal - free - slice_band
     if not stray.is_empty():
-        failures.append(f"{template.SHADOW_LAYER} at {shapes.place(stray)} is neither shadow nor bias track")
+        failures.append(f"{template.SHADOW_LAYER} at {shapes.place(stray)} is neither shadow, bias track nor "
+                        f"slice interconnect" if expected.slice else
+                        f"{template.SHADOW_LAYER} at {shapes.place(stray)} is neither shadow nor bias track")
 
-    # refuse Via3 and above
+    # refuse Via3 and above, but for a slice's Via3 and Metal4
     for index in shapes.layout.layer_indexes():
         info = shapes.layout.get_info(index)
-        if info.layer in UPPER_LAYERS:
+        if info.layer in UPPER_LAYERS and not (expected.slice and info.layer in SLICE_UPPER_LAYERS):
             region = db.Region(shapes.cell.begin_shapes_rec(index))
             if not region.is_empty():
                 failures.append(f"{UPPER_LAYERS[info.layer]} ({info.layer}/{info.datatype}) at {shapes.place(region)}")
+    if expected.slice:
+        return failures, (f"{', '.join(template.SLICE_METALS)} only, {template.SHADOW_LAYER} on shadows, bias "
+                          f"track and the band y {template.SLICE_METAL3[0]:g}..{template.SLICE_METAL3[1]:g}")
     return failures, f"{', '.join(template.CELL_METALS)} only, {template.SHADOW_LAYER} on shadows and bias track"
 
 
@@ -677,10 +686,17 @@ def _signal_pins(macro, ports):
     return [pin for pin in macro.pins.values() if uses.get(pin.name, pin.use) not in SUPPLY_USES]
 
 
+def slice_names():
+    return {layout.name: layout for layout in SLICES.values()}
+
+
 def library_ports(name):
-    """Ports of a library cell from jetsam.ports"""
+    """Ports of a library cell from jetsam.ports, or of a slice from jetsam.slices"""
+    if name in slice_names():
+        return slice_names()[name].ports
     if name not in ports_table.PORTS:
-        raise InputError(f"jetsam.ports has no ports for cell {name} (it has {', '.join(sorted(ports_table.PORTS))}); "
+        known = sorted(ports_table.PORTS) + sorted(slice_names())
+        raise InputError(f"jetsam.ports has no ports for cell {name} (it has {', '.join(known)}); "
                          f"pass the cell's ports, or --ports CELL to use those of a library cell")
     return ports_table.PORTS[name]
 
@@ -695,14 +711,17 @@ def _check_ports(ports):
 CHECKS = {name: globals()["rule_" + name] for name in RULES}
 
 
-def results(gds_path, lef_path, cell=None, bias=True, ports=None):
-    """Yield (rule, ok, message) as each rule is checked; ports None takes the checked cell's from jetsam.ports"""
+def results(gds_path, lef_path, cell=None, bias=True, ports=None, as_slice=None):
+    """Yield (rule, ok, message) as each rule is checked; ports None takes the checked cell's from jetsam.ports,
+    and as_slice None judges the cell as a slice when jetsam.slices names it"""
     layout, found = read_gds(gds_path, cell)
     macros = read_lef(lef_path)
     macro = macros.get(found.name)
     if macro is None:
         raise InputError(f"{lef_path} has no MACRO {found.name} (it has {', '.join(sorted(macros))})")
-    expected = Expected(_check_ports(library_ports(found.name) if ports is None else ports), bias)
+    if as_slice is None:
+        as_slice = found.name in slice_names()
+    expected = Expected(_check_ports(library_ports(found.name) if ports is None else ports), bias, as_slice)
     shapes = Geometry(layout, found)
     for rule in RULES:
         failures, summary = CHECKS[rule](shapes, macro, expected)
@@ -713,9 +732,9 @@ def results(gds_path, lef_path, cell=None, bias=True, ports=None):
             yield rule, True, summary
 
 
-def check(gds_path, lef_path, cell=None, bias=True, ports=None):
+def check(gds_path, lef_path, cell=None, bias=True, ports=None, as_slice=None):
     """Every rule's findings as (rule, ok, message); InputError if the files cannot be checked"""
-    return list(results(gds_path, lef_path, cell, bias, ports))
+    return list(results(gds_path, lef_path, cell, bias, ports, as_slice))
 
 
 def main(argv=None):
@@ -729,13 +748,17 @@ def main(argv=None):
     parser.add_argument("--no-bias", action="store_true", help="the cell has no tail bias and may omit the bias track")
     parser.add_argument("--ports", metavar="CELL",
                         help="hold the cell to the ports of library cell CELL; by default the checked cell's own")
+    parser.add_argument("--slice", action="store_true",
+                        help="judge the cell as a slice, which may use the slice interconnect; by default only a "
+                             "cell that jetsam.slices names is one")
     args = parser.parse_args(argv)
 
     print(f"template check of {args.gds} and {args.lef}", flush=True)
     failed = []
     try:
         ports = None if args.ports is None else library_ports(args.ports)
-        for rule, ok, message in results(args.gds, args.lef, args.cell, not args.no_bias, ports):
+        as_slice = True if args.slice else None
+        for rule, ok, message in results(args.gds, args.lef, args.cell, not args.no_bias, ports, as_slice):
             print(f"  {'PASS' if ok else 'FAIL'} {rule}: {message}", flush=True)
             if not ok and rule not in failed:
                 failed.append(rule)
