@@ -3,19 +3,21 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := jd_bias jd_cml_latch_x1 jd_s2d jd_cml_buf_x1 jd_cml2cmos jd_schm_bicmos jd_schm_cmos
+SLICE := jd_refdiv_slice
 
 NARROW := --itail 200u --rload 3k --w 2.0
 NARROW_TAG := jd_cml_latch_x1-itail200u-rload3k-w2.0
 
-.PHONY: cells template-check wiring pytest signoff benches chain pending test datasheets clean
+.PHONY: cells template-check wiring block pytest signoff benches chain pending test datasheets clean
 
-# build every cell into build/
+# build every cell into build/, then the refdiv slice from them
 cells:
 	@for cell in $(CELLS); do $(PYTHON) -m jetsam.cell $$cell || exit 1; done
+	@$(PYTHON) -m jetsam.block refdiv --views-only
 
-# hold every built cell to the template table
+# hold every built cell and the slice to the template table
 template-check:
-	@for cell in $(CELLS); do \
+	@for cell in $(CELLS) $(SLICE); do \
 		$(PYTHON) -m jetsam.template_check build/gds/$$cell.gds build/lef/$$cell.lef --cell $$cell || exit 1; \
 	done
 
@@ -23,8 +25,13 @@ template-check:
 WIRED := jd_cml_latch_x1 jd_s2d jd_cml_buf_x1 jd_cml2cmos
 
 wiring:
-	$(SIGNOFF) extract signoff/jetsam.toml $(WIRED)
+	$(SIGNOFF) extract signoff/jetsam.toml $(WIRED) $(SLICE)
 	@for cell in $(WIRED); do $(PYTHON) -m jetsam.netcap build/extracted/$$cell.spice --rules $$cell || exit 1; done
+	$(PYTHON) -m jetsam.netcap build/extracted/$(SLICE).spice --slice refdiv --cells build/extracted
+
+# the refdiv slice: build, template, signoff's drawn checks, added wiring and rail currents, with its table
+block:
+	$(PYTHON) -m jetsam.block refdiv
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -45,8 +52,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the test command: cells, template check, wiring, pytest, whole sign-off, bench cross-checks, the chain,
-# open items and stage times
+# the test command: cells, template check, wiring, the slice, pytest, whole sign-off, bench cross-checks, the
+# chain, open items and stage times
 test:
 	@set -u; status=0; times=""; \
 	stage() { name=$$1; shift; begin=$$(date +%s); echo "== $$name"; "$$@" || status=1; \
@@ -54,6 +61,7 @@ test:
 	stage cells $(MAKE) --no-print-directory cells; \
 	stage template-check $(MAKE) --no-print-directory template-check; \
 	stage wiring $(MAKE) --no-print-directory wiring; \
+	stage block $(MAKE) --no-print-directory block; \
 	stage pytest $(MAKE) --no-print-directory pytest; \
 	stage signoff $(MAKE) --no-print-directory signoff; \
 	stage benches $(MAKE) --no-print-directory benches; \

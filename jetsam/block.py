@@ -387,6 +387,10 @@ SUPPLY_BENCH = "refdiv_supply"
 # Metal1 rail with its Metal3 shadow, fed from one end (the template table)
 RAIL_MAX_MA = 2.7
 
+# the reference current that the supply bench drives into IREF, and how closely the rails must account for it
+IREF_MA = 0.020
+KCL_TOLERANCE_MA = 0.001
+
 # exit codes, as jetsam.check's
 MISSED = 1
 USAGE = 2
@@ -446,6 +450,19 @@ def supply_figures(folder):
         except crosscheck.CrossCheckError as error:
             raise StepError(f"{SUPPLY_BENCH} at {corner}: {error}") from None
     return figures
+
+
+def rails_agree(figures, iref_ma=IREF_MA, tolerance=KCL_TOLERANCE_MA):
+    """The VSS rail's current against the VDD rail's plus IREF, in each input state; returns failures as text"""
+    failures = []
+    for state in ("low", "high"):
+        supply, ground = figures[f"idd_{state}_ma"], figures[f"iss_{state}_ma"]
+        if abs(ground - supply - iref_ma) > tolerance:
+            failures.append(f"REFIN {state}: VSS carries {ground:.4f} mA, VDD {supply:.4f} mA and IREF {iref_ma} mA, "
+                            f"more than {tolerance * 1000:g} uA apart")
+        if min(supply, ground) <= 0:
+            failures.append(f"REFIN {state}: a rail current is not positive ({supply:.4f} and {ground:.4f} mA)")
+    return failures
 
 
 def check(key, build_dir, out):
@@ -524,6 +541,9 @@ def check(key, build_dir, out):
     for corner, figures in supply.items():
         if figures["rail_ma"] > RAIL_MAX_MA:
             misses.append(f"rail current at {corner}: {figures['rail_ma']:.3f} mA against at most {RAIL_MAX_MA} mA")
+        misses += [f"rail currents at {corner}: {failure}" for failure in rails_agree(figures)]
+        say(f"{key}: rail currents at {corner} {'agree' if not rails_agree(figures) else 'disagree'}: VSS "
+            f"carries VDD's current and IREF's")
 
     # the post-layout bench comes later, and stands open
     post_layout = "not run: the post-layout bench from a sine at REFIN to REFDIV is not built yet"
@@ -531,7 +551,8 @@ def check(key, build_dir, out):
         misses.append(f"post-layout simulation {post_layout}, and {PENDING} does not hold {POST_LAYOUT_KEY}")
 
     record = {
-        "slice": layout.name, "constructor": built.text, "command": f"python -m jetsam.block {key}",
+        "run": run_name(key), "slice": layout.name, "constructor": built.text,
+        "command": f"python -m jetsam.block {key}", "sources": sources(key),
         "cells": [{"instance": instance, "cell": cell_name, "x_um": x, "parameters": text}
                   for instance, cell_name, x, text in built.members],
         "size_um": list(built.size()), "area_um2": round(built.size()[0] * built.size()[1], 2),
@@ -556,6 +577,36 @@ POST_LAYOUT_KEY = "brief:block:refdiv"
 LOADS = {"refdiv": ("SQ", "SQN")}
 
 
+# files that decide the slice's figures, besides the cells' own
+SOURCES = ("jetsam/block.py", "jetsam/slices.py", "jetsam/cell.py", "benches/refdiv_supply.sp")
+
+
+def sources(key):
+    """Digests of the files that decide the slice's figures: its own, and each cell's generator and schematic"""
+    import hashlib
+
+    layout = SLICES[key]
+    paths = list(SOURCES) + [f"schematics/{layout.name}.sch"]
+    for cell_name in dict.fromkeys(placed.cell for placed in layout.cells):
+        entry = CELLS[cell_name]
+        paths += [Path(entry.generator.__file__).relative_to(ROOT).as_posix(), f"schematics/{cell_name}.sch"]
+    return {path: hashlib.sha256((ROOT / path).read_bytes()).hexdigest() for path in sorted(set(paths))}
+
+
+def run_name(key):
+    import datetime
+    import subprocess
+
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, text=True,
+                                capture_output=True).stdout.strip() or "unknown"
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                                 cwd=ROOT, text=True, capture_output=True).stdout.strip()
+    except OSError:
+        commit, changed = "unknown", ""
+    return f"block-{key}-{datetime.date.today():%Y%m%d}-{commit}{'+changes' if changed else ''}"
+
+
 def device_count(items):
     for check_name, item in items:
         if check_name == "lvs" and "/" not in item["name"]:
@@ -567,7 +618,7 @@ def device_count(items):
 
 def table(record):
     width, height = record["size_um"]
-    print(f"== {record['slice']}, {record['constructor']}")
+    print(f"== {record['slice']}, {record['constructor']}, run {record['run']}")
     print(f"size              {width:.2f} x {height:.2f} um, {record['area_um2']:.2f} um2")
     print(f"devices           {record['devices']} (signoff's LVS, parallel fingers merged)")
     print(f"pins              {' '.join(record['pins'])}")
