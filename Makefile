@@ -8,11 +8,14 @@ SLICE := jd_refdiv_slice
 NARROW := --itail 200u --rload 3k --w 2.0
 NARROW_TAG := jd_cml_latch_x1-itail200u-rload3k-w2.0
 
-.PHONY: cells template-check wiring block pytest signoff benches chain pending test datasheets clean
+.PHONY: cells slice template-check wiring block pytest signoff benches chain pending test datasheets clean
 
-# build every cell into build/, then the refdiv slice from them
+# build every cell into build/
 cells:
 	@for cell in $(CELLS); do $(PYTHON) -m jetsam.cell $$cell || exit 1; done
+
+# build the refdiv slice from the cells' generators into build/
+slice:
 	@$(PYTHON) -m jetsam.block refdiv --views-only
 
 # hold every built cell and the slice to the template table
@@ -58,7 +61,7 @@ test:
 	@set -u; status=0; times=""; \
 	stage() { name=$$1; shift; begin=$$(date +%s); echo "== $$name"; "$$@" || status=1; \
 		times="$$times$$name $$(( $$(date +%s) - begin )) s\n"; }; \
-	stage cells $(MAKE) --no-print-directory cells; \
+	stage cells $(MAKE) --no-print-directory cells slice; \
 	stage template-check $(MAKE) --no-print-directory template-check; \
 	stage wiring $(MAKE) --no-print-directory wiring; \
 	stage block $(MAKE) --no-print-directory block; \

@@ -447,3 +447,45 @@ jd_schm_bicmos and jd_schm_cmos were sized on schematic netlists, drawn, signed 
      - wp is taken in steps of 0.1 µm, and every finger of the Schmitt cells is at least 0.3 µm.
      - tests/test_schmitt_cells.py splits every legal wp of both cells.
 
+The refdiv slice
+----------------
+
+jd_refdiv_slice was built by ``python -m jetsam.block refdiv``, signed off as a cell and measured on the netlists that ``signoff extract`` writes (run block-refdiv-RUNID). The findings of the Design review of the architecture, section Review of the redrawn latch and the refdiv slice, that the slice answers, and the decisions it took, are below. SL1 and SL3 come with the post-layout bench and the routed block, and SL5 with jd_cml_div2, and each stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Item
+     - Case
+     - Decision
+     - Run or test
+   * - SL2
+     - No cell of the slice drives the sampling clock, and taking it from jd_s2d's YN would load Y and YN unequally.
+     - CKS is the Schmitt output, joined to jd_s2d's input and brought out as a pin of the slice. jd_s2d's Y and YN each drive one buffer input.
+     - tests/test_block.py (test_cks_leaves_ahead_of_s2d_and_its_outputs_carry_one_load_each, test_pins_are_the_architectures); SQ and SQN carry 5.971 and 5.955 fF of wiring (run block-refdiv-RUNID).
+   * - SL4
+     - netcap counts the cells' own capacitors on a slice net, so a correct slice fails a 1 fF rule on its clock lines, whose cells alone couple by 1.528 fF.
+     - Inside a slice the matching rule is held on the added wiring, the slice's extracted figure less the sum of its cells' own extracted figures, and both are printed. A cell figure larger than the slice's refuses the input.
+     - ``python -m jetsam.netcap ... --slice refdiv`` in ``make wiring`` and in ``python -m jetsam.block refdiv``; tests/test_netcap_slice.py holds each limit just inside and just past, with the heavier line first and second, and a cell figure larger than the slice's. Every pair meets the rule: the largest added mismatch is 0.76% (M:MN) and the largest added coupling 0.693 fF (SQ:SQN) (run block-refdiv-RUNID).
+   * - SL6
+     - The bias line moved onto the VDD rail is refused by the LEF writer before the template check runs.
+     - As in the note under Repairs from the review of the first cells: the fault table accepts the build's refusal, and bias_track_one_track_up fails the template check's bias rule. No pending row stands for it.
+     - test_faults.py: test_build_refuses_bias_on_vdd_rail and test_template_check_catches_fault; ``signoff run``'s faults group.
+   * - RS1
+     - Each cell draws its tap strips 0.24 µm short of its sides, so abutted cells leave a 0.48 µm gap in both strips at every junction, which the template check's taps rule refuses.
+     - The slice closes both strips across each junction with Activ, under the pSD and NWell that the cells already draw there. The taps rule is unchanged.
+     - The template check passes on the slice (``make template-check``), and signoff's drc item passes.
+   * - RS2
+     - Metal4 trunks that run side by side over a latch couple to each other and to the cells' own lines below, so the height of one pair's trunks moves another pair's mismatch by several percent, and two stubs of a pair that run side by side on adjacent tracks couple their lines.
+     - The heights come from benches/study/slice_trunks.py: 80 tables drawn at random (seed 1) and two sweeps of a descent that moves one trunk at a time, scored by the worst added coupling, then three rounds that lengthen the lighter line of each pair past its last stub. CKS, which is no pair, runs low, where its stubs are shortest.
+     - Runs slice-trunks-20261221-d364706 in benches/study/slice_trunks.txt; the chosen table gives the figures of run block-refdiv-RUNID.
+   * - RS3
+     - The planted fault tail_mirror_halved narrows the latch's tail fingers, which the buffer's generator shares, so the buffer's AN pin falls below the slice's Metal3 band and the slice cannot be joined. signoff counts a fault whose build fails as no catch.
+     - ``make cells`` builds the cells alone and ``make slice`` the slice, so a fault in a cell is built and judged as before. The slice's own fault builds both.
+     - ``signoff run``'s faults group.
+   * - RS4
+     - Nothing showed which edge of CKS the divider toggles on.
+     - The slice has a Verilog model in which DIV toggles on the rising edge of CKS, and signoff's logic check holds the extracted slice to it at tt and ss, from a stated start state. The planted fault slice_divider_falling_edge swaps the two latches' clock lines in the schematic and the cell list alike, so DRC and LVS still pass.
+     - signoff's logic items jd_refdiv_slice/tt and /ss pass (24 steps agree at each corner), and the fault fails them (``signoff run``'s faults group).
+

@@ -640,6 +640,53 @@ def table(record):
         print(f"cell              {cell['instance']:<8} at x = {cell['x_um']:7.2f} um  {cell['parameters']}")
 
 
+def picture(built, gds_path, png_path):
+    """Floorplan of a built slice: its layout as KLayout draws it with the kit's layer colours, each cell named and
+    each trunk labelled with its net"""
+    import tempfile
+
+    import klayout.lay as lay
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.image
+    import matplotlib.pyplot as plt
+
+    width, height = built.size()
+    scale = 24
+    view = lay.LayoutView()
+    view.load_layout(str(gds_path))
+    view.max_hier()
+    view.load_layer_props(str(kit.klayout_dir() / "tech" / "sg13g2.lyp"))
+    view.zoom_box(db.DBox(0, 0, width, height))
+    with tempfile.TemporaryDirectory(prefix="jetsam-picture-") as work:
+        raw = Path(work) / "layout.png"
+        view.save_image(str(raw), round(width * scale), round(height * scale))
+        image = matplotlib.image.imread(str(raw))
+
+    figure, axes = plt.subplots(figsize=(width / 7, height / 7 + 1.2), dpi=90)
+    axes.imshow(image, extent=(0, width, 0, height))
+    for instance, cell_name, x, _ in built.members:
+        axes.axvline(x, color="white", linewidth=0.8)
+        axes.text(x + 0.3, height + 0.4, f"{instance}\n{cell_name}", fontsize=7, va="bottom")
+    for net, left, right, y in built.trunks:
+        axes.text(right + 0.2, y, net, color="yellow", fontsize=6, va="center")
+    axes.set_xlim(0, width)
+    axes.set_ylim(0, height + 3)
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"{built.name}: cells abutted, joined by Metal3 stubs and Metal4 trunks", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(str(png_path))
+    plt.close(figure)
+
+    # keep the committed picture small with a palette of 64 colours
+    from PIL import Image
+
+    with Image.open(png_path) as drawn:
+        drawn.convert("RGB").quantize(colors=64).save(png_path, optimize=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jetsam.block",
                                      description="Build a slice of the library's cells, judge it and print its table")
@@ -647,6 +694,7 @@ def main(argv=None):
     parser.add_argument("--build", help="build folder (default build/)")
     parser.add_argument("--out", help="folder for the run (default build/block/SLICE)")
     parser.add_argument("--views-only", action="store_true", help="write the views and run no check")
+    parser.add_argument("--picture", metavar="PNG", help="also draw the slice's floorplan into PNG")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
@@ -658,9 +706,13 @@ def main(argv=None):
     out = Path(args.out or ROOT / "build" / "block" / args.slice).resolve()
 
     try:
-        if args.views_only:
-            build(args.slice, build_dir)
-            return 0
+        if args.views_only or args.picture:
+            built = build(args.slice, build_dir)
+            if args.picture:
+                picture(built, build_dir / "gds" / f"{built.name}.gds", args.picture)
+                say(f"{args.slice}: drew {args.picture}")
+            if args.views_only:
+                return 0
         misses = check(args.slice, build_dir, out)
     except (StepError, cells.BuildError, units.ParameterError, kit.KitError, lef.LefError) as error:
         say(f"error: {error}")

@@ -428,6 +428,11 @@ def check(cell, params, build_dir, out, corners=CORNERS):
         if run(command, f"build {name}").returncode != 0:
             raise CheckError(f"building {name} failed")
 
+    # build the refdiv slice too, since signoff's configuration lists it and its committed LEF
+    if run([sys.executable, "-m", "jetsam.block", "refdiv", "--views-only", "--build", build_dir],
+           "build the refdiv slice").returncode != 0:
+        raise CheckError("building the refdiv slice failed")
+
     # extract, then the checks that judge the cell and the benches at each corner
     variables = ["-D", f"build={build_dir}"]
     extracted = out / "extracted"
@@ -454,12 +459,14 @@ def check(cell, params, build_dir, out, corners=CORNERS):
         rebuilt = report["checks"].get("rebuilt")
         if rebuilt is None:
             raise CheckError("the report has no rebuilt check")
-        for item in rebuilt.get("items", []):
-            if cell in str(item.get("name", "")):
-                results.append({"check": "rebuilt", "name": item["name"], "status": item.get("status"),
-                                "text": item.get("text", "")})
-                if item.get("status") != "pass":
-                    failures.append(f"rebuilt {item['name']}: {item.get('text', '')}")
+        mine = [item for item in rebuilt.get("items", []) if cell in str(item.get("name", ""))]
+        if not mine:
+            failures.append(f"rebuilt: signoff's report has no item for {cell}'s committed views")
+        for item in mine:
+            results.append({"check": "rebuilt", "name": item["name"], "status": item.get("status"),
+                            "text": item.get("text", "")})
+            if item.get("status") != "pass":
+                failures.append(f"rebuilt {item['name']}: {item.get('text', '')}")
 
     # rows and figures of the cell's benches
     benches = entry.benches

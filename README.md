@@ -8,11 +8,12 @@ Every cell is drawn by the project's own generators on top of the kit's SG13_dev
 
 You need the machine's EDA tools on PATH (KLayout, xschem, ngspice, Magic, Netgen), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with the packages `klayout`, `psutil`, `matplotlib` and `pytest`, and the sign-off command `signoff`. The project relies on `signoff` for DRC, LVS, extraction, LEF, originality, logic and the measured specification, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
-On a fresh machine, two commands build the library and test it:
+On a fresh machine, these commands build the library and test it:
 
 ```sh
 make cells      # builds every cell into build/gds, build/cdl and build/lef
-make test       # cells, template check, wiring, pytest, the whole sign-off, bench cross-checks, the chain, open items and stage times
+make slice      # builds the refdiv slice from them
+make test       # cells, template check, wiring, the slice, pytest, the whole sign-off, bench cross-checks, the chain, open items and stage times
 ```
 
 `.ci/run` does the same from nothing: it installs the missing system packages, makes a Python 3.11 virtual environment in build/venv with the pinned packages, installs the project into it as an editable package, and calls `make test`. With that environment active, `pytest` and `python -m pytest` both run the tests from the project's root, and `import jetsam` works from any folder.
@@ -29,7 +30,7 @@ make test       # cells, template check, wiring, pytest, the whole sign-off, ben
 | jd_schm_bicmos | Non-inverting full-swing BiCMOS Schmitt trigger, the squarer of the sine reference: the threshold control of the thesis (section 6.1), a two-inverter pre-driver, npn13G2 pull-up Q1 and pull-down Q2 with their base switches, and MOS shunts to the rails, Y = A | A Y VDD VSS | SchmBicmos(wp="16.0", nx="2") |
 | jd_schm_cmos | Plain CMOS Schmitt trigger, the baseline of jd_schm_bicmos: the same threshold control and pre-driver into a CMOS output inverter, Y = A | A Y VDD VSS | SchmCmos(wp="16.0") |
 
-The other cells of the architecture are not drawn yet and stand in signoff/pending. The datasheets in doc/datasheets/ give each drawn cell's measured figures.
+The other cells of the architecture are not drawn yet and stand in signoff/pending. The cells are also built side by side into the refdiv slice (see The refdiv slice). The datasheets in doc/datasheets/ give each drawn cell's measured figures.
 
 ### CML levels
 
@@ -141,11 +142,63 @@ The LEF of every cell states `SYMMETRY Y` and nothing else. A flip about the x a
 
 A slice of these cells is never placed inside the kit's standard-cell rows. The kit alternates its rails row by row, so four kit rows have VSS at both edges, and a cell's VDD rail abutted to them would short against a kit VSS rail and break the NWell and pSD rules at the junction. A slice is placed as a macro with a halo, apart from the kit's rows, and the routed refdiv block will show it (signoff/pending, brief:block:refdiv).
 
+## The refdiv slice
+
+jd_refdiv_slice is the critical path of the reference divider as one CLASS BLOCK cell: jd_bias, jd_schm_bicmos, jd_s2d, jd_cml_buf_x1, two jd_cml_latch_x1 wired as the divide-by-two (standing in for jd_cml_div2, which is not drawn yet) and jd_cml2cmos, abutted from left to right at the template pitch. Each cell is its own PCell at its library parameters, so the slice passes the template check like a cell, and each junction is clean because of the side keep-out.
+
+![jd_refdiv_slice floorplan](doc/pictures/jd_refdiv_slice.png)
+
+| Pin | Direction | Use |
+|---|---|---|
+| REFIN | input | sine reference, into jd_schm_bicmos |
+| IREF | inout | 20 µA reference current, into jd_bias |
+| DIV | output | divided reference, full swing, from jd_cml2cmos, to the retiming flop's D |
+| CKS | output | squared reference, the Schmitt output, to the retiming flop's clock |
+| VDD, VSS | inout | the rails and their Metal3 shadows |
+
+VBN runs on the bias track through every cell and is no pin of the slice. CKS leaves the Schmitt trigger ahead of jd_s2d, so jd_s2d's Y and YN each drive one buffer input and nothing else. The buffer's Y clocks the slave latch and the master's CKN, so the master is transparent while CKS is low and the slave while it is high, and DIV changes after each rising edge of CKS. signoff's logic check shows this on the extracted slice at tt and ss against verilog/jd_refdiv_slice.v, and the planted fault slice_divider_falling_edge, which swaps the two latches' clock lines, fails it.
+
+Each joined net leaves its cells' Metal2 pins through a Via2 and a vertical Metal3 stub on the pin's own track, and runs along the slice on a Metal4 trunk. The trunk heights and the dummy lengths past some trunk ends were chosen by the study benches/study/slice_trunks.py, so that every differential pair meets the library's matching rule on the wiring that the slice adds. Metal3 stays inside the band y = 3.78 to 12.60 µm, where no cell draws any, and the template check allows that band and Metal4 to a cell that jetsam.slices names as a slice, or to any cell with `--slice`, and to no other cell.
+
+### Building the slice
+
+```sh
+python -m jetsam.block refdiv                 # build, template check, signoff's drawn checks, wiring, rail currents
+python -m jetsam.block refdiv --views-only    # only build/gds, build/cdl and build/lef of jd_refdiv_slice
+python -m jetsam.block refdiv --views-only --picture doc/pictures/jd_refdiv_slice.png
+```
+
+The command builds every library cell and the slice, runs the template check, runs signoff's drc, lvs, pex, lef, original and abutment checks, extracts the slice and its cells, holds the wiring to the matching rule, and simulates the rail currents at tt and ss. It prints its progress, then a table, and keeps its run and record.json in build/block/refdiv/. Its exit codes are those of jetsam.check: 0 when every check passes, 1 for a miss, 2 for bad usage and 3 for a step that could not run. The post-layout simulation from a sine at REFIN to REFDIV is not built yet, and the command says so. From Python, `RefdivSlice()` builds the slice as the cells' constructors do, and refuses any parameter, because its cells are the library's.
+
+The CDL comes from schematics/jd_refdiv_slice.sch, which instantiates the cells' symbols, followed by each cell's own CDL. The build refuses a schematic whose ports, instances or wiring differ from the cell list in jetsam/slices.py, and a cell list that names a cell the library does not have.
+
+### Measured
+
+Run block-refdiv-RUNID, on the netlists that `signoff extract` writes:
+
+| Figure | Value |
+|---|---|
+| Size | 105.12 x 15.12 µm, 1589.41 µm² |
+| Devices | 66, as signoff's LVS counts them with parallel fingers merged |
+| Largest rail current, DC | 0.906 mA at tt and 0.806 mA at ss, on VSS with REFIN low, against 2.7 mA for a rail fed from one end |
+| jd_s2d's loads | SQ 5.971 fF and SQN 5.955 fF of wiring |
+
+| Pair | Slice, first and second line (fF) | Slice mismatch | Slice coupling (fF) | Added, first and second line (fF) | Added mismatch | Added coupling (fF) |
+|---|---|---|---|---|---|---|
+| SQ:SQN (jd_s2d to the buffer) | 5.971, 5.955 | 0.25% | 1.520 | 1.683, 1.695 | 0.72% | 0.693 |
+| CK:CKN (the buffer to both latches' clocks) | 15.377, 15.370 | 0.05% | 2.076 | 4.358, 4.346 | 0.27% | 0.548 |
+| M:MN (master to slave) | 13.682, 13.760 | 0.58% | 0.925 | 2.791, 2.770 | 0.76% | 0.059 |
+| S:SN (slave to master and converter) | 16.299, 16.064 | 1.46% | 1.636 | 4.100, 4.095 | 0.11% | 0.687 |
+
+Inside a slice the matching rule (at most 2% apart and at most 1 fF between the two lines) applies to the added wiring, the extracted slice's figure less the cells' own extracted figures, because the cells' own coupling between CK and CKN (the buffer's Y and YN, and each latch's clock lines) is already 1.528 fF. `python -m jetsam.netcap build/extracted/jd_refdiv_slice.spice --slice refdiv` prints both and judges the added one, and `make wiring` runs it. The rail currents agree with the sum of the cells' own supply figures in their datasheets within 1.6% (tests/test_block.py allows 5%, because the converter's figure includes its inverters switching at 1 GHz), and the VSS rail carries the VDD rail's current and IREF within 1 µA at both corners.
+
 ## Sign-off
 
 `signoff run signoff/jetsam.toml` judges the library. signoff/jetsam.toml lists the cells, their levels, legal inputs, bias and fixtures, the benches, the rebuilt views and the planted faults, and includes the locked specification signoff/jetsam.limits.toml, which is never edited here. The last line of the run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
 jd_bias has no logic. It is judged by the bench benches/bias.sp, which drives IREF with 20 µA and reports the current that VBN sets in one x1 tail device held at 0.30 V (the figure bias.itail_ua).
+
+jd_refdiv_slice is listed as a cell too, so that its DRC, LVS, extraction, LEF and originality are judged with the abutments inside it, and its logic check feeds IREF with 20 µA, drives REFIN at full swing and starts the divider from a stated state.
 
 ## Benches
 
@@ -186,6 +239,8 @@ benches/schm_bicmos.sp and benches/schm_cmos.sp measure the two Schmitt triggers
 
 The cross-checks compare the two hysteresis methods (the sine's reading exceeds the triangle's by the input's travel while the cell decides, at most the sine's peak slope over 2 x 5 ns), the delay over every edge with one edge by ngspice's own measure, the supply current's growth from 0.5 to 1 pF with 0.5 pF x VDD x 156.25 MHz, the transient npn13G2 stress with that of the DC states, and the collector current per emitter with ngspice's own measure. The thresholds by the thesis's equations 6.1 and 6.2, with the kit's threshold voltages at 100 nA x W/L, are printed beside the measured ones and not judged.
 
+benches/refdiv_supply.sp holds two extracted slices at DC, one with REFIN at VSS and one at VDD, each rail through its own sense source, and prints the current of each rail and the larger of them, rail_ma. No specification row reads it; `python -m jetsam.block refdiv` runs it with `signoff sim` at tt and ss and holds rail_ma to 2.7 mA.
+
 benches/chain.sp is the first proof that the clock level works end to end: jd_s2d, driven by a full-swing square wave at 1 GHz, drives jd_cml_buf_x1, which clocks two jd_cml_latch_x1 wired as a divider. No specification row reads it. `make chain` runs it with `signoff sim` at tt and ss on the extracted netlists, and `python -m jetsam.benchcheck` fails unless it divides (divides = 1, with a second verdict from the counted edges) and the latches' mean tail node is 0.27 V or more at ss, or signoff/pending holds the miss.
 
 A single-ended maximum less minimum would read the swing about 60 mV high, because the hold pair kicks both outputs together at each clock edge. The differential reading cancels that kick, but it still holds the data input's feedthrough while the latch holds, so it reads above the settled swing. Both are printed.
@@ -210,7 +265,9 @@ The cross-checks compare the swing with itail x rload from the same run, the tai
 
 ### Studies
 
-benches/study/ holds the study that chose the latch's clock-pair width. `python benches/study/study.py` derives schematic netlists of the latch and jd_bias with one lever changed at a time (clock-pair width, tail length, clock level, load), runs a two-latch divider on each at tt and ss with ngspice, two runs at a time on one thread each, and prints the tail node, the clock pair's margin to saturation, the swing, the delay and the clock pin's capacitance of every case. The figures are schematic figures, and the runs go to build/study/.
+benches/study/slice_trunks.py chose the trunk heights and dummy lengths of the refdiv slice. It draws the slice with other trunk tables (listed cases, tables drawn at random with a fixed seed, a descent that moves one trunk at a time, then a balance that lengthens the lighter line of each pair), extracts each with `signoff extract`, and prints each pair's added wiring. Its output and the commands that made it are in benches/study/slice_trunks.txt.
+
+benches/study/ also holds the study that chose the latch's clock-pair width. `python benches/study/study.py` derives schematic netlists of the latch and jd_bias with one lever changed at a time (clock-pair width, tail length, clock level, load), runs a two-latch divider on each at tt and ss with ngspice, two runs at a time on one thread each, and prints the tail node, the clock pair's margin to saturation, the swing, the delay and the clock pin's capacitance of every case. The figures are schematic figures, and the runs go to build/study/.
 
 ## Datasheets
 
@@ -218,7 +275,7 @@ doc/datasheets/ holds a datasheet for each built cell, generated by `python -m j
 
 ## Planted faults
 
-Each planted fault is a patch under tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds every view that the catching check reads with `make cells`, and expects that check to fail.
+Each planted fault is a patch under tests/faults/ whose first lines say it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds every view that the catching check reads with `make cells` (and `make slice` for a fault in the slice), and expects that check to fail.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -227,6 +284,7 @@ Each planted fault is a patch under tests/faults/ whose first lines say it is a 
 | Bias line drawn one Metal3 track too high | bias_track_one_track_up | the template check (bias, and with it pins, keepout and metals) |
 | Tail mirror width halved (1 µm tail fingers) | tail_mirror_halved | the specification row latch_x1_swing |
 | Q1's base discharged to VSS instead of into Y in jd_schm_bicmos (design-review finding DR5) | q1_base_to_vss | the specification row schm_bicmos_veb |
+| The divider in jd_refdiv_slice clocked on the wrong phase (master and slave clock lines swapped in the schematic and the cell list) | slice_divider_falling_edge | logic: DIV changes after the falling edge of CKS |
 
 Both bias faults move the line that draw.outline draws, never the template constant that the check reads.
 
@@ -238,10 +296,10 @@ signoff/pending lists every specification row that is not met yet, every cell an
 
 | Folder | Contents |
 |---|---|
-| jetsam/ | the Python package: pcells/ (with npn.py, the npn13G2 placement), benchcheck.py, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, netcap.py, ports.py, schmitt.py, template.py, template_check.py |
+| jetsam/ | the Python package: pcells/ (with npn.py, the npn13G2 placement), benchcheck.py, block.py, cell.py, cells.py, check.py, crosscheck.py, datasheet.py, kit.py, layers.py, lef.py, measure.py, netcap.py, ports.py, schmitt.py, slices.py, template.py, template_check.py |
 | schematics/ | xschem schematics and symbols |
 | benches/ | ngspice benches, and study/ for studies run by hand |
 | verilog/, lef/ | committed views |
 | signoff/ | jetsam.toml, the locked jetsam.limits.toml, pending |
 | tests/ | pytest tests; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
-| doc/ | design_review.rst, datasheets/ and their run records |
+| doc/ | design_review.rst, datasheets/ and their run records, pictures/ |
