@@ -1,14 +1,20 @@
 """Slices of the library's cells, abutted and joined"""
 
 import argparse
+import datetime
+import hashlib
+import json
 import re
+import shutil
+import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from jetsam import cell as cells, kit, lef, template, units
+from jetsam import cell as cells, crosscheck, kit, lef, netcap, slices, template, template_check, units
 from jetsam.cells import CELLS
 from jetsam.layers import LAYERS
 from jetsam.pcells import draw
@@ -104,12 +110,12 @@ def compare_schematic(layout, ports, instances):
                          f"{' '.join(wanted)}")
     drawn = {instance: (nets, cell) for instance, nets, cell in instances}
     listed = {placed.instance: placed for placed in layout.cells}
-    for instance in sorted(set(drawn) - set(listed)):
-        raise SliceError(f"schematics/{layout.name}.sch has {instance} ({drawn[instance][1]}), "
-                         f"which the slice's cell list lacks")
-    for instance in [placed.instance for placed in layout.cells if placed.instance not in drawn]:
-        raise SliceError(f"the slice's cell list has {instance} ({listed[instance].cell}), "
-                         f"which schematics/{layout.name}.sch lacks")
+    extra = sorted(set(drawn) - set(listed))
+    if extra:
+        raise SliceError(f"schematics/{layout.name}.sch has {', '.join(extra)}, which the slice's cell list lacks")
+    missing = [placed.instance for placed in layout.cells if placed.instance not in drawn]
+    if missing:
+        raise SliceError(f"the slice's cell list has {', '.join(missing)}, which schematics/{layout.name}.sch lacks")
     for placed in layout.cells:
         nets, cell = drawn[placed.instance]
         if cell != placed.cell:
@@ -228,7 +234,7 @@ def route(sketch, layout, pins, trunks):
         members = [(placed.instance, port) for placed in layout.cells for port, found in placed.nets.items()
                    if found == net]
         if len(members) < 2:
-            raise SliceError(f"net {net} has a trunk but joins {len(members)} pin")
+            raise SliceError(f"net {net} has a trunk but joins fewer than two pins")
         xs = []
         for instance, port in members:
             boxes = pins.get((instance, port))
@@ -257,7 +263,7 @@ def route(sketch, layout, pins, trunks):
     return drawn
 
 
-class BuiltSlice:
+class BuiltSlice(cells.Drawn):
     """A slice of library cells at their library parameters, abutted and joined"""
 
     key = None
@@ -271,12 +277,6 @@ class BuiltSlice:
         self.text = f"{type(self).__name__}()"
         self.members = []
         self.layout, self.cell, self.trunks, self.pins = self._draw()
-
-    def __str__(self):
-        return self.text
-
-    def __repr__(self):
-        return self.text
 
     @property
     def ports(self):
@@ -331,25 +331,8 @@ class BuiltSlice:
         if "cdl" in views:
             texts["cdl"] = netlist(self.slice, self.name)
         if "lef" in views:
-            texts["lef"] = lef.text(self.layout, self.cell, self.ports, template.SLICE_METALS)
+            texts["lef"] = lef.text(self.layout, self.cell, self.ports, slices.METALS)
         return texts
-
-    def write(self, folder, views=VIEWS, layout_by_view=False):
-        views = cells.check_views(views)
-        texts = self.views(views)
-        folder = Path(folder)
-        paths = {view: (folder / view if layout_by_view else folder) / f"{self.name}.{view}" for view in views}
-        for path in paths.values():
-            path.parent.mkdir(parents=True, exist_ok=True)
-        if "gds" in views:
-            self.layout.write(str(paths["gds"]))
-        for view, content in texts.items():
-            paths[view].write_text(content)
-        return paths
-
-    def size(self):
-        box = self.cell.dbbox()
-        return round(box.width(), 3), round(box.height(), 3)
 
 
 class RefdivSlice(BuiltSlice):
@@ -410,8 +393,6 @@ def pending_keys():
 
 
 def run(command, what):
-    import subprocess
-
     say(f"{what}: {' '.join(str(part) for part in command)}")
     try:
         done = subprocess.run([str(part) for part in command], cwd=ROOT, text=True, capture_output=True)
@@ -439,8 +420,6 @@ def signoff_items(report, name):
 
 def supply_figures(folder):
     """The rail figures of the supply bench at each corner"""
-    from jetsam import crosscheck
-
     figures = {}
     for corner in CORNERS:
         try:
@@ -467,11 +446,6 @@ def rails_agree(figures, iref_ma=IREF_MA, tolerance=KCL_TOLERANCE_MA):
 
 def check(key, build_dir, out):
     """Build the slice, judge it and print its table; returns the list of misses"""
-    import json
-    import shutil
-
-    from jetsam import netcap, template_check
-
     for tool in ("signoff", "xschem", "ngspice"):
         if shutil.which(tool) is None:
             raise StepError(f"missing tool: {tool}")
@@ -583,8 +557,6 @@ SOURCES = ("jetsam/block.py", "jetsam/slices.py", "jetsam/cell.py", "benches/ref
 
 def sources(key):
     """Digests of the files that decide the slice's figures: its own, and each cell's generator and schematic"""
-    import hashlib
-
     layout = SLICES[key]
     paths = list(SOURCES) + [f"schematics/{layout.name}.sch"]
     for cell_name in dict.fromkeys(placed.cell for placed in layout.cells):
@@ -594,9 +566,6 @@ def sources(key):
 
 
 def run_name(key):
-    import datetime
-    import subprocess
-
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, text=True,
                                 capture_output=True).stdout.strip() or "unknown"
@@ -643,8 +612,6 @@ def table(record):
 def picture(built, gds_path, png_path):
     """Floorplan of a built slice: its layout as KLayout draws it with the kit's layer colours, each cell named and
     each trunk labelled with its net"""
-    import tempfile
-
     import klayout.lay as lay
     import matplotlib
 

@@ -125,7 +125,40 @@ def check_views(views):
     return tuple(views)
 
 
-class BuiltCell:
+class Drawn:
+    """A drawn cell with its layout, which writes its views and prints as the call that builds it"""
+
+    def __str__(self):
+        return self.text
+
+    def __repr__(self):
+        return self.text
+
+    def views(self, views=VIEWS):
+        raise NotImplementedError
+
+    def write(self, folder, views=VIEWS, layout_by_view=False):
+        """Write the views into folder as NAME.gds, NAME.cdl and NAME.lef; returns their paths"""
+        views = check_views(views)
+        texts = self.views(views)
+        folder = Path(folder)
+        paths = {view: (folder / view if layout_by_view else folder) / f"{self.name}.{view}" for view in views}
+
+        # write the views only once all of them are made
+        for path in paths.values():
+            path.parent.mkdir(parents=True, exist_ok=True)
+        if "gds" in views:
+            self.layout.write(str(paths["gds"]))
+        for view, content in texts.items():
+            paths[view].write_text(content)
+        return paths
+
+    def size(self):
+        box = self.cell.dbbox()
+        return round(box.width(), 3), round(box.height(), 3)
+
+
+class BuiltCell(Drawn):
     """A library cell drawn from one parameter set, with its layout and views"""
 
     pcell = None
@@ -150,12 +183,6 @@ class BuiltCell:
         self.text = describe(self.pcell, self.params)
         self.layout, self.cell = layout(entry, self.params, self.name)
 
-    def __str__(self):
-        return self.text
-
-    def __repr__(self):
-        return self.text
-
     @property
     def ports(self):
         return self.library_cell.ports
@@ -168,26 +195,6 @@ class BuiltCell:
         if "lef" in views:
             texts["lef"] = lef.text(self.layout, self.cell, self.ports)
         return texts
-
-    def write(self, folder, views=VIEWS, layout_by_view=False):
-        """Write the views into folder as NAME.gds, NAME.cdl and NAME.lef; returns their paths"""
-        views = check_views(views)
-        texts = self.views(views)
-        folder = Path(folder)
-        paths = {view: (folder / view if layout_by_view else folder) / f"{self.name}.{view}" for view in views}
-
-        # write the views only once all of them are made
-        for path in paths.values():
-            path.parent.mkdir(parents=True, exist_ok=True)
-        if "gds" in views:
-            self.layout.write(str(paths["gds"]))
-        for view, content in texts.items():
-            paths[view].write_text(content)
-        return paths
-
-    def size(self):
-        box = self.cell.dbbox()
-        return round(box.width(), 3), round(box.height(), 3)
 
 
 class Bias(BuiltCell):

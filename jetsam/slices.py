@@ -2,11 +2,15 @@
 
 from dataclasses import dataclass
 
+from jetsam import template
 from jetsam.ports import SUPPLIES
 
 # the library's matching rule for differential nets: percent apart, and fF between the two lines
 MISMATCH_MAX = 2
 COUPLING_MAX = 1
+
+# metals a slice may draw: the cells' own, and Metal4 for its trunks
+METALS = template.CELL_METALS + ("Metal4",)
 
 
 @dataclass(frozen=True)

@@ -56,7 +56,6 @@ SIDE_KEEPOUT = 0.48
 # slice interconnect, free over every cell
 SLICE_METAL3 = (3.78, 12.60)
 CELL_METALS = ("Metal1", "Metal2", "Metal3")
-SLICE_METALS = CELL_METALS + ("Metal4",)
 
 
 def pin_track_x(k):

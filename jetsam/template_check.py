@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from jetsam import ports as ports_table
-from jetsam import template
+from jetsam import slices, template
 from jetsam.slices import SLICES
 from jetsam.layers import LAYERS
 
@@ -675,7 +675,7 @@ def rule_metals(shapes, macro, expected):
             if not region.is_empty():
                 failures.append(f"{UPPER_LAYERS[info.layer]} ({info.layer}/{info.datatype}) at {shapes.place(region)}")
     if expected.slice:
-        return failures, (f"{', '.join(template.SLICE_METALS)} only, {template.SHADOW_LAYER} on shadows, bias "
+        return failures, (f"{', '.join(slices.METALS)} only, {template.SHADOW_LAYER} on shadows, bias "
                           f"track and the band y {template.SLICE_METAL3[0]:g}..{template.SLICE_METAL3[1]:g}")
     return failures, f"{', '.join(template.CELL_METALS)} only, {template.SHADOW_LAYER} on shadows and bias track"
 

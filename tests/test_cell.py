@@ -309,7 +309,8 @@ VARIANTS = {
 
 @pytest.fixture(scope="module")
 def signed_variants(tmp_path_factory):
-    """Build each variant beside the library's other cells and run signoff's DRC and LVS on all of them at once"""
+    """Build each variant beside the library's other cells and the slice, and run signoff's DRC and LVS on all of them
+    at once"""
     folder = tmp_path_factory.mktemp("variants")
     runs = {}
     for name, (varied, args) in VARIANTS.items():
@@ -318,6 +319,11 @@ def signed_variants(tmp_path_factory):
             extra = args if library_cell == varied else []
             result = run(library_cell, *extra, build=build)
             assert result.returncode == 0, result.stderr
+
+        # the slice too, which signoff's configuration lists, from the library's own parameter sets
+        sliced = subprocess.run([sys.executable, "-m", "jetsam.block", "refdiv", "--views-only", "--build", str(build)],
+                                cwd=ROOT, capture_output=True, text=True, timeout=300)
+        assert sliced.returncode == 0, sliced.stdout + sliced.stderr
         command = ["signoff", "run", "signoff/jetsam.toml", "-D", f"build={build}", "--only", "drc,lvs",
                    "--out", str(build / "signoff")]
         print(f"{name}: {' '.join(command)}")
