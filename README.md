@@ -198,7 +198,7 @@ Inside a slice the matching rule (at most 2% apart and at most 1 fF between the 
 
 jd_bias has no logic. It is judged by the bench benches/bias.sp, which drives IREF with 20 µA and reports the current that VBN sets in one x1 tail device held at 0.30 V (the figure bias.itail_ua).
 
-jd_refdiv_slice is listed as a cell too, so that its DRC, LVS, extraction, LEF and originality are judged with the abutments inside it, and its logic check feeds IREF with 20 µA, drives REFIN at full swing and starts the divider from a stated state.
+jd_refdiv_slice is listed as a cell too, so that its DRC, LVS, extraction, LEF and originality are judged, and its logic check feeds IREF with 20 µA, drives REFIN at full swing and starts the divider from a stated state. signoff's abutment check judges row cells only and reports N/A here, so the junctions inside the slice are judged by the slice's own DRC.
 
 ## Benches
 
