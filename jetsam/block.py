@@ -14,7 +14,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from jetsam import cell as cells, crosscheck, kit, lef, netcap, slices, template, template_check, units
+from jetsam import cell as cells
+from jetsam import check as check_cell
+from jetsam import crosscheck, kit, lef, netcap, slices, template, template_check, units
 from jetsam.cells import CELLS
 from jetsam.layers import LAYERS
 from jetsam.pcells import draw
@@ -195,7 +197,7 @@ def place(target, top, built, x, placed, slice_ports):
         if net is None:
             raise SliceError(f"{placed.instance} ({placed.cell}) has a pin {port} that the cell list does not wire")
         moved = polygon.transformed(shift)
-        if number == 10:
+        if number == LAYERS[template.PIN_LAYER][0]:
             boxes.setdefault(port, []).append(moved.bbox().to_dtype(template.DBU))
         if net not in slice_ports:
             continue
@@ -231,12 +233,11 @@ def route(sketch, layout, pins, trunks):
     """Join each net's Metal2 pins by Metal3 stubs to a Metal4 trunk; returns the trunks as (net, left, right, y)"""
     drawn = []
     for net, trunk in trunks.items():
-        members = [(placed.instance, port) for placed in layout.cells for port, found in placed.nets.items()
-                   if found == net]
+        members = layout.instances_on(net)
         if len(members) < 2:
             raise SliceError(f"net {net} has a trunk but joins fewer than two pins")
         xs = []
-        for instance, port in members:
+        for instance, _, port in members:
             boxes = pins.get((instance, port))
             if not boxes:
                 raise SliceError(f"{instance} has no Metal2 pin {port} for net {net}")
@@ -384,14 +385,6 @@ class StepError(RuntimeError):
     pass
 
 
-def pending_keys():
-    try:
-        lines = (ROOT / PENDING).read_text().splitlines()
-    except OSError as error:
-        raise StepError(f"cannot read {PENDING} ({error.strerror})") from None
-    return {line.split()[0] for line in lines if line.strip()}
-
-
 def run(command, what):
     say(f"{what}: {' '.join(str(part) for part in command)}")
     try:
@@ -450,7 +443,10 @@ def check(key, build_dir, out):
         if shutil.which(tool) is None:
             raise StepError(f"missing tool: {tool}")
     layout = SLICES[key]
-    pending = pending_keys()
+    try:
+        pending = check_cell.pending_keys()
+    except OSError as error:
+        raise StepError(f"cannot read {PENDING} ({error.strerror})") from None
     misses = []
     out.mkdir(parents=True, exist_ok=True)
     (out / "record.json").unlink(missing_ok=True)
@@ -566,13 +562,7 @@ def sources(key):
 
 
 def run_name(key):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, text=True,
-                                capture_output=True).stdout.strip() or "unknown"
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
-                                 cwd=ROOT, text=True, capture_output=True).stdout.strip()
-    except OSError:
-        commit, changed = "unknown", ""
+    commit, changed = check_cell.git_state()
     return f"block-{key}-{datetime.date.today():%Y%m%d}-{commit}{'+changes' if changed else ''}"
 
 

@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jetsam import block, netcap, slices  # noqa: E402
+from jetsam import block, check, netcap, slices  # noqa: E402
 from jetsam.block import Trunk  # noqa: E402
 from jetsam.slices import REFDIV  # noqa: E402
 
@@ -230,10 +230,7 @@ def main(argv=None):
             tables.append((name, found))
             results[len(tables) - 1] = evaluate_all([(name, found)], cell_paths, "final")[0]
 
-    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
+    commit, changed = check.git_state()
     commit += "+changes" if changed else ""
     lines = [f"run slice-trunks-{datetime.date.today():%Y%m%d}-{commit}, extracted with signoff extract",
              f"command: python benches/study/slice_trunks.py {' '.join(argv if argv is not None else sys.argv[1:])}",
