@@ -450,7 +450,7 @@ jd_schm_bicmos and jd_schm_cmos were sized on schematic netlists, drawn, signed 
 The refdiv slice
 ----------------
 
-jd_refdiv_slice was built by ``python -m jetsam.block refdiv``, signed off as a cell and measured on the netlists that ``signoff extract`` writes (run block-refdiv-20261221-abe8dc0). The findings of the Design review of the architecture, section Review of the redrawn latch and the refdiv slice, that the slice answers, and the decisions it took, are below. SL1 and SL3 come with the post-layout bench and the routed block, and SL5 with jd_cml_div2, and each stays in signoff/pending.
+jd_refdiv_slice was built by ``python -m jetsam.block refdiv``, signed off as a cell and measured on the netlists that ``signoff extract`` writes (run block-refdiv-20261221-423065d). The findings of the Design review of the architecture, section Review of the redrawn latch and the refdiv slice, that the slice answers, and the decisions it took, are below. SL1 and SL3 come with the post-layout bench and the routed block, and SL5 with jd_cml_div2, and each stays in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -463,11 +463,11 @@ jd_refdiv_slice was built by ``python -m jetsam.block refdiv``, signed off as a 
    * - SL2
      - No cell of the slice drives the sampling clock, and taking it from jd_s2d's YN would load Y and YN unequally.
      - CKS is the Schmitt output, joined to jd_s2d's input and brought out as a pin of the slice. jd_s2d's Y and YN each drive one buffer input.
-     - tests/test_block.py (test_cks_leaves_ahead_of_s2d_and_its_outputs_carry_one_load_each, test_pins_are_the_architectures); SQ and SQN carry 5.971 and 5.955 fF of wiring (run block-refdiv-20261221-abe8dc0).
+     - tests/test_block.py (test_cks_leaves_ahead_of_s2d_and_its_outputs_carry_one_load_each, test_pins_are_the_architectures); SQ and SQN carry 5.971 and 5.955 fF of wiring (run block-refdiv-20261221-423065d).
    * - SL4
      - netcap counts the cells' own capacitors on a slice net, so a correct slice fails a 1 fF rule on its clock lines, whose cells alone couple by 1.528 fF.
      - Inside a slice the matching rule is held on the added wiring, the slice's extracted figure less the sum of its cells' own extracted figures, and both are printed. A cell figure larger than the slice's refuses the input.
-     - ``python -m jetsam.netcap ... --slice refdiv`` in ``make wiring`` and in ``python -m jetsam.block refdiv``; tests/test_netcap_slice.py holds each limit just inside and just past, with the heavier line first and second, and a cell figure larger than the slice's. Every pair meets the rule: the largest added mismatch is 0.76% (M:MN) and the largest added coupling 0.693 fF (SQ:SQN) (run block-refdiv-20261221-abe8dc0).
+     - ``python -m jetsam.netcap ... --slice refdiv`` in ``make wiring`` and in ``python -m jetsam.block refdiv``; tests/test_netcap_slice.py holds each limit just inside and just past, with the heavier line first and second, and a cell figure larger than the slice's. Every pair meets the rule: the largest added mismatch is 0.76% (M:MN) and the largest added coupling 0.693 fF (SQ:SQN) (run block-refdiv-20261221-423065d).
    * - SL6
      - The bias line moved onto the VDD rail is refused by the LEF writer before the template check runs.
      - As in the note under Repairs from the review of the first cells: the fault table accepts the build's refusal, and bias_track_one_track_up fails the template check's bias rule. No pending row stands for it.
@@ -479,7 +479,7 @@ jd_refdiv_slice was built by ``python -m jetsam.block refdiv``, signed off as a 
    * - RS2
      - Metal4 trunks that run side by side over a latch couple to each other and to the cells' own lines below, so the height of one pair's trunks moves another pair's mismatch by several percent, and two stubs of a pair that run side by side on adjacent tracks couple their lines.
      - The heights come from benches/study/slice_trunks.py: 80 tables drawn at random (seed 1) and two sweeps of a descent that moves one trunk at a time, scored by the worst added coupling, then three rounds that lengthen the lighter line of each pair past its last stub. CKS, which is no pair, runs low, where its stubs are shortest.
-     - Runs slice-trunks-20261221-d364706 in benches/study/slice_trunks.txt; the chosen table gives the figures of run block-refdiv-20261221-abe8dc0.
+     - Runs slice-trunks-20261221-d364706 in benches/study/slice_trunks.txt; the chosen table gives the figures of run block-refdiv-20261221-423065d.
    * - RS3
      - The planted fault tail_mirror_halved narrows the latch's tail fingers, which the buffer's generator shares, so the buffer's AN pin falls below the slice's Metal3 band and the slice cannot be joined. signoff counts a fault whose build fails as no catch.
      - ``make cells`` builds the cells alone and ``make slice`` the slice, so a fault in a cell is built and judged as before. The slice's own fault builds both.

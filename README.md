@@ -174,7 +174,7 @@ The CDL comes from schematics/jd_refdiv_slice.sch, which instantiates the cells'
 
 ### Measured
 
-Run block-refdiv-20261221-abe8dc0, on the netlists that `signoff extract` writes:
+Run block-refdiv-20261221-423065d, on the netlists that `signoff extract` writes:
 
 | Figure | Value |
 |---|---|
