@@ -8,7 +8,7 @@ SLICE := jd_refdiv_slice
 NARROW := --itail 200u --rload 3k --w 2.0
 NARROW_TAG := jd_cml_latch_x1-itail200u-rload3k-w2.0
 
-.PHONY: cells slice template-check wiring block pytest signoff benches chain pending test datasheets clean
+.PHONY: cells slice template-check wiring block pytest signoff benches chain corners pending test datasheets clean
 
 # build every cell into build/
 cells:
@@ -50,6 +50,10 @@ benches:
 chain:
 	$(SIGNOFF) sim signoff/jetsam.toml chain --corner tt,ss --out build/chain
 	$(PYTHON) -m jetsam.benchcheck build/chain/spec chain
+
+# the Schmitt and chain-cell benches at ff, sf and fs, outside CI, on freshly built cells
+corners: cells
+	$(PYTHON) -m jetsam.corners
 
 pending:
 	@echo "signoff/pending:"

@@ -5,10 +5,11 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 xbias iref vbn vdd 0 jd_bias
 
-* input at data level, 1 GHz, rising at 0.5 ns + k ns
-.param tedge=50p
-va a 0 pulse({vdd-0.3} {vdd} 0.5n {tedge} {tedge} {500p-tedge} 1n)
-van an 0 pulse({vdd} {vdd-0.3} 0.5n {tedge} {tedge} {500p-tedge} 1n)
+* input at data level, 1 GHz, rising at 0.5 ns + k ns; full swing where the rating run sets rating=1
+.param tedge=50p rating=0
+.param alow={(1 - rating) * (vdd - 0.3)}
+va a 0 pulse({alow} {vdd} 0.5n {tedge} {tedge} {500p-tedge} 1n)
+van an 0 pulse({vdd} {alow} 0.5n {tedge} {tedge} {500p-tedge} 1n)
 
 * buffer under test, its supply and ground through sense sources
 vsupply vdd vdddut 0
@@ -73,6 +74,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata buf_x1.txt v(vdd) v(a) v(an) v(y) v(yn) v(kit_a) v(kit_y)
 
+* terminal voltages of the buffer under test, for the MOS rating
+wrdata buf_x1_mos.txt v(a) v(an) v(y) v(yn) v(vbn) v(vdddut) v(vssdut) v(xdut.t)
+
 * load and common-mode resistance from the copy with its tail off
 meas tran supply find v(vdd) at=9.5n
 meas tran node_cm find v(xres.cm) at=9.5n
@@ -82,6 +86,13 @@ let rload_ohm = (node_cm - node_y) / 200e-6
 let vdd_v = supply
 
 print itail_ua supply_ua kit_supply_ua high_v low_v cm_v swing_settled_mv rcm_ohm rload_ohm vdd_v
+
+* rating run: the same buffer and load from complementary full-swing 30 ps edges, two cycles
+alterparam rating=1
+alterparam tedge=30p
+reset
+tran 2p 2.5n
+wrdata buf_x1_mos_ramp.txt v(a) v(an) v(y) v(yn) v(vbn) v(vdddut) v(vssdut) v(xdut.t)
 .endc
 
 .end

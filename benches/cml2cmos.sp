@@ -54,6 +54,10 @@ set wr_vecnames
 wrdata cml2cmos.txt v(vdd) v(a) v(an) v(y) v(kit_a) v(kit_y)
 print supply_ua kit_supply_ua delay_one_rise_ps delay_one_fall_ps
 
+* terminal voltages of the converter under test, for the MOS rating
+wrdata cml2cmos_mos.txt v(a) v(an) v(y) v(vbn) v(vdddut) v(xdut.t1) v(xdut.t2) v(xdut.b) v(xdut.bn)
++ v(xdut.pd) v(xdut.out) v(xdut.x)
+
 * DC levels at the ends of a 200 mV differential sweep, and the input offset at VDD / 2
 dc vdiff -0.2 0.2 0.002
 let supply_v = v(vdd)[0]

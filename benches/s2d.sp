@@ -63,7 +63,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata s2d.txt v(vdd) v(a) v(y) v(yn) v(kit_y) v(kit_yn)
 
+* terminal voltages of the cell under test, for the MOS rating
+wrdata s2d_mos.txt v(a) v(y) v(yn) v(vdddut) v(xdut.ab)
+
 print supply_ua kit_supply_ua skew_one_rise_ps skew_one_fall_ps
+
+* rating run: the same cell and load from 30 ps input edges, two cycles
+alterparam tedge=30p
+reset
+tran 2p 2.5n
+wrdata s2d_mos_ramp.txt v(a) v(y) v(yn) v(vdddut) v(xdut.ab)
 .endc
 
 .end

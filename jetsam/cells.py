@@ -36,7 +36,7 @@ CELLS = {
                         defaults={"itail": "100u", "rload": "3k", "rcm": "1.5k", "w": "8.0"},
                         ports=PORTS["jd_cml2cmos"], benches=("cml2cmos",)),
     "jd_schm_bicmos": Cell(name="jd_schm_bicmos", pcell="SchmBicmos", generator=jd_schm_bicmos,
-                           defaults={"wp": "16.0", "nx": "2"}, ports=PORTS["jd_schm_bicmos"],
+                           defaults={"wp": "16.0", "nx": "4"}, ports=PORTS["jd_schm_bicmos"],
                            benches=("schm_bicmos",)),
     "jd_schm_cmos": Cell(name="jd_schm_cmos", pcell="SchmCmos", generator=jd_schm_cmos,
                          defaults={"wp": "16.0"}, ports=PORTS["jd_schm_cmos"], benches=("schm_cmos",)),

@@ -40,21 +40,40 @@ SCHMITT_FIGURES = [
     ("hyst_sine_mv", "hysteresis, 1 MHz sine from 0 to VDD into 0.5 pF", "mV"),
     ("vt_plus_hand_v", "rising threshold by equation 6.1 with the kit's VTn (not judged)", "V"),
     ("vt_minus_hand_v", "falling threshold by equation 6.2 with the kit's VTp (not judged)", "V"),
+    ("delay_blk_ps", "A to Y into the block load, slower edge", "ps"),
+    ("delay_blk_rise_ps", "A to Y into the block load, Y rising", "ps"),
+    ("delay_blk_fall_ps", "A to Y into the block load, Y falling", "ps"),
     ("delay_ps", "A to Y into 0.5 pF, slower edge", "ps"),
     ("delay_rise_ps", "A to Y into 0.5 pF, Y rising", "ps"),
     ("delay_fall_ps", "A to Y into 0.5 pF, Y falling", "ps"),
-    ("delay_1p_rise_ps", "A to Y into 1 pF, Y rising", "ps"),
-    ("delay_1p_fall_ps", "A to Y into 1 pF, Y falling", "ps"),
-    ("delay_5p_rise_ps", "A to Y into 5 pF, Y rising", "ps"),
-    ("delay_5p_fall_ps", "A to Y into 5 pF, Y falling", "ps"),
+    ("delay_cmax_rise_ps", "A to Y into the max_capacitance, Y rising", "ps"),
+    ("delay_cmax_fall_ps", "A to Y into the max_capacitance, Y falling", "ps"),
+    ("supply_blk_ua", "supply current, REFIN at 156.25 MHz into the block load", "uA"),
     ("supply_ua", "supply current, REFIN at 156.25 MHz into 0.5 pF", "uA"),
-    ("supply_1p_ua", "supply current, REFIN at 156.25 MHz into 1 pF", "uA"),
-    ("supply_5p_ua", "supply current, REFIN at 156.25 MHz into 5 pF", "uA"),
+    ("supply_cmax_ua", "supply current, REFIN at 156.25 MHz into the max_capacitance", "uA"),
+    ("refin_toggles", "Y toggles once per period at every point of REFIN's window at 625 MHz (1 = yes)", ""),
+    ("win_duty_min", "least duty cycle of Y over REFIN's window at 625 MHz", ""),
+    ("win_duty_max", "greatest duty cycle of Y over REFIN's window at 625 MHz", ""),
+    ("mos_terminal_max_v", "largest voltage between two terminals of any MOS device, 30 ps input edges", "V"),
     ("high_v", "output high level, A at VDD", "V"),
     ("low_v", "output low level, A at VSS", "V"),
     ("idd_high_ua", "DC supply current, output high", "uA"),
     ("idd_low_ua", "DC supply current, output low", "uA"),
 ]
+
+# REFIN's window at 625 MHz, point by point; a point that does not toggle has no delay or duty cycle
+WINDOW_WORDS = {"nom": "400 mV about VDD/2", "pp300": "300 mV about VDD/2", "pp800": "800 mV about VDD/2",
+                "low": "400 mV about VDD/2 - 50 mV", "high": "400 mV about VDD/2 + 50 mV"}
+WINDOW_FIGURES = [
+    figure for name, _, _ in schmitt.WINDOW for figure in (
+        (f"win_{name}_toggles", f"REFIN {WINDOW_WORDS[name]}: Y toggles once per period (1 = yes)", ""),
+        (f"win_{name}_delay_rise_ps", f"REFIN {WINDOW_WORDS[name]}: REFIN to Y, Y rising", "ps"),
+        (f"win_{name}_delay_fall_ps", f"REFIN {WINDOW_WORDS[name]}: REFIN to Y, Y falling", "ps"),
+        (f"win_{name}_duty_min", f"REFIN {WINDOW_WORDS[name]}: least duty cycle of Y", ""),
+        (f"win_{name}_duty_max", f"REFIN {WINDOW_WORDS[name]}: greatest duty cycle of Y", ""))]
+OPTIONAL_FIGURES = {name for name, _, _ in WINDOW_FIGURES if not name.endswith("_toggles")} | {"win_duty_min",
+                                                                                               "win_duty_max"}
+SCHMITT_FIGURES += WINDOW_FIGURES
 
 # figures of each bench that the table shows: name, meaning, unit
 FIGURES = {
@@ -109,6 +128,7 @@ FIGURES = {
         ("kit_skew_ps", "sg13g2_buf_2 and sg13g2_inv_2 on the same load, skew", "ps"),
         ("kit_delay_ps", "sg13g2_buf_2 on the same load, slower edge", "ps"),
         ("kit_supply_ua", "sg13g2_buf_2 and sg13g2_inv_2, supply current at 1 GHz", "uA"),
+        ("mos_terminal_max_v", "largest voltage between two terminals of any MOS device, 30 ps input edges", "V"),
     ],
     "buf_x1": [
         ("swing_mv", "swing, half the peak-to-peak of V(Y) - V(YN) per output half-period", "mV"),
@@ -125,6 +145,7 @@ FIGURES = {
         ("rload_ohm", "load resistance at 200 uA", "ohm"),
         ("kit_delay_ps", "sg13g2_buf_2 on the same load from a full-swing input, slower edge", "ps"),
         ("kit_supply_ua", "sg13g2_buf_2 and sg13g2_inv_2, supply current at 1 GHz", "uA"),
+        ("mos_terminal_max_v", "largest voltage between two terminals of any MOS device, full-swing input in 30 ps", "V"),
     ],
     "cml2cmos": [
         ("vol_pct", "output low level at 1 GHz, 200 mV input swing", "% of VDD"),
@@ -138,15 +159,16 @@ FIGURES = {
         ("offset_mv", "differential input at which Y crosses VDD/2, DC sweep", "mV"),
         ("kit_delay_ps", "sg13g2_buf_1 on the same load from a full-swing input, slower edge", "ps"),
         ("kit_supply_ua", "sg13g2_buf_1, supply current at 1 GHz", "uA"),
+        ("mos_terminal_max_v", "largest voltage between two terminals of any MOS device, data-level input", "V"),
     ],
     "schm_bicmos": SCHMITT_FIGURES + [
         ("vce_max_v", "largest npn13G2 collector-emitter voltage, every transient", "V"),
         ("veb_rev_max_v", "largest npn13G2 reverse emitter-base voltage, every transient", "V"),
         ("node_max_v", "largest voltage on Y, B1 or B2, every transient", "V"),
         ("ic_max_ma", "largest npn13G2 collector current per emitter, every transient", "mA"),
+        ("ic_edge_blk_ma", "largest npn13G2 collector current per emitter, edges into the block load", "mA"),
         ("ic_edge05_ma", "largest npn13G2 collector current per emitter, edges into 0.5 pF", "mA"),
-        ("ic_edge1_ma", "largest npn13G2 collector current per emitter, edges into 1 pF", "mA"),
-        ("ic_edge5_ma", "largest npn13G2 collector current per emitter, edges into 5 pF", "mA"),
+        ("ic_edge_cmax_ma", "largest npn13G2 collector current per emitter, edges into the max_capacitance", "mA"),
     ],
     "schm_cmos": SCHMITT_FIGURES,
     "chain": [
@@ -357,6 +379,8 @@ def bench_figures(folder, bench, corner):
         raise CheckError(str(error)) from None
     table = {}
     for name, _, _ in FIGURES[bench]:
+        if name in OPTIONAL_FIGURES and name not in figures:
+            continue
         try:
             table[name] = crosscheck.figure(figures, name)
         except crosscheck.CrossCheckError as error:

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from jetsam.schmitt import MAX_CAPACITANCE_F
+
 IREF_UA = 20.0
 MIRROR_RATIO = 10
 
@@ -191,9 +193,9 @@ def division_by_count(figures):
 
 # Schmitt triggers
 
-# the bench's sine (1 MHz, 0 to VDD), triangle (0 to VDD in 0.5 us) and REFIN frequency
+# the bench's sine (1 MHz, 0 to VDD), triangle (0 to VDD in 5 us) and REFIN frequency
 SINE_HZ = 1e6
-TRIANGLE_RAMP_S = 0.5e-6
+TRIANGLE_RAMP_S = 5e-6
 REFIN_HZ = 156.25e6
 # interpolation of the crossings, in mV
 THRESHOLD_RESOLUTION_MV = 1.0
@@ -201,7 +203,7 @@ THRESHOLD_RESOLUTION_MV = 1.0
 # threshold to Y at VDD/2 on each edge, on either input (about 1.5 ns at tt and 2.4 ns at ss).
 DECISION_MAX_S = 5e-9
 # Each cycle charges the extra load to VDD once where the output settles within a half-period, as it does into
-# 0.5 and 1 pF, so the supply current grows by C x VDD x f between those loads.
+# 0.5 pF and the max_capacitance, so the supply current grows by C x VDD x f between those loads.
 LOAD_CHARGE_OVER_CVF = (0.90, 1.10)
 # The edges add their kick to the stress of the DC states, never take from it; a swapped sense would read a
 # forward VBE of 0.8 V or more.
@@ -253,9 +255,11 @@ def thresholds_against_hand(figures):
 
 
 def supply_against_load_charge(figures):
-    charge = 0.5e-12 * figure(figures, "vdd_v") * REFIN_HZ * 1e6
-    return [within("supply current into 1 pF less that into 0.5 pF against 0.5 pF x VDD x f",
-                   figure(figures, "supply_1p_ua") - figure(figures, "supply_ua"), charge, LOAD_CHARGE_OVER_CVF)]
+    extra = MAX_CAPACITANCE_F - 0.5e-12
+    charge = extra * figure(figures, "vdd_v") * REFIN_HZ * 1e6
+    return [within(f"supply current into {MAX_CAPACITANCE_F * 1e12:g} pF less that into 0.5 pF against "
+                   f"{extra * 1e12:g} pF x VDD x f",
+                   figure(figures, "supply_cmax_ua") - figure(figures, "supply_ua"), charge, LOAD_CHARGE_OVER_CVF)]
 
 
 def stress_against_dc(figures):
@@ -271,10 +275,10 @@ def stress_against_dc(figures):
 
 def collector_two_ways(figures):
     total = max(figure(figures, "ic_q1_total_ma"), figure(figures, "ic_q2_total_ma"))
-    per_emitter = figure(figures, "ic_edge5_ma")
+    per_emitter = figure(figures, "ic_edge_cmax_ma")
     if figure(figures, "ic_max_ma") < per_emitter:
-        raise CrossCheckError("the largest collector current is below that of the 5 pF edges")
-    return [agree("collector current into 5 pF, per emitter x emitters against ngspice's measure",
+        raise CrossCheckError("the largest collector current is below that of the edges into the max_capacitance")
+    return [agree("collector current into the max_capacitance, per emitter x emitters against ngspice's measure",
                   per_emitter * figure(figures, "npn_emitters"), total, COLLECTOR_AGREEMENT)]
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 from jetsam.cells import CELLS
 from jetsam.check import BUDGETS, FIGURES, TRANSFER_BENCHES, CheckError, judge_budgets, sources
 from jetsam.ports import PORTS
+from jetsam.schmitt import MAX_CAPACITANCE_F, WINDOW
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER_WORDS = {"tt": "tt (1.20 V, 25 °C)", "ss": "ss (1.08 V, 125 °C)"}
@@ -115,18 +116,40 @@ KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 # the BiCMOS Schmitt trigger against its CMOS baseline: bench of each cell, loads and their figure suffixes
 BASELINE = {"jd_schm_bicmos": ("schm_bicmos", "jd_schm_cmos", "schm_cmos")}
-BASELINE_LOADS = (("0.5 pF", ""), ("1 pF", "_1p"), ("5 pF", "_5p"))
+BASELINE_LOADS = (("block load", "_blk", None), ("0.5 pF", "", 0.5e-12),
+                  (f"{MAX_CAPACITANCE_F * 1e12:g} pF, the max_capacitance", "_cmax", MAX_CAPACITANCE_F))
+REFIN_HZ = 156.25e6
 
 # device limits of the architecture that a bench reads: cell, figure, quantity, limit, unit, source
 DEVICE_LIMITS = {
     "jd_schm_bicmos": [
         ("schm_bicmos.vce_max_v", "largest npn13G2 collector-emitter voltage", 1.4, "V", "BVCEO"),
         ("schm_bicmos.veb_rev_max_v", "largest npn13G2 reverse emitter-base voltage", 1.0, "V", "BVEBO"),
+        ("schm_bicmos.ic_edge_blk_ma", "npn13G2 collector current per emitter, edges into the block load", 3.5,
+         "mA", "ICMAX"),
         ("schm_bicmos.ic_edge05_ma", "npn13G2 collector current per emitter, edges into 0.5 pF", 3.5, "mA", "ICMAX"),
-        ("schm_bicmos.ic_edge1_ma", "npn13G2 collector current per emitter, edges into 1 pF", 3.5, "mA", "ICMAX"),
-        ("schm_bicmos.ic_edge5_ma", "npn13G2 collector current per emitter, edges into 5 pF", 3.5, "mA", "ICMAX"),
+        ("schm_bicmos.ic_edge_cmax_ma", "npn13G2 collector current per emitter, edges into the max_capacitance",
+         3.5, "mA", "ICMAX"),
         ("schm_bicmos.ic_max_ma", "npn13G2 collector current per emitter, every transient", 3.5, "mA", "ICMAX"),
+        ("schm_bicmos.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
+         "lv rating"),
         ("schm_bicmos.node_max_v", "largest voltage on Y, B1 or B2", 1.32, "V", "lv rating at ff"),
+    ],
+    "jd_schm_cmos": [
+        ("schm_cmos.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
+         "lv rating"),
+    ],
+    "jd_s2d": [
+        ("s2d.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
+         "lv rating"),
+    ],
+    "jd_cml_buf_x1": [
+        ("buf_x1.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
+         "lv rating"),
+    ],
+    "jd_cml2cmos": [
+        ("cml2cmos.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
+         "lv rating"),
     ],
 }
 
@@ -344,6 +367,9 @@ def figures_table(record):
     bench_figures = [(f"{bench}.{name}", meaning, unit(u)) for bench in FIGURES for name, meaning, u in FIGURES[bench]]
     lines = ["| Figure | Meaning | tt | ss | Unit |", "|---|---|---|---|---|"]
     for key, meaning, u in bench_figures:
+        # leave REFIN's window points to their own table
+        if ".win_" in key and not key.endswith(("win_duty_min", "win_duty_max")):
+            continue
         if key in record["figures"]["tt"]:
             lines.append(f"| {key} | {meaning} | {number(record['figures']['tt'][key])} | "
                          f"{number(record['figures']['ss'].get(key))} | {u} |")
@@ -448,12 +474,16 @@ def device_limits(record):
 
 
 def baseline_rows(record, baseline):
-    """Delay and supply current of the cell and its baseline at each load and corner, with their ratio"""
+    """Delay and supply current of the cell and its baseline at each load and corner, with their ratio and, for a
+    stated capacitance, the supply current that charging it to VDD once per cycle takes"""
     ours, name, theirs = BASELINE[record["cell"]]
     rows = []
     for corner in ("tt", "ss"):
         mine, base = record["figures"][corner], baseline["figures"][corner]
-        for load, suffix in BASELINE_LOADS:
+        vdd = mine.get(f"{ours}.vdd_v")
+        if vdd is None:
+            raise DatasheetError(f"the run record has no figure {ours}.vdd_v at {corner}")
+        for load, suffix, capacitance in BASELINE_LOADS:
             for quantity, figure_name, figure_unit in (
                     ("delay, Y rising", f"delay{suffix}_rise_ps", "ps"),
                     ("delay, Y falling", f"delay{suffix}_fall_ps", "ps"),
@@ -461,8 +491,15 @@ def baseline_rows(record, baseline):
                 first, second = mine.get(f"{ours}.{figure_name}"), base.get(f"{theirs}.{figure_name}")
                 if first is None or second is None or second <= 0:
                     raise DatasheetError(f"the run records have no figure {figure_name} of both cells at {corner}")
-                rows.append((corner, load, quantity, first, second, figure_unit))
+                charge = None
+                if quantity.startswith("supply") and capacitance is not None:
+                    charge = capacitance * vdd * REFIN_HZ * 1e6
+                rows.append((corner, load, quantity, first, second, figure_unit, charge))
     return rows
+
+
+def short_swing(value, charge):
+    return " (below C x VDD x f, so the swing did not complete)" if charge is not None and value < charge else ""
 
 
 def baseline_section(record, baseline):
@@ -471,24 +508,28 @@ def baseline_section(record, baseline):
         raise DatasheetError(f"the baseline run measures {baseline['cell']}, not {name}")
     rows = baseline_rows(record, baseline)
     lines = [f"{record['cell']} and its baseline {name} are measured by their own benches on the same loads and "
-             f"inputs (runs {record['run']} and {baseline['run']}). A ratio below 1 favours {record['cell']}.", "",
+             f"inputs (runs {record['run']} and {baseline['run']}), up to the max_capacitance of "
+             f"{MAX_CAPACITANCE_F * 1e12:g} pF. The block load is jd_s2d's input, the kit flop's clock pin and "
+             "10 fF. A ratio below 1 favours the cell. A supply current below C x VDD x f of its load marks a "
+             "swing that did not complete.", "",
              f"| Corner | Load | Quantity | {record['cell']} | {name} | Ratio |", "|---|---|---|---|---|---|"]
-    for corner, load, quantity, first, second, figure_unit in rows:
-        lines.append(f"| {corner} | {load} | {quantity} | {number(first)} {figure_unit} | {number(second)} "
-                     f"{figure_unit} | {first / second:.2f} |")
+    for corner, load, quantity, first, second, figure_unit, charge in rows:
+        lines.append(f"| {corner} | {load} | {quantity} | {number(first)} {figure_unit}"
+                     f"{short_swing(first, charge)} | {number(second)} {figure_unit}{short_swing(second, charge)} | "
+                     f"{first / second:.2f} |")
     if record["area_um2"] is not None and baseline["area_um2"] is not None:
         lines.append(f"| - | - | area | {record['area_um2']:.2f} µm² | {baseline['area_um2']:.2f} µm² | "
                      f"{record['area_um2'] / baseline['area_um2']:.2f} |")
 
     # where the npn13G2 devices help and where they do not
     def edges(faster):
-        found = [f"{quantity.split(', ')[1]} into {load} at {corner} (ratio {first / second:.2f})"
-                 for corner, load, quantity, first, second, _ in rows
+        found = [f"{quantity.split(', ')[1]} into the {load} at {corner} (ratio {first / second:.2f})"
+                 if load == "block load" else
+                 f"{quantity.split(', ')[1]} into {load.split(',')[0]} at {corner} (ratio {first / second:.2f})"
+                 for corner, load, quantity, first, second, _, _ in rows
                  if quantity.startswith("delay") and (first < second) == faster]
         return ", ".join(found) if found else "none"
 
-    costs = [f"into {load} at {corner} (ratio {first / second:.2f})" for corner, load, quantity, first, second, _
-             in rows if quantity.startswith("supply") and first > second]
     sizes = record["sizes"]
     lines += ["", "At 1.2 V the pull-up Q1 lifts Y only to about VDD less one VBE, so the rising edge past VDD/2 is "
               "carried by the pmos shunt, while Q2 carries the falling edge down to its saturation voltage "
@@ -496,11 +537,49 @@ def baseline_section(record, baseline):
               f"the baseline, and Q2's base is fed by a {sizes['w_pb2']:g} µm pmos.", "",
               f"- The npn13G2 devices shorten these edges: {edges(True)}.",
               f"- They do not shorten these: {edges(False)}."]
-    if costs:
-        idle = record["figures"]["tt"].get(f"{ours}.idd_low_ua")
-        words = f" ({number(idle)} µA at tt with A held low)" if idle is not None else ""
-        lines.append(f"- The cell draws more supply current than its baseline {', '.join(costs)}, because Q2's base "
-                     f"is fed from VDD for as long as Y is low{words}.")
+
+    # Q2's base feed explains extra supply current only up to the cell's own current with Y held low
+    for corner in ("tt", "ss"):
+        idle = record["figures"][corner].get(f"{ours}.idd_low_ua")
+        if idle is None:
+            raise DatasheetError(f"the run record has no figure {ours}.idd_low_ua at {corner}")
+        extra = [(load, first - second) for row_corner, load, quantity, first, second, _, _ in rows
+                 if row_corner == corner and quantity.startswith("supply") and first > second]
+        if not extra:
+            continue
+        words = ", ".join(f"{number(more)} µA into the {load.split(',')[0]}" if load == "block load" else
+                          f"{number(more)} µA into {load.split(',')[0]}" for load, more in extra)
+        lines.append(f"- At {corner} the cell draws more supply current than its baseline ({words}). Q2's base, fed "
+                     f"from VDD while Y is low, accounts for at most {number(idle)} µA of it, the cell's current "
+                     "with A held low.")
+        unexplained = [(load, more - idle) for load, more in extra if more > idle]
+        if unexplained:
+            lines.append("  The rest (" + ", ".join(f"{number(rest)} µA into the {load.split(',')[0]}"
+                                                   for load, rest in unexplained) +
+                         ") is not explained by these figures.")
+    return lines
+
+
+def window_section(record):
+    """Toggle verdict, delays and duty cycle at each point of REFIN's window, at both corners"""
+    bench = {"jd_schm_bicmos": "schm_bicmos", "jd_schm_cmos": "schm_cmos"}[record["cell"]]
+    lines = ["| REFIN at 625 MHz | Corner | Toggles | REFIN to Y rising | REFIN to Y falling | Duty cycle |",
+             "|---|---|---|---|---|---|"]
+    for name, amplitude, offset in WINDOW:
+        point = f"{amplitude * 1e3:.0f} mV about VDD/2" + (f" {'+' if offset > 0 else '-'} {abs(offset) * 1e3:.0f} mV"
+                                                          if offset else "")
+        for corner in ("tt", "ss"):
+            found = record["figures"][corner]
+            toggles = found.get(f"{bench}.win_{name}_toggles")
+            if toggles is None:
+                raise DatasheetError(f"the run record has no window figure for {name} at {corner}")
+            if toggles:
+                lines.append(f"| {point} | {corner} | yes | {number(found[f'{bench}.win_{name}_delay_rise_ps'])} ps | "
+                             f"{number(found[f'{bench}.win_{name}_delay_fall_ps'])} ps | "
+                             f"{found[f'{bench}.win_{name}_duty_min']:.2f} to "
+                             f"{found[f'{bench}.win_{name}_duty_max']:.2f} |")
+            else:
+                lines.append(f"| {point} | {corner} | no | - | - | - |")
     return lines
 
 
@@ -592,6 +671,12 @@ def render(record, side=None, baseline=None, plot=None):
     out += ["## Measured after extraction", "", run_line(record),
             f"The corners are {CORNER_WORDS['tt']} and {CORNER_WORDS['ss']}.", ""]
     out += ["### Specification rows", ""] + rows_table(record) + [""]
+    if cell in ("jd_schm_bicmos", "jd_schm_cmos"):
+        out += ["### REFIN's window at 625 MHz", "",
+                "Each point of REFIN's window drives the cell into its block load (jd_s2d's input, the kit flop's "
+                "clock pin and 10 fF). Delays run from REFIN's crossing of VDD/2 to Y's, the duty cycle is Y's high "
+                f"time over each period, from run {record['run']}. A sine 50 mV off VDD/2 spends 42% or 58% of its "
+                "period above VDD/2, so those two points start that far from 50%.", ""] + window_section(record) + [""]
     out += ["### Bench figures", ""] + figures_table(record) + [""]
     if cell == "jd_cml_latch_x1":
         out += ["The swing row reads half the peak-to-peak of V(Q) - V(QN) in each output half-period, which "
@@ -619,9 +704,9 @@ def render(record, side=None, baseline=None, plot=None):
     if len(limits) > 2:
         out += ["### Device limits", "",
                 f"The architecture's device limits, against the largest values over every transient of run "
-                f"{record['run']}. The bench switches the npn13G2 self-heating off (rth = 0), because ngspice "
-                "otherwise stops with a timestep too small where Q2 saturates, and signoff/pending holds that case. "
-                "The ff corner, where VDD is 1.32 V, is not run here.", ""] + limits + [""]
+                f"{record['run']}, with 0-to-VDD input edges of 30 ps and loads up to the max_capacitance. The "
+                "npn13G2 self-heating is on. The ff, sf and fs corners are judged by make corners, and "
+                "signoff/pending holds each miss there.", ""] + limits + [""]
     if plot:
         out += ["### Transfer curve", "", f"Y against A over the slow triangle, from run {record['run']}.", "",
                 f"![Transfer curve of {cell}]({plot})", ""]

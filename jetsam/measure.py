@@ -23,21 +23,31 @@ def read_table(path):
     if not lines:
         raise MeasureError(f"{path}: the waveform table is empty")
     names = lines[0][1].split()
-    if len(names) < 2 or len(set(names)) != len(names):
+
+    # Drop the copies of the scale that wrdata writes beside each vector without wr_singlescale, and beside
+    # the scale vector itself with "all"; each copy must repeat the scale exactly.
+    copies = [i for i, name in enumerate(names) if i and name == names[0]]
+    kept = [i for i in range(len(names)) if i not in copies]
+    if len(kept) < 2 or len({names[i] for i in kept}) != len(kept):
         raise MeasureError(f"{path}, line {lines[0][0]}: the header must name the scale and each vector once")
-    columns = {name: [] for name in names}
+    columns = {names[i]: [] for i in kept}
     for number, line in lines[1:]:
         fields = line.split()
         if len(fields) != len(names):
             raise MeasureError(f"{path}, line {number}: {len(fields)} fields, the header names {len(names)}")
-        for name, field in zip(names, fields):
+        values = []
+        for field in fields:
             try:
                 value = float(field)
             except ValueError:
                 raise MeasureError(f"{path}, line {number}: {field!r} is not a number") from None
             if not math.isfinite(value):
                 raise MeasureError(f"{path}, line {number}: {field!r} is not finite")
-            columns[name].append(value)
+            values.append(value)
+        if any(values[i] != values[0] for i in copies):
+            raise MeasureError(f"{path}, line {number}: a copy of the scale {names[0]} differs from the scale")
+        for i in kept:
+            columns[names[i]].append(values[i])
     time = columns[names[0]]
     if len(time) < 2:
         raise MeasureError(f"{path}: the waveform table holds fewer than two points")
@@ -382,6 +392,11 @@ def chain(table, start=3.5e-9):
 BENCHES = {"latch_x1": latch_x1, "latch_x1_div2": latch_x1_div2, "buf_x1": buf_x1, "s2d": s2d,
            "cml2cmos": cml2cmos, "chain": chain}
 
+# benches that rate the MOS terminal voltages of their cells under test: the tables of every transient, instances
+RATED = {"s2d": (("s2d_mos.txt", "s2d_mos_ramp.txt"), ("xdut",)),
+         "buf_x1": (("buf_x1_mos.txt", "buf_x1_mos_ramp.txt"), ("xdut",)),
+         "cml2cmos": (("cml2cmos_mos.txt",), ("xdut",))}
+
 
 def command(argv, benches, program, figures_of):
     """Run figures_of(bench, table path) for a bench named in argv and print its figures; returns the exit code"""
@@ -407,10 +422,34 @@ def command(argv, benches, program, figures_of):
     return 0
 
 
+def figures_of(bench, path):
+    """Figures of a bench from its table, with the MOS rating from the tables, cells.spice and run.sp beside it"""
+    figures = BENCHES[bench](read_table(path))
+    if bench in RATED:
+        # Import here, because jetsam.ratings builds on this module.
+        from jetsam import ratings
+
+        folder = os.path.dirname(path)
+        tables, instances = RATED[bench]
+        try:
+            found = [ratings.terminal_max(os.path.join(folder, table), os.path.join(folder, "cells.spice"),
+                                          os.path.join(folder, "run.sp"), instances) for table in tables]
+        except MeasureError as error:
+            raise MeasureError(f"MOS rating: {error}") from None
+        worst = max(found, key=lambda stress: stress.volts)
+        figures["mos_terminal_max_v"] = worst.volts
+        for table, stress in zip(tables, found):
+            print(f"mos_terminal_max_v of {table}: {stress}")
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    return command(argv, BENCHES, "jetsam.measure", lambda bench, path: BENCHES[bench](read_table(path)))
+    return command(argv, BENCHES, "jetsam.measure", figures_of)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the imported module, so that main catches the MeasureError that jetsam.ratings raises.
+    from jetsam import measure
+
+    sys.exit(measure.main())

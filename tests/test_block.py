@@ -161,9 +161,9 @@ def test_constructor_builds_the_slice():
     built = block.RefdivSlice()
     print(built, built.size())
     assert str(built) == "RefdivSlice()"
-    assert built.size() == (105.12, template.HEIGHT)
+    assert built.size() == (113.76, template.HEIGHT)
     assert [instance for instance, _, _, _ in built.members] == [cell.instance for cell in REFDIV.cells]
-    assert [x for _, _, x, _ in built.members] == [0.0, 4.8, 35.52, 40.8, 56.16, 73.44, 90.72]
+    assert [x for _, _, x, _ in built.members] == [0.0, 4.8, 44.16, 49.44, 64.8, 82.08, 99.36]
     assert {net for net, _, _, _ in built.trunks} == set(block.TRUNKS["refdiv"])
 
 

@@ -9,15 +9,17 @@ from jetsam.pcells import jd_schm_bicmos, jd_schm_cmos
 def test_cmos_default_sizes():
     sizes = jd_schm_cmos.check({})
     print(sizes)
-    assert (sizes["w_p1"], sizes["w_n4"], sizes["w_ps"], sizes["w_ns"]) == pytest.approx((11.2, 8.0, 16.0, 8.0))
+    assert (sizes["w_p1"], sizes["w_p2"], sizes["w_p3"], sizes["w_n4"], sizes["w_n5"], sizes["w_n6"]) == pytest.approx(
+        (22.4, 4.0, 2.4, 20.0, 2.0, 2.0))
+    assert (sizes["w_ps"], sizes["w_ns"]) == pytest.approx((16.0, 8.0))
 
 
 def test_bicmos_default_sizes():
     sizes = jd_schm_bicmos.check({})
     print(sizes)
     assert (sizes["w_ps"], sizes["w_ns"], sizes["w_pb2"], sizes["nx"]) == (pytest.approx(16.0), pytest.approx(4.0),
-                                                                          pytest.approx(0.5), 2)
-    assert jd_schm_bicmos.netlist_values(sizes)["nx"] == "2"
+                                                                          pytest.approx(0.5), 4)
+    assert jd_schm_bicmos.netlist_values(sizes)["nx"] == "4"
 
 
 @pytest.mark.parametrize("generator", [jd_schm_cmos, jd_schm_bicmos], ids=["cmos", "bicmos"])

@@ -55,9 +55,9 @@ def pulse(time, delay_rise=0.0, delay_fall=0.0):
 def fast_table(delays=((200e-12, 300e-12), (280e-12, 340e-12), (770e-12, 560e-12)), points=8001):
     time = [i * 40e-9 / (points - 1) for i in range(points)]
     table = {"time": time, "v(vdd)": [VDD] * points, "v(edge)": pulse(time)}
-    for output, (rise, fall) in zip(("y05", "y1", "y5"), delays):
+    for output, (rise, fall) in zip(("yb", "y05", "ym"), delays):
         table[f"v({output})"] = pulse(time, rise, fall)
-    for output in ("ypw", "ypw1", "ypw5"):
+    for output in ("ypwb", "ypw", "ypwm"):
         table[f"v({output})"] = [0.0] * points
     for unit, output in zip(schmitt.FAST_UNITS, schmitt.FAST_OUTPUTS):
         table[f"v({unit}.b1)"] = list(table[f"v({output})"])
@@ -110,9 +110,9 @@ def test_output_that_never_switches_fails(fast):
 
 def test_delays_at_each_load(fast):
     figures = schmitt.schmitt(fast, slow_table())
-    for name, expected in (("delay_rise_ps", 200), ("delay_fall_ps", 300), ("delay_ps", 300),
-                           ("delay_1p_rise_ps", 280), ("delay_1p_fall_ps", 340),
-                           ("delay_5p_rise_ps", 770), ("delay_5p_fall_ps", 560), ("delay_5p_ps", 770)):
+    for name, expected in (("delay_blk_rise_ps", 200), ("delay_blk_fall_ps", 300), ("delay_blk_ps", 300),
+                           ("delay_rise_ps", 280), ("delay_fall_ps", 340),
+                           ("delay_cmax_rise_ps", 770), ("delay_cmax_fall_ps", 560), ("delay_cmax_ps", 770)):
         print(f"{name}: {figures[name]:.2f} ps against {expected}")
         assert figures[name] == pytest.approx(expected, abs=1)
 
@@ -127,16 +127,16 @@ def test_supplies_must_agree(fast):
 # npn13G2 stress and collector current
 
 def stressed(q1_vce=0.0, q2_vce=0.0, q1_veb=0.0, q2_veb=0.0, peak=None):
-    """A fast table whose xd1 unit carries the given excursions on top of the plain waveforms"""
+    """A fast table whose xdb unit carries the given excursions on top of the plain waveforms"""
     table = fast_table()
     length = len(table["time"])
     middle = length // 2
-    y, b1, b2 = list(table["v(y1)"]), list(table["v(xd1.b1)"]), list(table["v(xd1.b2)"])
+    y, b1, b2 = list(table["v(yb)"]), list(table["v(xdb.b1)"]), list(table["v(xdb.b2)"])
     y[middle] = -q1_vce if q1_vce else y[middle]
     y[middle + 1] = VDD + q2_vce if q2_vce else y[middle + 1]
     b1[middle + 2] = y[middle + 2] - q1_veb if q1_veb else b1[middle + 2]
     b2[middle + 3] = -q2_veb if q2_veb else b2[middle + 3]
-    table.update({"v(y1)": y, "v(xd1.b1)": b1, "v(xd1.b2)": b2})
+    table.update({"v(yb)": y, "v(xdb.b1)": b1, "v(xdb.b2)": b2})
     if peak:
         unit, device, value = peak
         current = list(table[f"@q.{unit}.xq{device}.qnpn13g2[ic]"])
@@ -148,7 +148,7 @@ def stressed(q1_vce=0.0, q2_vce=0.0, q1_veb=0.0, q2_veb=0.0, peak=None):
 @pytest.mark.parametrize("q1_vce, q2_vce, expected", [(0.10, 0.05, VDD + 0.10), (0.05, 0.10, VDD + 0.10)],
                          ids=["Q1 larger", "Q2 larger"])
 def test_vce_is_the_larger_device(q1_vce, q2_vce, expected):
-    # the delays shift the y1 edges, so rebuild the slow table alone
+    # the delays shift the yb edges, so rebuild the slow table alone
     figures = schmitt.schmitt(stressed(q1_vce=q1_vce, q2_vce=q2_vce), slow_table(), npn_emitters=2)
     print(f"Q1 {q1_vce} V over, Q2 {q2_vce} V over: vce_max_v {figures['vce_max_v']:.4f}")
     assert figures["vce_max_v"] == pytest.approx(expected, abs=1e-9)
@@ -162,7 +162,7 @@ def test_reverse_veb_is_the_larger_device(q1_veb, q2_veb, expected):
     assert figures["veb_rev_max_v"] == pytest.approx(expected, abs=1e-9)
 
 
-@pytest.mark.parametrize("node, expected", [("v(xd1.b1)", 1.33), ("v(y1)", 1.25)])
+@pytest.mark.parametrize("node, expected", [("v(xdb.b1)", 1.33), ("v(yb)", 1.25)])
 def test_node_peak_over_the_units(node, expected):
     table = fast_table()
     values = list(table[node])
@@ -179,19 +179,19 @@ def test_forward_base_is_not_reverse_stress():
     assert figures["veb_rev_max_v"] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("peak, edge5", [(("xd5", 1, 8e-3), 4.0), (("xpw5", 2, 8e-3), 0.5)],
-                         ids=["on the 5 pF edges", "on REFIN into 5 pF"])
-def test_collector_peak_per_emitter(peak, edge5):
+@pytest.mark.parametrize("peak, edge", [(("xdm", 1, 8e-3), 4.0), (("xpwm", 2, 8e-3), 0.5)],
+                         ids=["on the edges into cmax", "on REFIN into cmax"])
+def test_collector_peak_per_emitter(peak, edge):
     figures = schmitt.schmitt(stressed(peak=peak), slow_table(), npn_emitters=2)
-    print(f"peak {peak}: ic_max_ma {figures['ic_max_ma']:.3f}, ic_edge5_ma {figures['ic_edge5_ma']:.3f}")
+    print(f"peak {peak}: ic_max_ma {figures['ic_max_ma']:.3f}, ic_edge_cmax_ma {figures['ic_edge_cmax_ma']:.3f}")
     assert figures["ic_max_ma"] == pytest.approx(4.0)
-    assert figures["ic_edge5_ma"] == pytest.approx(edge5)
+    assert figures["ic_edge_cmax_ma"] == pytest.approx(edge)
 
 
 def test_missing_base_vector_fails():
     table = fast_table()
-    del table["v(xd5.b2)"]
-    with pytest.raises(MeasureError, match="no vector v\\(xd5.b2\\)"):
+    del table["v(xdm.b2)"]
+    with pytest.raises(MeasureError, match="no vector v\\(xdm.b2\\)"):
         schmitt.schmitt(table, slow_table(), npn_emitters=2)
 
 
@@ -251,13 +251,55 @@ def write_table(path, table):
     path.write_text("\n".join(lines) + "\n")
 
 
+CMOS_NETLIST = """* cells
+.subckt jd_schm_cmos A Y VDD VSS
+X0 x A VSS VSS sg13_lv_nmos w=1u l=0.13u
+X1 Y x VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends
+"""
+
+
+def bench_folder(folder, fast, bench="schm_cmos"):
+    """Every table, the netlist and the deck that a Schmitt bench leaves, on the plain waveforms"""
+    slow, refin = slow_table(), window_table()
+    units = [(unit, "edge" if unit.startswith("xd") else "ref", output, "vdd")
+             for unit, output in zip(schmitt.FAST_UNITS, schmitt.FAST_OUTPUTS)]
+    units += [(unit, f"ref_{name}", f"y_{name}", "vdd") for unit, (name, _, _) in zip(schmitt.WINDOW_UNITS, schmitt.WINDOW)]
+    nodes = {"time": fast["time"], "v(vdd)": fast["v(vdd)"], "v(edge)": fast["v(edge)"]}
+    nodes["v(ref)"] = [VDD / 2] * len(fast["time"])
+    for unit, source, output, _ in units:
+        values = fast.get(f"v({output})") or [0.0] * len(fast["time"])
+        nodes[f"v({output})"] = values
+        nodes.setdefault(f"v({source})", [VDD / 2] * len(fast["time"]))
+        nodes[f"v({unit}.x)"] = [VDD - value for value in values]
+    for unit, output in zip(schmitt.SLOW_UNITS, schmitt.SLOW_OUTPUTS):
+        slow[f"v({unit}.x)"] = [VDD - value for value in slow[f"v({output})"]]
+    slow_units = [("xtri", "tri", "ytri", "vdd"), ("xsin", "sin", "ysin", "vdd")]
+    deck = ["bench"] + [f"{unit} {source} {output} {supply} 0 jd_schm_cmos"
+                        for unit, source, output, supply in units + slow_units] + [".end"]
+    write_table(folder / f"{bench}.txt", fast)
+    write_table(folder / f"{bench}_slow.txt", slow)
+    write_table(folder / f"{bench}_window.txt", refin)
+    write_table(folder / f"{bench}_nodes.txt", nodes)
+    (folder / "cells.spice").write_text(CMOS_NETLIST)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+
+
 def test_main_prints_figures(tmp_path, capsys, fast):
-    write_table(tmp_path / "schm_cmos.txt", fast)
-    write_table(tmp_path / "schm_cmos_slow.txt", slow_table())
+    bench_folder(tmp_path, fast)
     assert schmitt.main(["schm_cmos", str(tmp_path / "schm_cmos.txt")]) == 0
     printed = capsys.readouterr().out
     print(printed)
-    assert "hyst_tri_mv = " in printed and "delay_5p_fall_ps = " in printed
+    for name in ("hyst_tri_mv", "delay_cmax_fall_ps", "refin_toggles", "win_pp300_duty_min", "mos_terminal_max_v"):
+        assert f"{name} = " in printed
+    assert "mos_terminal_max_v = 1.2\n" in printed
+
+
+def test_main_fails_without_node_table(tmp_path, capsys, fast):
+    bench_folder(tmp_path, fast)
+    (tmp_path / "schm_cmos_nodes.txt").unlink()
+    assert schmitt.main(["schm_cmos", str(tmp_path / "schm_cmos.txt")]) == 1
+    assert "cannot read" in capsys.readouterr().err
 
 
 def test_main_fails_without_slow_table(tmp_path, capsys, fast):
@@ -279,3 +321,110 @@ def test_main_fails_on_garbled_table(tmp_path, capsys, fast):
 
 def test_main_usage(capsys):
     assert schmitt.main(["nokit"]) == 2
+
+
+# REFIN's window at 625 MHz
+
+PERIOD = 1.6e-9
+
+
+def square(time, switches, ramp=10e-12):
+    """A full-swing wave through (time, sense) switches, each a linear ramp"""
+    out, state, index = [], 0.0, 0
+    for t in time:
+        while index < len(switches) and switches[index][0] + ramp <= t:
+            state = VDD if switches[index][1] > 0 else 0.0
+            index += 1
+        if index < len(switches) and switches[index][0] <= t:
+            start, sense = switches[index]
+            fraction = (t - start) / ramp
+            out.append(VDD * fraction if sense > 0 else VDD * (1 - fraction))
+        else:
+            out.append(state)
+    return out
+
+
+def window_point(time, amplitude, offset, rising=0.64, falling=0.56, delay_rise=300e-12, delay_fall=300e-12,
+                 stuck=False):
+    """REFIN about VDD/2 + offset, starting at its low point, and an ideal trigger's output after the delays"""
+    source = [VDD / 2 + offset - amplitude / 2 * math.cos(2 * math.pi * t / PERIOD) for t in time]
+    if stuck:
+        return source, [VDD] * len(time)
+    switches, high = [], False
+    for t, value in zip(time, source):
+        if not high and value >= rising:
+            high = True
+            switches.append((t + delay_rise, 1))
+        elif high and value <= falling:
+            high = False
+            switches.append((t + delay_fall, -1))
+    return source, square(time, switches)
+
+
+def window_table(overrides=None, points=16001):
+    time = [i * 13 * PERIOD / (points - 1) for i in range(points)]
+    table = {"time": time, "v(vdd)": [VDD] * points}
+    for name, amplitude, offset in schmitt.WINDOW:
+        source, output = window_point(time, amplitude, offset, **(overrides or {}).get(name, {}))
+        table[f"v(ref_{name})"], table[f"v(y_{name})"] = source, output
+    return table
+
+
+def test_window_toggles_with_delays_and_duty():
+    figures = schmitt.window(window_table({"nom": {"delay_rise": 250e-12, "delay_fall": 350e-12}}))
+    print({name: round(value, 3) for name, value in figures.items() if name.startswith("win_nom")})
+    assert figures["refin_toggles"] == 1
+    assert all(figures[f"win_{name}_toggles"] == 1 for name, _, _ in schmitt.WINDOW)
+
+    # Delays run from REFIN's VDD/2 crossing to Y's, so they hold the time REFIN takes to reach a threshold 40 mV
+    # away and half the output's 10 ps ramp.
+    lead = math.asin(0.04 / 0.2) / (2 * math.pi) * PERIOD + 5e-12
+    assert figures["win_nom_delay_rise_ps"] == pytest.approx((250e-12 + lead) * 1e12, abs=2)
+    assert figures["win_nom_delay_fall_ps"] == pytest.approx((350e-12 + lead) * 1e12, abs=2)
+
+    # the high phase is half a period plus the longer falling delay
+    assert figures["win_nom_duty_min"] == pytest.approx(0.5 + 100e-12 / PERIOD, abs=0.005)
+
+
+@pytest.mark.parametrize("point", ["nom", "high"])
+def test_window_point_stuck_fails_the_verdict(point):
+    figures = schmitt.window(window_table({point: {"stuck": True}}))
+    print(f"{point} stuck: refin_toggles {figures['refin_toggles']}")
+    assert figures["refin_toggles"] == 0 and figures[f"win_{point}_toggles"] == 0
+    assert sum(figures[f"win_{name}_toggles"] for name, _, _ in schmitt.WINDOW) == len(schmitt.WINDOW) - 1
+
+
+def test_window_point_that_misses_a_threshold_does_not_toggle():
+    # the 300 mV point never reaches a rising threshold 160 mV above VDD/2
+    figures = schmitt.window(window_table({"pp300": {"rising": VDD / 2 + 0.16}}))
+    assert figures["win_pp300_toggles"] == 0 and figures["refin_toggles"] == 0
+
+
+def test_window_chatter_fails_the_point():
+    table = window_table()
+    output = table["v(y_low)"]
+    middle = next(i for i in range(len(output) // 2, len(output)) if output[i] == VDD) + 20
+    output[middle:middle + 5] = [0.0] * 5
+    figures = schmitt.window(table)
+    assert figures["win_low_toggles"] == 0 and figures["refin_toggles"] == 0
+
+
+@pytest.mark.parametrize("first, second", [("low", "high"), ("high", "low")])
+def test_window_duty_extremes_over_points(first, second):
+    # a longer falling delay at one point, a longer rising delay at the other
+    figures = schmitt.window(window_table({first: {"delay_fall": 500e-12}, second: {"delay_rise": 500e-12}}))
+    print(f"{first} late fall, {second} late rise: duty {figures['win_duty_min']:.3f} to "
+          f"{figures['win_duty_max']:.3f}")
+    assert figures["win_duty_max"] == pytest.approx(figures[f"win_{first}_duty_max"])
+    assert figures["win_duty_min"] == pytest.approx(figures[f"win_{second}_duty_min"])
+    assert figures["win_duty_max"] > figures["win_duty_min"] + 0.05
+
+
+def test_window_missing_vector_and_short_run_fail():
+    table = window_table()
+    del table["v(y_pp800)"]
+    with pytest.raises(MeasureError, match="no vector v\\(y_pp800\\)"):
+        schmitt.window(table)
+    short = {name: values[:len(values) // 2] for name, values in window_table().items()}
+    with pytest.raises(MeasureError, match="before 8 periods"):
+        schmitt.window(short)

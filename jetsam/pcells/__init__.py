@@ -83,7 +83,7 @@ class SchmBicmosPCell(_Generator):
     pcell = "SchmBicmos"
     generator = jd_schm_bicmos
     names = (("wp", "Output pmos shunt width in um", "16.0"),
-             ("nx", "Emitters of each npn13G2", "2"))
+             ("nx", "Emitters of each npn13G2", "4"))
 
 
 class SchmCmosPCell(_Generator):

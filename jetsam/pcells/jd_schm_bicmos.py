@@ -21,7 +21,7 @@ SHUNT_NMOS = 0.25
 def check(params):
     """Parse and check a SchmBicmos parameter set; returns the sizes the generator and the netlist use"""
     wp = output_width(params)
-    text = params.get("nx", "2")
+    text = params.get("nx", "4")
     if not isinstance(text, str):
         raise units.ParameterError(f"nx must be given as a string, not {text!r}")
     text = text.strip()

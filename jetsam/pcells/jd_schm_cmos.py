@@ -17,8 +17,10 @@ WP_STEP = 0.1
 # Keep every finger at 0.3 um or more, because the kit draws a narrower one off the 10 nm grid without contacts.
 FINGER_MIN = 0.3
 
-# threshold control of thesis figure 6.1, re-sized for 1.2 V with its thresholds about 80 mV either side of VDD/2
-CORE = {"p1": 11.2, "p2": 2.0, "p3": 2.0, "n4": 8.0, "n5": 2.0, "n6": 2.0}
+# Size the threshold control of thesis figure 6.1 for about 85 mV of hysteresis centred on VDD/2, with M2 at the
+# widest single finger, because REFIN's window at 625 MHz needs the core's delay with small overdrive more than the
+# thesis's wide hysteresis (benches/study/schmitt_window.py).
+CORE = {"p1": 22.4, "p2": 4.0, "p3": 2.4, "n4": 20.0, "n5": 2.0, "n6": 2.0}
 
 # pre-driver: X to XB, then XB to XD
 PREDRIVER = {"pi": 3.0, "ni": 1.5, "pd": 8.0, "nd": 4.0}
