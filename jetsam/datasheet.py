@@ -47,7 +47,8 @@ FUNCTION = {
         "jd_schm_bicmos is the non-inverting full-swing BiCMOS Schmitt trigger of the thesis A Design of a "
         "Full-Swing BiCMOS Schmitt Trigger Circuit, section 6.1, re-sized for npn13G2 and sg13_lv devices at "
         "1.2 V. It squares the sine reference REFIN. The threshold control (M1 to M6, thesis equations 6.1 to 6.4) "
-        "sets both thresholds near VDD/2, because REFIN is a 400 mV peak-to-peak sine about VDD/2. Its output X "
+        "sets both thresholds within about 50 mV of VDD/2, because REFIN is a 400 mV peak-to-peak sine about VDD/2 "
+        "that must be squared at 625 MHz down to 300 mV peak to peak and 50 mV off centre. Its output X "
         "drives a pre-driver of two inverters (XB and XD). The output stage is the one of the architecture after "
         "design-review findings DR4 to DR6: Q1, an npn13G2 emitter follower from VDD to Y, has its base driven "
         "high by a pmos from XD and discharged into Y by an nmos, so that its reverse emitter-base voltage stays "
@@ -151,6 +152,17 @@ DEVICE_LIMITS = {
         ("cml2cmos.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
          "lv rating"),
     ],
+}
+
+
+# the conditions under which each cell's device limits are read
+LIMIT_CONDITIONS = {
+    "jd_schm_bicmos": "with 0-to-VDD input edges of 30 ps, loads up to the max_capacitance and the npn13G2 "
+                      "self-heating on.",
+    "jd_schm_cmos": "with 0-to-VDD input edges of 30 ps and loads up to the max_capacitance.",
+    "jd_s2d": "with 0-to-VDD input edges of 30 ps as well as the bench's own 50 ps edges.",
+    "jd_cml_buf_x1": "with a full-swing input ramping in 30 ps as well as the bench's data-level input.",
+    "jd_cml2cmos": "with its input at data level and its output at full swing.",
 }
 
 
@@ -664,6 +676,10 @@ def render(record, side=None, baseline=None, plot=None):
     out += ["## Parameters", "",
             f"The library cell is built from `{record['parameter_set']}`, which sizes both the layout and the "
             "schematic netlist.", ""] + sizes_table(record) + [""]
+    if cell in ("jd_schm_bicmos", "jd_schm_cmos"):
+        out += [f"The cell's max_capacitance is {MAX_CAPACITANCE_F * 1e12:g} pF: no bench offers a larger load, and "
+                "the comparison with the baseline runs up to it. It is set by jd_schm_bicmos's npn13G2 collector "
+                "current at ff against ICMAX, and the baseline shares it.", ""]
     if record["area_um2"] is not None:
         out += [f"The cell is {record['area_um2']:.2f} µm² (15.12 µm high), from run {record['run']}.", ""]
     out += ["## Layout", "", LAYOUT[cell], ""]
@@ -704,9 +720,8 @@ def render(record, side=None, baseline=None, plot=None):
     if len(limits) > 2:
         out += ["### Device limits", "",
                 f"The architecture's device limits, against the largest values over every transient of run "
-                f"{record['run']}, with 0-to-VDD input edges of 30 ps and loads up to the max_capacitance. The "
-                "npn13G2 self-heating is on. The ff, sf and fs corners are judged by make corners, and "
-                "signoff/pending holds each miss there.", ""] + limits + [""]
+                f"{record['run']}, {LIMIT_CONDITIONS[cell]} The ff, sf and fs corners are judged by make corners, "
+                "and signoff/pending holds each miss there.", ""] + limits + [""]
     if plot:
         out += ["### Transfer curve", "", f"Y against A over the slow triangle, from run {record['run']}.", "",
                 f"![Transfer curve of {cell}]({plot})", ""]

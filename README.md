@@ -14,6 +14,7 @@ On a fresh machine, these commands build the library and test it:
 make cells      # builds every cell into build/gds, build/cdl and build/lef
 make slice      # builds the refdiv slice from them
 make test       # cells, template check, wiring, the slice, pytest, the whole sign-off, bench cross-checks, the chain, open items and stage times
+make corners    # the Schmitt and chain-cell benches at ff, sf and fs, outside CI
 ```
 
 `.ci/run` does the same from nothing: it installs the missing system packages, makes a Python 3.11 virtual environment in build/venv with the pinned packages, installs the project into it as an editable package, and calls `make test`. With that environment active, `pytest` and `python -m pytest` both run the tests from the project's root, and `import jetsam` works from any folder.
@@ -27,7 +28,7 @@ make test       # cells, template check, wiring, the slice, pytest, the whole si
 | jd_s2d | Single-ended full swing to complementary full swing with matched delay: an input inverter, then an inverter to Y against an always-on transmission gate to YN | A Y YN VDD VSS | S2d(w="2.0") |
 | jd_cml_buf_x1 | CML buffer, Y = A, with a data-level or full-swing input and a clock-level output | A AN Y YN VBN VDD VSS | CmlBuf(itail="200u", rload="1.5k", w="12.0", rcm="600") |
 | jd_cml2cmos | CML to full-swing CMOS level converter: a CML level shifter, an nmos pair into a pmos mirror and two inverters, Y = A | A AN Y VBN VDD VSS | Cml2Cmos(itail="100u", rload="3k", rcm="1.5k", w="8.0") |
-| jd_schm_bicmos | Non-inverting full-swing BiCMOS Schmitt trigger, the squarer of the sine reference: the threshold control of the thesis (section 6.1), a two-inverter pre-driver, npn13G2 pull-up Q1 and pull-down Q2 with their base switches, and MOS shunts to the rails, Y = A | A Y VDD VSS | SchmBicmos(wp="16.0", nx="2") |
+| jd_schm_bicmos | Non-inverting full-swing BiCMOS Schmitt trigger, the squarer of the sine reference: the threshold control of the thesis (section 6.1), a two-inverter pre-driver, npn13G2 pull-up Q1 and pull-down Q2 with their base switches, and MOS shunts to the rails, Y = A | A Y VDD VSS | SchmBicmos(wp="16.0", nx="4") |
 | jd_schm_cmos | Plain CMOS Schmitt trigger, the baseline of jd_schm_bicmos: the same threshold control and pre-driver into a CMOS output inverter, Y = A | A Y VDD VSS | SchmCmos(wp="16.0") |
 
 The other cells of the architecture are not drawn yet and stand in signoff/pending. The cells are also built side by side into the refdiv slice (see The refdiv slice). The datasheets in doc/datasheets/ give each drawn cell's measured figures.
@@ -235,9 +236,22 @@ benches/buf_x1.sp drives jd_cml_buf_x1 at data level and 1 GHz into the clocks o
 
 benches/cml2cmos.sp drives jd_cml2cmos at data level with a 200 mV single-ended swing at 1 GHz into the D input of an sg13g2_dfrbp_1 and 10 fF. `python -m jetsam.measure cml2cmos` reads the output at each input crossing, where it still holds the level that the previous edge set, and prints the highest low level and the lowest high level in % of VDD (judged by cml2cmos_vol and cml2cmos_voh) and the delay from the differential input crossing to Y at VDD/2. A second converter is swept in DC over a 200 mV differential input, for the cross-check of the levels and the input offset. The kit's sg13g2_buf_1 drives the same load from a full-swing copy of A.
 
-benches/schm_bicmos.sp and benches/schm_cmos.sp measure the two Schmitt triggers alike. A slow triangle (0 to VDD and back in 1 µs, 10 fF on Y) gives the two thresholds where Y crosses VDD/2, the hysteresis hyst_tri_mv and the larger offset from VDD/2, vt_offset_max_mv. A 1 MHz sine from 0 to VDD into 0.5 pF, the thesis's test condition (section 5.2.3), gives hyst_sine_mv. Full-swing edges with 50 ps ramps give the delay to Y at VDD/2 into 0.5, 1 and 5 pF, and REFIN (400 mV peak to peak about VDD/2 at 156.25 MHz) gives the average supply current into the same loads. Two more copies hold A at VSS and at VDD for the output levels and the DC supply current of each state. For jd_schm_bicmos the bench also prints the largest collector-emitter and reverse emitter-base voltage of Q1 and Q2 over every transient (judged by schm_bicmos_vce and schm_bicmos_veb), the largest collector current per emitter and the largest voltage on Y, B1 and B2. `python -m jetsam.schmitt` reads the waveforms of both transients. The bench switches the npn13G2 self-heating off, because ngspice otherwise stops with a timestep too small where Q2 saturates; signoff/pending holds that case.
+benches/schm_bicmos.sp and benches/schm_cmos.sp measure the two Schmitt triggers alike, with the npn13G2 self-heating on. Every load is at most the cells' max_capacitance of 1 pF, and the block load is jd_s2d's input, the kit flop's clock pin and 10 fF, as the squarer drives them in the refdiv slice.
 
-The cross-checks compare the two hysteresis methods (the sine's reading exceeds the triangle's by the input's travel while the cell decides, at most the sine's peak slope over 2 x 5 ns), the delay over every edge with one edge by ngspice's own measure, the supply current's growth from 0.5 to 1 pF with 0.5 pF x VDD x 156.25 MHz, the transient npn13G2 stress with that of the DC states, and the collector current per emitter with ngspice's own measure. The thresholds by the thesis's equations 6.1 and 6.2, with the kit's threshold voltages at 100 nA x W/L, are printed beside the measured ones and not judged.
+| Input | Loads | Figures |
+|---|---|---|
+| REFIN at 625 MHz at each point of its window: 400, 300 and 800 mV peak to peak about VDD/2, and 400 mV about VDD/2 - 50 mV and + 50 mV | block load | refin_toggles (1 when Y toggles once in every period at every point, judged by schm_bicmos_refin_toggles), and for each point its delays from REFIN's crossing of VDD/2 and its least and greatest duty cycle |
+| full-swing edges, 0 to VDD in 30 ps | block load, 0.5 pF, 1 pF | delay to Y at VDD/2, rising and falling (delay_blk, delay and delay_cmax figures) |
+| REFIN, 400 mV peak to peak about VDD/2 at 156.25 MHz | block load, 0.5 pF, 1 pF | average supply current (supply_blk_ua, supply_ua, supply_cmax_ua) |
+| a triangle from 0 to VDD and back, 5 µs each way | 10 fF | both thresholds, hyst_tri_mv and the larger offset from VDD/2, vt_offset_max_mv |
+| one period of a 1 MHz sine from 0 to VDD, the thesis's test condition (section 5.2.3) | 0.5 pF | hyst_sine_mv |
+| A held at VSS and at VDD | none | output levels and the DC supply current of each state |
+
+Both benches print mos_terminal_max_v, the largest voltage between any two terminals of any MOS device of the cells under test over every transient, read by jetsam.ratings from the extracted netlist and the waveforms of every internal node. For jd_schm_bicmos the bench also prints the largest collector-emitter and reverse emitter-base voltage of Q1 and Q2 (judged by schm_bicmos_vce and schm_bicmos_veb), the largest collector current per emitter (schm_bicmos_ic) and the largest voltage on Y, B1 and B2. `python -m jetsam.schmitt` reads the waveforms. The triangle and the sine run as a second circuit on their own, in steps of at most 0.25 ns, because ngspice stops with a timestep too small where the npn13G2 devices switch at ss with longer steps, and with every cell in the circuit such steps would take minutes.
+
+The cross-checks compare the two hysteresis methods (the sine's reading exceeds the triangle's by the input's travel while the cell decides, at most the sine's peak slope over 2 x 5 ns), the delay over every edge with one edge by ngspice's own measure, the supply current's growth from 0.5 pF to 1 pF with 0.5 pF x VDD x 156.25 MHz, the transient npn13G2 stress with that of the DC states, and the collector current per emitter with ngspice's own measure. The thresholds by the thesis's equations 6.1 and 6.2, with the kit's threshold voltages at 100 nA x W/L, are printed beside the measured ones and not judged. benches/study/ratings_crosscheck.py compares the MOS rating with the kit's own terminal voltages of every device, and benches/study/schmitt_icmax.py the collector current with a 0 V source in series with each collector.
+
+benches/s2d.sp, benches/buf_x1.sp and benches/cml2cmos.sp print mos_terminal_max_v too, judged by s2d_mos_v, buf_x1_mos_v and cml2cmos_mos_v. jd_s2d and the buffer get a second short transient with 30 ps input ramps from 0 to VDD (the buffer's A and AN driven at full swing), and the converter is rated at its own drive.
 
 benches/refdiv_supply.sp holds two extracted slices at DC, one with REFIN at VSS and one at VDD, each rail through its own sense source, and prints the current of each rail and the larger of them, rail_ma. No specification row reads it; `python -m jetsam.block refdiv` runs it with `signoff sim` at tt and ss and holds rail_ma to 2.7 mA.
 
@@ -263,7 +277,14 @@ The command builds every library cell (the named one with the given parameters, 
 
 The cross-checks compare the swing with itail x rload from the same run, the tail current with 10 x IREF, and the clock-to-output delay by the differential crossing with the delay by one side's crossing. For the chain cells they compare the buffer's swing with itail x rload and its output common mode with VDD less itail x (rcm + rload / 2), the skew and the converter's delay over every cycle with one cycle by ngspice's own measure, the converter's levels with a DC sweep of its input, and the chain's division verdict with its counted edges. For the latch the command also reads the extracted netlist with jetsam.netcap, compares its sum of capacitors with signoff's own wiring figure, and holds Q and QN to the matching rule. It judges the architecture's stack budget at the slow corner (the tail node in the divider at 0.27 V or more, the clock pair's drain-source voltage, the data pair's gate-source voltage and source, and the stack headroom) and, for the buffer, the chain bench's division at tt and ss and its mean tail node of 0.27 V or more at ss, and counts a missed budget as a failure unless signoff/pending holds it. The same budgets and cross-checks judge the runs of `make test` through `python -m jetsam.benchcheck`, which exits 1 on a failure and 2 on an unknown bench.
 
+### Corners
+
+`make corners` runs the Schmitt and chain-cell benches at the architecture's other corners, ff (1.32 V, -40 °C, MOS ff, the HBT, resistors and capacitors bcs), sf and fs (1.2 V, 25 °C), on the netlists that `signoff extract` writes. signoff/corners.toml includes signoff/jetsam.toml and adds those corners. `python -m jetsam.corners` runs each bench with `signoff sim`, two at a time, applies every specification row whose figure the benches print (window, toggling, hysteresis, VCE, VEB, collector current, MOS terminal voltages and the rest), prints a table by row and corner, and writes build/corners/report.json with its run name. It exits 1 on a miss and 2 when a run fails or a row's figure is not printed. It is not part of CI, so each miss stands in signoff/pending as corners:CORNER:ROW with its figure and run.
+
 ### Studies
+
+benches/study/schmitt_window.py sized the threshold control of both Schmitt triggers. It draws and extracts each case of M1 to M6, drives it with REFIN at 625 MHz at every window point into the block load, and sweeps it in DC up and down for its thresholds, at tt and ss with the self-heating on. benches/study/schmitt_icmax.py chose four emitters and the 1 pF max_capacitance from the collector current at ff, and reads one current a second way through 0 V sources in series with the collectors. benches/study/schmitt_inner_nodes.py measures how far 30 ps input edges pull the threshold control's inner nodes N3 and N4 past the rails, with capacitance added to them. benches/study/ratings_crosscheck.py compares jetsam.ratings with the kit's own terminal voltages of every device of jd_s2d. Each writes its output, with the run that made it, beside itself.
+
 
 benches/study/slice_trunks.py chose the trunk heights and dummy lengths of the refdiv slice. It draws the slice with other trunk tables (listed cases, tables drawn at random with a fixed seed, a descent that moves one trunk at a time, then a balance that lengthens the lighter line of each pair), extracts each with `signoff extract`, and prints each pair's added wiring. Its output and the commands that made it are in benches/study/slice_trunks.txt.
 
