@@ -426,3 +426,27 @@ def test_budget_unmeasured_is_left_out():
 def test_budget_not_a_number_fails():
     with pytest.raises(CheckError, match="not a number"):
         check.judge_budgets(budget_figures(latch_x1__src_v=math.nan), set())
+
+
+# a window point that does not toggle prints no delay or duty cycle, and nothing else may go missing
+
+def schmitt_folder(tmp_path, leave_out):
+    folder = tmp_path / "signoff" / "spec" / "schm_cmos" / "tt"
+    folder.mkdir(parents=True)
+    lines = [f"{name} = 1.0" for name, _, _ in check.FIGURES["schm_cmos"] if name not in leave_out]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "post.log").write_text("")
+    return tmp_path / "signoff"
+
+
+def test_bench_figures_window_point_without_delays(tmp_path):
+    missing = {"win_pp300_delay_rise_ps", "win_pp300_delay_fall_ps", "win_pp300_duty_min", "win_pp300_duty_max"}
+    table, _ = check.bench_figures(schmitt_folder(tmp_path, missing), "schm_cmos", "tt")
+    print(f"{len(table)} figures, none of {sorted(missing)}")
+    assert not missing & set(table) and table["win_pp300_toggles"] == 1.0
+
+
+@pytest.mark.parametrize("name", ["win_pp300_toggles", "refin_toggles", "mos_terminal_max_v"])
+def test_bench_figures_window_verdicts_are_needed(tmp_path, name):
+    with pytest.raises(CheckError, match=f"no figure {name}"):
+        check.bench_figures(schmitt_folder(tmp_path, {name}), "schm_cmos", "tt")
