@@ -12,6 +12,7 @@ from jetsam.schmitt import MAX_CAPACITANCE_F, WINDOW
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER_WORDS = {"tt": "tt (1.20 V, 25 °C)", "ss": "ss (1.08 V, 125 °C)"}
+CORNER_VDD = {"tt": 1.2, "ss": 1.08}
 UNITS = {"uA": "µA", "ohm": "Ω", "um2": "µm²"}
 
 FUNCTION = {
@@ -492,9 +493,7 @@ def baseline_rows(record, baseline):
     rows = []
     for corner in ("tt", "ss"):
         mine, base = record["figures"][corner], baseline["figures"][corner]
-        vdd = mine.get(f"{ours}.vdd_v")
-        if vdd is None:
-            raise DatasheetError(f"the run record has no figure {ours}.vdd_v at {corner}")
+        vdd = CORNER_VDD[corner]
         for load, suffix, capacitance in BASELINE_LOADS:
             for quantity, figure_name, figure_unit in (
                     ("delay, Y rising", f"delay{suffix}_rise_ps", "ps"),

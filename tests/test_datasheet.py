@@ -388,11 +388,12 @@ def schmitt_records():
 def test_device_limit_at_bound(value, within, corner):
     record, _ = schmitt_records()
     for where in ("tt", "ss"):
-        record["figures"][where]["schm_bicmos.ic_edge5_ma"] = 1.0
+        record["figures"][where]["schm_bicmos.ic_edge_cmax_ma"] = 1.0
         record["figures"][where]["schm_bicmos.ic_max_ma"] = 1.0
-    record["figures"][corner]["schm_bicmos.ic_edge5_ma"] = value
+        record["figures"][where]["schm_bicmos.mos_terminal_max_v"] = 1.0
+    record["figures"][corner]["schm_bicmos.ic_edge_cmax_ma"] = value
     lines, exceeded = datasheet.device_limits(record)
-    row = next(line for line in lines if "edges into 5 pF" in line)
+    row = next(line for line in lines if "edges into the max_capacitance" in line)
     print(row, exceeded)
     assert row.endswith("| yes |") == within
     assert bool(exceeded) != within
@@ -410,7 +411,7 @@ def test_device_limit_missing_figure():
 def test_baseline_says_which_cell_is_faster(ours, theirs, faster):
     record, baseline = schmitt_records()
     for where in ("tt", "ss"):
-        for load in ("", "_1p", "_5p"):
+        for load in ("_blk", "", "_cmax"):
             for edge in ("rise", "fall"):
                 record["figures"][where][f"schm_bicmos.delay{load}_{edge}_ps"] = ours
                 baseline["figures"][where][f"schm_cmos.delay{load}_{edge}_ps"] = theirs
@@ -439,3 +440,67 @@ def test_transfer_plot_needs_both_corners(tmp_path):
     with pytest.raises(DatasheetError, match="no transfer curve of schm_bicmos at ss"):
         datasheet.transfer_plot(record, tmp_path / "plot.png")
     assert not (tmp_path / "plot.png").exists()
+
+
+def supply_records(ours, theirs, idle):
+    record, baseline = schmitt_records()
+    for where in ("tt", "ss"):
+        record["figures"][where]["schm_bicmos.idd_low_ua"] = idle
+        for load in ("_blk", "", "_cmax"):
+            record["figures"][where][f"schm_bicmos.supply{load}_ua"] = ours
+            baseline["figures"][where][f"schm_cmos.supply{load}_ua"] = theirs
+    return record, baseline
+
+
+@pytest.mark.parametrize("extra, idle, explained", [(40.0, 60.0, True), (40.0, 39.0, False)])
+def test_base_feed_explains_at_most_its_own_current(extra, idle, explained):
+    lines = datasheet.baseline_section(*supply_records(300.0 + extra, 300.0, idle))
+    text = "\n".join(lines)
+    print(text[-600:])
+    assert f"accounts for at most {idle:g} µA" in text
+    assert ("is not explained by these figures" not in text) == explained
+
+
+def test_no_attribution_where_the_cell_draws_less():
+    lines = datasheet.baseline_section(*supply_records(250.0, 300.0, 60.0))
+    assert not any("accounts for" in line for line in lines)
+
+
+@pytest.mark.parametrize("supply, short", [(93.0, True), (94.0, False)])
+def test_supply_below_charge_marks_a_short_swing(supply, short):
+    # 0.5 pF x 1.2 V x 156.25 MHz = 93.75 uA at tt
+    record, baseline = schmitt_records()
+    record["figures"]["tt"]["schm_bicmos.supply_ua"] = supply
+    row = next(line for line in datasheet.baseline_section(record, baseline)
+               if line.startswith("| tt | 0.5 pF | supply"))
+    print(row)
+    assert ("did not complete" in row.split("|")[4]) == short
+
+
+def test_block_load_has_no_charge_mark():
+    record, baseline = schmitt_records()
+    record["figures"]["tt"]["schm_bicmos.supply_blk_ua"] = 1.0
+    row = next(line for line in datasheet.baseline_section(record, baseline)
+               if line.startswith("| tt | block load | supply"))
+    assert "did not complete" not in row
+
+
+def test_corner_supplies_are_the_specifications():
+    import tomllib
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "jetsam.limits.toml").read_text())
+    assert {corner["name"]: corner["vdd"] for corner in limits["corner"]} == datasheet.CORNER_VDD
+
+
+def test_window_table_shows_a_point_that_does_not_toggle():
+    record, _ = schmitt_records()
+    record["figures"]["ss"]["schm_bicmos.win_pp300_toggles"] = 0
+    row = next(line for line in datasheet.window_section(record) if line.startswith("| 300 mV about VDD/2 | ss"))
+    print(row)
+    assert row == "| 300 mV about VDD/2 | ss | no | - | - | - |"
+
+
+def test_window_table_needs_every_point():
+    record, _ = schmitt_records()
+    del record["figures"]["tt"]["schm_bicmos.win_high_toggles"]
+    with pytest.raises(DatasheetError, match="no window figure for high at tt"):
+        datasheet.window_section(record)
