@@ -463,15 +463,15 @@ The findings of the Design review of the architecture, section Review of the squ
    * - SQ1
      - At ss and 625 MHz the squarer stopped toggling with REFIN at 300 mV peak to peak or 50 mV above VDD/2, with 165 mV of hysteresis and a falling delay near 700 ps.
      - M1 to M6 are 22.4, 4.0, 2.4, 20, 2 and 2 µm (11.2, 2, 2, 8, 2 and 2 before). M2 is the widest single finger the generator draws, which evens the two delays, and the wider stacks against the same feedback bring the hysteresis to about 85 mV, centred on VDD/2 within 5 mV. jd_schm_cmos shares the threshold control, so the baseline comparison stays fair.
-     - Both cells toggle at every window point at tt and ss (schm_bicmos_refin_toggles). Hysteresis 84.8 and 87.9 mV by the triangle, offset at most 48.9 mV (schm_bicmos_window). The sizing cases, before and after, are in benches/study/schmitt_window.txt (run schmitt-window-20261221-877114b). The duty cycle at the two points 50 mV off VDD/2 stays outside 40 to 60% and is open as brief:case:schmitt-window-duty.
+     - Both cells toggle at every window point at tt and ss (schm_bicmos_refin_toggles). Hysteresis 84.8 and 87.9 mV by the triangle, offset at most 48.9 mV (schm_bicmos_window). The sizing cases, before and after, are in benches/study/schmitt_window.txt (run schmitt-window-877114b). The duty cycle at the two points 50 mV off VDD/2 stays outside 40 to 60% and is open as brief:case:schmitt-window-duty.
    * - SQ2
      - The collector current and the node voltages were printed and judged by no check, and the bench offered 5 pF.
      - Rows schm_bicmos_ic and the mos_v rows are judged at tt and ss, the benches rate every MOS device of the cells under test with jetsam.ratings, and no bench offers more than the 1 pF max_capacitance (jetsam.schmitt.MAX_CAPACITANCE_F, which the benches' cmax must equal). Q1 and Q2 have four emitters each, so ICMAX holds at ff into 1 pF. ``make corners`` judges ff, sf and fs.
      - schm_bicmos_ic 1.112 mA at tt and 0.491 mA at ss. At ff, benches/study/schmitt_icmax.txt (run schmitt-icmax-20261221-877114b) gives 2.82 mA per emitter into 1 pF with four emitters, against 4.89 mA with two, and the collector current read through 0 V sources in series with the collectors agrees with the device's own within 0.91%. The MOS rows miss (1.526 V at tt), because a 30 ps input edge pulls the inner nodes N3 and N4 past the rails, open as jetsam:spec:schm_bicmos_mos_v and schm_cmos_mos_v with benches/study/schmitt_inner_nodes.txt (run schmitt-inner-nodes-20261221-877114b). tests/test_schmitt_benches.py holds the benches' loads to the max_capacitance.
    * - SQ3
      - The benches switched the npn13G2 self-heating off on the strength of one unkept comparison.
-     - The self-heating is on in every Schmitt bench and study. ngspice then stops with a timestep too small where the npn13G2 devices switch at ss with steps of 0.5 ns or more, so the triangle and the sine run as a second circuit on their own (built again with fast = 0), in steps of at most 0.25 ns, and the benches allow 500 iterations per time point for the first step of a transient.
-     - Runs check-jd_schm_bicmos-20261221-82be9fd and check-jd_schm_cmos-20261221-82be9fd; brief:case:schmitt-self-heating is closed.
+     - The self-heating is on in every Schmitt bench and study. ngspice then stops with a timestep too small where the npn13G2 devices switch, and which largest step gets through depends on the corner: 0.25 ns completes at tt and ss, 0.5 ns and 1 ns stop at ss, and ff needs 0.1 ns or gear integration, both of which stop at ss. The triangle and the sine therefore run as a second circuit on their own (built again with fast = 0), in steps of at most 0.25 ns, and the benches allow 500 iterations per time point for the first step of a transient. ff stays open as corners:ff:schm_bicmos.
+     - benches/study/schmitt_slow_step.txt (run schmitt-slow-step-20261221-877114b); runs check-jd_schm_bicmos-20261221-82be9fd and check-jd_schm_cmos-20261221-82be9fd. brief:case:schmitt-self-heating is closed for tt and ss.
    * - SQ6
      - A 175 mV window row passed a trigger whose threshold the 300 mV window point never reaches, and near the hysteresis floor the sweep rate decided the verdict.
      - The benches sweep the triangle 5 µs in each direction and the window row is the specification's 100 mV. The hysteresis is held near 85 mV, above the 65 mV target by both methods.
@@ -484,7 +484,7 @@ The findings of the Design review of the architecture, section Review of the squ
 The refdiv slice
 ----------------
 
-jd_refdiv_slice was built by ``python -m jetsam.block refdiv``, signed off as a cell and measured on the netlists that ``signoff extract`` writes (run block-refdiv-20261221-423065d). The findings of the Design review of the architecture, section Review of the redrawn latch and the refdiv slice, that the slice answers, and the decisions it took, are below. SL1 and SL3 come with the post-layout bench and the routed block, and SL5 with jd_cml_div2, and each stays in signoff/pending.
+jd_refdiv_slice was built by ``python -m jetsam.block refdiv``, signed off as a cell and measured on the netlists that ``signoff extract`` writes (runs block-refdiv-20261221-423065d and, with the re-sized squarer, block-refdiv-20261221-3e7e198, whose wiring figures are the same). The findings of the Design review of the architecture, section Review of the redrawn latch and the refdiv slice, that the slice answers, and the decisions it took, are below. SL1 and SL3 come with the post-layout bench and the routed block, and SL5 with jd_cml_div2, and each stays in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -175,13 +175,13 @@ The CDL comes from schematics/jd_refdiv_slice.sch, which instantiates the cells'
 
 ### Measured
 
-Run block-refdiv-20261221-423065d, on the netlists that `signoff extract` writes:
+Run block-refdiv-20261221-3e7e198, on the netlists that `signoff extract` writes:
 
 | Figure | Value |
 |---|---|
-| Size | 105.12 x 15.12 µm, 1589.41 µm² |
+| Size | 113.76 x 15.12 µm, 1720.05 µm² |
 | Devices | 66, as signoff's LVS counts them with parallel fingers merged |
-| Largest rail current, DC | 0.906 mA at tt and 0.806 mA at ss, on VSS with REFIN low, against 2.7 mA for a rail fed from one end |
+| Largest rail current, DC | 0.909 mA at tt and 0.808 mA at ss, on VSS with REFIN low, against 2.7 mA for a rail fed from one end |
 | jd_s2d's loads | SQ 5.971 fF and SQN 5.955 fF of wiring |
 
 | Pair | Slice, first and second line (fF) | Slice mismatch | Slice coupling (fF) | Added, first and second line (fF) | Added mismatch | Added coupling (fF) |
@@ -283,7 +283,7 @@ The cross-checks compare the swing with itail x rload from the same run, the tai
 
 ### Studies
 
-benches/study/schmitt_window.py sized the threshold control of both Schmitt triggers. It draws and extracts each case of M1 to M6, drives it with REFIN at 625 MHz at every window point into the block load, and sweeps it in DC up and down for its thresholds, at tt and ss with the self-heating on. benches/study/schmitt_icmax.py chose four emitters and the 1 pF max_capacitance from the collector current at ff, and reads one current a second way through 0 V sources in series with the collectors. benches/study/schmitt_inner_nodes.py measures how far 30 ps input edges pull the threshold control's inner nodes N3 and N4 past the rails, with capacitance added to them. benches/study/ratings_crosscheck.py compares jetsam.ratings with the kit's own terminal voltages of every device of jd_s2d. Each writes its output, with the run that made it, beside itself.
+benches/study/schmitt_window.py sized the threshold control of both Schmitt triggers. It draws and extracts each case of M1 to M6, drives it with REFIN at 625 MHz at every window point into the block load, and sweeps it in DC up and down for its thresholds, at tt and ss with the self-heating on. benches/study/schmitt_icmax.py chose four emitters and the 1 pF max_capacitance from the collector current at ff, and reads one current a second way through 0 V sources in series with the collectors. benches/study/schmitt_inner_nodes.py measures how far 30 ps input edges pull the threshold control's inner nodes N3 and N4 past the rails, with capacitance added to them. benches/study/schmitt_slow_step.py tries the slow circuit's largest time step and integration method at tt, ss and ff, which chose 0.25 ns. benches/study/ratings_crosscheck.py compares jetsam.ratings with the kit's own terminal voltages of every device of jd_s2d. Each writes its output, with the run that made it, beside itself.
 
 
 benches/study/slice_trunks.py chose the trunk heights and dummy lengths of the refdiv slice. It draws the slice with other trunk tables (listed cases, tables drawn at random with a fixed seed, a descent that moves one trunk at a time, then a balance that lengthens the lighter line of each pair), extracts each with `signoff extract`, and prints each pair's added wiring. Its output and the commands that made it are in benches/study/slice_trunks.txt.
