@@ -7,7 +7,7 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * Build the slow run's cells alone (fast = 0) and the others alone (fast = 1), because the slow run needs steps of
-* 0.25 ns where the npn13G2 devices switch at ss and would take minutes with every cell in it.
+* 0.1 ns where the npn13G2 devices switch and would take minutes with every cell in it.
 .param fast=1
 .param tramp=5u
 .param tedge=30p
@@ -17,6 +17,10 @@ vhigh high 0 {vdd}
 .option itl4=500
 
 .if (fast == 0)
+
+* Integrate the slow circuit by gear in steps of at most 0.1 ns, the one setting tried that completes at tt, ss
+* and ff with the npn13G2 self-heating on (benches/study/schmitt_slow_step.py).
+.option method=gear
 
 * slow triangle, 0 to VDD and back in 10 us, into the next cell's input
 vtri tri 0 pwl(0 0 {tramp} {vdd} {2*tramp} 0)
@@ -173,11 +177,11 @@ wrdata schm_bicmos.txt v(vdd) v(edge) v(yb) v(y05) v(ym) v(ref) v(ypwb) v(ypw) v
 wrdata schm_bicmos_window.txt v(vdd) v(ref_nom) v(y_nom) v(ref_pp300) v(y_pp300) v(ref_pp800) v(y_pp800) v(ref_low) v(y_low) v(ref_high) v(y_high) v(xw_nom.b1) v(xw_nom.b2) v(xw_pp300.b1) v(xw_pp300.b2) v(xw_pp800.b1) v(xw_pp800.b2) v(xw_low.b1) v(xw_low.b2) v(xw_high.b1) v(xw_high.b2) @q.xw_nom.xq1.qnpn13g2[ic] @q.xw_nom.xq2.qnpn13g2[ic] @q.xw_pp300.xq1.qnpn13g2[ic] @q.xw_pp300.xq2.qnpn13g2[ic] @q.xw_pp800.xq1.qnpn13g2[ic] @q.xw_pp800.xq2.qnpn13g2[ic] @q.xw_low.xq1.qnpn13g2[ic] @q.xw_low.xq2.qnpn13g2[ic] @q.xw_high.xq1.qnpn13g2[ic] @q.xw_high.xq2.qnpn13g2[ic]
 wrdata schm_bicmos_nodes.txt v(vdd) v(edge) v(ref) v(yb) v(y05) v(ym) v(ypwb) v(ypw) v(ypwm) v(vddpwb) v(vddpw) v(vddpwm) v(ref_nom) v(y_nom) v(ref_pp300) v(y_pp300) v(ref_pp800) v(y_pp800) v(ref_low) v(y_low) v(ref_high) v(y_high) v(xdb.n3) v(xdb.n4) v(xdb.x) v(xdb.xb) v(xdb.xd) v(xdb.b1) v(xdb.b2) v(xd05.n3) v(xd05.n4) v(xd05.x) v(xd05.xb) v(xd05.xd) v(xd05.b1) v(xd05.b2) v(xdm.n3) v(xdm.n4) v(xdm.x) v(xdm.xb) v(xdm.xd) v(xdm.b1) v(xdm.b2) v(xpwb.n3) v(xpwb.n4) v(xpwb.x) v(xpwb.xb) v(xpwb.xd) v(xpwb.b1) v(xpwb.b2) v(xpw.n3) v(xpw.n4) v(xpw.x) v(xpw.xb) v(xpw.xd) v(xpw.b1) v(xpw.b2) v(xpwm.n3) v(xpwm.n4) v(xpwm.x) v(xpwm.xb) v(xpwm.xd) v(xpwm.b1) v(xpwm.b2) v(xw_nom.n3) v(xw_nom.n4) v(xw_nom.x) v(xw_nom.xb) v(xw_nom.xd) v(xw_nom.b1) v(xw_nom.b2) v(xw_pp300.n3) v(xw_pp300.n4) v(xw_pp300.x) v(xw_pp300.xb) v(xw_pp300.xd) v(xw_pp300.b1) v(xw_pp300.b2) v(xw_pp800.n3) v(xw_pp800.n4) v(xw_pp800.x) v(xw_pp800.xb) v(xw_pp800.xd) v(xw_pp800.b1) v(xw_pp800.b2) v(xw_low.n3) v(xw_low.n4) v(xw_low.x) v(xw_low.xb) v(xw_low.xd) v(xw_low.b1) v(xw_low.b2) v(xw_high.n3) v(xw_high.n4) v(xw_high.x) v(xw_high.xb) v(xw_high.xd) v(xw_high.b1) v(xw_high.b2)
 
-* slow triangle and the 1 MHz sine alone, in steps of at most 0.25 ns
+* slow triangle and the 1 MHz sine alone, in steps of at most 0.1 ns
 alterparam fast=0
 reset
 save all @q.xtri.xq1.qnpn13g2[ic] @q.xtri.xq2.qnpn13g2[ic] @q.xsin.xq1.qnpn13g2[ic] @q.xsin.xq2.qnpn13g2[ic]
-tran 1n 10.05u 0 0.25n
+tran 1n 10.05u 0 0.1n
 let half = v(vdd)[0] / 2
 meas tran tri_rise find v(tri) when v(ytri)=$&half rise=1
 meas tran tri_fall find v(tri) when v(ytri)=$&half fall=1

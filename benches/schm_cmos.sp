@@ -14,6 +14,10 @@ vhigh high 0 {vdd}
 
 .if (fast == 0)
 
+* Integrate the slow circuit by gear in steps of at most 0.1 ns, the one setting tried that completes at tt, ss
+* and ff with the npn13G2 self-heating on (benches/study/schmitt_slow_step.py).
+.option method=gear
+
 * slow triangle, 0 to VDD and back in 10 us, into the next cell's input
 vtri tri 0 pwl(0 0 {tramp} {vdd} {2*tramp} 0)
 xtri tri ytri vdd 0 jd_schm_cmos
@@ -156,10 +160,10 @@ wrdata schm_cmos.txt v(vdd) v(edge) v(yb) v(y05) v(ym) v(ref) v(ypwb) v(ypw) v(y
 wrdata schm_cmos_window.txt v(vdd) v(ref_nom) v(y_nom) v(ref_pp300) v(y_pp300) v(ref_pp800) v(y_pp800) v(ref_low) v(y_low) v(ref_high) v(y_high)
 wrdata schm_cmos_nodes.txt v(vdd) v(edge) v(ref) v(yb) v(y05) v(ym) v(ypwb) v(ypw) v(ypwm) v(vddpwb) v(vddpw) v(vddpwm) v(ref_nom) v(y_nom) v(ref_pp300) v(y_pp300) v(ref_pp800) v(y_pp800) v(ref_low) v(y_low) v(ref_high) v(y_high) v(xdb.n3) v(xdb.n4) v(xdb.x) v(xdb.xb) v(xdb.xd) v(xd05.n3) v(xd05.n4) v(xd05.x) v(xd05.xb) v(xd05.xd) v(xdm.n3) v(xdm.n4) v(xdm.x) v(xdm.xb) v(xdm.xd) v(xpwb.n3) v(xpwb.n4) v(xpwb.x) v(xpwb.xb) v(xpwb.xd) v(xpw.n3) v(xpw.n4) v(xpw.x) v(xpw.xb) v(xpw.xd) v(xpwm.n3) v(xpwm.n4) v(xpwm.x) v(xpwm.xb) v(xpwm.xd) v(xw_nom.n3) v(xw_nom.n4) v(xw_nom.x) v(xw_nom.xb) v(xw_nom.xd) v(xw_pp300.n3) v(xw_pp300.n4) v(xw_pp300.x) v(xw_pp300.xb) v(xw_pp300.xd) v(xw_pp800.n3) v(xw_pp800.n4) v(xw_pp800.x) v(xw_pp800.xb) v(xw_pp800.xd) v(xw_low.n3) v(xw_low.n4) v(xw_low.x) v(xw_low.xb) v(xw_low.xd) v(xw_high.n3) v(xw_high.n4) v(xw_high.x) v(xw_high.xb) v(xw_high.xd)
 
-* slow triangle and the 1 MHz sine alone, in steps of at most 0.25 ns
+* slow triangle and the 1 MHz sine alone, in steps of at most 0.1 ns
 alterparam fast=0
 reset
-tran 1n 10.05u 0 0.25n
+tran 1n 10.05u 0 0.1n
 let half = v(vdd)[0] / 2
 meas tran tri_rise find v(tri) when v(ytri)=$&half rise=1
 meas tran tri_fall find v(tri) when v(ytri)=$&half fall=1

@@ -470,7 +470,7 @@ The findings of the Design review of the architecture, section Review of the squ
      - schm_bicmos_ic 1.112 mA at tt and 0.491 mA at ss. At ff, benches/study/schmitt_icmax.txt (run schmitt-icmax-20261221-877114b) gives 2.82 mA per emitter into 1 pF with four emitters, against 4.89 mA with two, and the collector current read through 0 V sources in series with the collectors agrees with the device's own within 0.91%. The MOS rows miss (1.526 V at tt), because a 30 ps input edge pulls the inner nodes N3 and N4 past the rails, open as jetsam:spec:schm_bicmos_mos_v and schm_cmos_mos_v with benches/study/schmitt_inner_nodes.txt (run schmitt-inner-nodes-20261221-877114b). tests/test_schmitt_benches.py holds the benches' loads to the max_capacitance.
    * - SQ3
      - The benches switched the npn13G2 self-heating off on the strength of one unkept comparison.
-     - The self-heating is on in every Schmitt bench and study. ngspice then stops with a timestep too small where the npn13G2 devices switch, and which largest step gets through depends on the corner: 0.25 ns completes at tt and ss, 0.5 ns and 1 ns stop at ss, and ff needs 0.1 ns or gear integration, both of which stop at ss. The triangle and the sine therefore run as a second circuit on their own (built again with fast = 0), in steps of at most 0.25 ns, and the benches allow 500 iterations per time point for the first step of a transient. ff stays open as corners:ff:schm_bicmos.
+     - The self-heating is on in every Schmitt bench and study. ngspice then stops with a timestep too small where the npn13G2 devices switch, and which setting gets through depends on the corner: with the trapezoidal rule 0.25 ns completes at tt and ss but stops at ff, and 0.1 ns stops at ss, and gear in steps of 0.25 ns stops at ss. Gear in steps of at most 0.1 ns completes at tt, ss and ff, and so does the design with the planted fault q1_base_to_vss at ss, whose slow circuit stopped in the first CI run with 0.25 ns. The triangle and the sine therefore run as a second circuit on their own (built again with fast = 0) with that setting, and the benches allow 500 iterations per time point for the first step of a transient.
      - benches/study/schmitt_slow_step.txt (run schmitt-slow-step-20261221-877114b); runs check-jd_schm_bicmos-20261221-82be9fd and check-jd_schm_cmos-20261221-82be9fd. brief:case:schmitt-self-heating is closed for tt and ss.
    * - SQ6
      - A 175 mV window row passed a trigger whose threshold the 300 mV window point never reaches, and near the hysteresis floor the sweep rate decided the verdict.

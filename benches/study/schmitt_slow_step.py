@@ -20,7 +20,7 @@ OUTPUT = HERE / "schmitt_slow_step.txt"
 CORNERS = dict(schmitt_window.CORNERS,
                ff={"libs": ("mos_ff", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff"), "vdd": 1.32, "temp": -40})
 CASES = (("1 ns", "1n", ""), ("0.5 ns", "0.5n", ""), ("0.25 ns", "0.25n", ""), ("0.1 ns", "0.1n", ""),
-         ("0.25 ns, gear", "0.25n", "method=gear"))
+         ("0.25 ns, gear", "0.25n", "method=gear"), ("0.1 ns, gear", "0.1n", "method=gear"))
 
 
 def say(text):

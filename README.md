@@ -247,7 +247,7 @@ benches/schm_bicmos.sp and benches/schm_cmos.sp measure the two Schmitt triggers
 | one period of a 1 MHz sine from 0 to VDD, the thesis's test condition (section 5.2.3) | 0.5 pF | hyst_sine_mv |
 | A held at VSS and at VDD | none | output levels and the DC supply current of each state |
 
-Both benches print mos_terminal_max_v, the largest voltage between any two terminals of any MOS device of the cells under test over every transient, read by jetsam.ratings from the extracted netlist and the waveforms of every internal node. For jd_schm_bicmos the bench also prints the largest collector-emitter and reverse emitter-base voltage of Q1 and Q2 (judged by schm_bicmos_vce and schm_bicmos_veb), the largest collector current per emitter (schm_bicmos_ic) and the largest voltage on Y, B1 and B2. `python -m jetsam.schmitt` reads the waveforms. The triangle and the sine run as a second circuit on their own, in steps of at most 0.25 ns, because ngspice stops with a timestep too small where the npn13G2 devices switch at ss with longer steps, and with every cell in the circuit such steps would take minutes.
+Both benches print mos_terminal_max_v, the largest voltage between any two terminals of any MOS device of the cells under test over every transient, read by jetsam.ratings from the extracted netlist and the waveforms of every internal node. For jd_schm_bicmos the bench also prints the largest collector-emitter and reverse emitter-base voltage of Q1 and Q2 (judged by schm_bicmos_vce and schm_bicmos_veb), the largest collector current per emitter (schm_bicmos_ic) and the largest voltage on Y, B1 and B2. `python -m jetsam.schmitt` reads the waveforms. The triangle and the sine run as a second circuit on their own, integrated by gear in steps of at most 0.1 ns, because with the trapezoidal rule or longer steps ngspice stops with a timestep too small where the npn13G2 devices switch at one corner or another, and with every cell in the circuit such steps would take minutes.
 
 The cross-checks compare the two hysteresis methods (the sine's reading exceeds the triangle's by the input's travel while the cell decides, at most the sine's peak slope over 2 x 5 ns), the delay over every edge with one edge by ngspice's own measure, the supply current's growth from 0.5 pF to 1 pF with 0.5 pF x VDD x 156.25 MHz, the transient npn13G2 stress with that of the DC states, and the collector current per emitter with ngspice's own measure. The thresholds by the thesis's equations 6.1 and 6.2, with the kit's threshold voltages at 100 nA x W/L, are printed beside the measured ones and not judged. benches/study/ratings_crosscheck.py compares the MOS rating with the kit's own terminal voltages of every device, and benches/study/schmitt_icmax.py the collector current with a 0 V source in series with each collector.
 
@@ -283,7 +283,7 @@ The cross-checks compare the swing with itail x rload from the same run, the tai
 
 ### Studies
 
-benches/study/schmitt_window.py sized the threshold control of both Schmitt triggers. It draws and extracts each case of M1 to M6, drives it with REFIN at 625 MHz at every window point into the block load, and sweeps it in DC up and down for its thresholds, at tt and ss with the self-heating on. benches/study/schmitt_icmax.py chose four emitters and the 1 pF max_capacitance from the collector current at ff, and reads one current a second way through 0 V sources in series with the collectors. benches/study/schmitt_inner_nodes.py measures how far 30 ps input edges pull the threshold control's inner nodes N3 and N4 past the rails, with capacitance added to them. benches/study/schmitt_slow_step.py tries the slow circuit's largest time step and integration method at tt, ss and ff, which chose 0.25 ns. benches/study/ratings_crosscheck.py compares jetsam.ratings with the kit's own terminal voltages of every device of jd_s2d. Each writes its output, with the run that made it, beside itself.
+benches/study/schmitt_window.py sized the threshold control of both Schmitt triggers. It draws and extracts each case of M1 to M6, drives it with REFIN at 625 MHz at every window point into the block load, and sweeps it in DC up and down for its thresholds, at tt and ss with the self-heating on. benches/study/schmitt_icmax.py chose four emitters and the 1 pF max_capacitance from the collector current at ff, and reads one current a second way through 0 V sources in series with the collectors. benches/study/schmitt_inner_nodes.py measures how far 30 ps input edges pull the threshold control's inner nodes N3 and N4 past the rails, with capacitance added to them. benches/study/schmitt_slow_step.py tries the slow circuit's largest time step and integration method at tt, ss and ff, which chose gear in steps of 0.1 ns. benches/study/ratings_crosscheck.py compares jetsam.ratings with the kit's own terminal voltages of every device of jd_s2d. Each writes its output, with the run that made it, beside itself.
 
 
 benches/study/slice_trunks.py chose the trunk heights and dummy lengths of the refdiv slice. It draws the slice with other trunk tables (listed cases, tables drawn at random with a fixed seed, a descent that moves one trunk at a time, then a balance that lengthens the lighter line of each pair), extracts each with `signoff extract`, and prints each pair's added wiring. Its output and the commands that made it are in benches/study/slice_trunks.txt.
