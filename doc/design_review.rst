@@ -450,7 +450,7 @@ jd_schm_bicmos and jd_schm_cmos were sized on schematic netlists, drawn, signed 
 The squarer re-sized for REFIN's window
 ---------------------------------------
 
-The findings of the Design review of the architecture, section Review of the squarer in use, the device ratings and the chain cells, that the Schmitt triggers answer are below. The threshold control of both cells was re-sized within the topology of the thesis (section 6.1), the npn13G2 devices of jd_schm_bicmos got four emitters, and both benches were rebuilt around REFIN's window, 30 ps input edges, loads up to the 1 pF max_capacitance and the self-heating. The figures come from runs check-jd_schm_bicmos-20261221-82be9fd and check-jd_schm_cmos-20261221-82be9fd, on the netlists that ``signoff extract`` writes. These items replace the decisions of ST2 to ST5 above, which describe the first sizing.
+The findings of the Design review of the architecture, section Review of the squarer in use, the device ratings and the chain cells, that the Schmitt triggers answer are below. The threshold control of both cells was re-sized within the topology of the thesis (section 6.1), the npn13G2 devices of jd_schm_bicmos got four emitters, and both benches were rebuilt around REFIN's window, 30 ps input edges, loads up to the 1 pF max_capacitance and the self-heating. The figures come from runs check-jd_schm_bicmos-20261221-c4bad4b and check-jd_schm_cmos-20261221-c4bad4b, on the netlists that ``signoff extract`` writes. These items replace the decisions of ST2 to ST5 above, which describe the first sizing.
 
 .. list-table::
    :header-rows: 1
@@ -463,23 +463,23 @@ The findings of the Design review of the architecture, section Review of the squ
    * - SQ1
      - At ss and 625 MHz the squarer stopped toggling with REFIN at 300 mV peak to peak or 50 mV above VDD/2, with 165 mV of hysteresis and a falling delay near 700 ps.
      - M1 to M6 are 22.4, 4.0, 2.4, 20, 2 and 2 µm (11.2, 2, 2, 8, 2 and 2 before). M2 is the widest single finger the generator draws, which evens the two delays, and the wider stacks against the same feedback bring the hysteresis to about 85 mV, centred on VDD/2 within 5 mV. jd_schm_cmos shares the threshold control, so the baseline comparison stays fair.
-     - Both cells toggle at every window point at tt and ss (schm_bicmos_refin_toggles). Hysteresis 84.8 and 87.9 mV by the triangle, offset at most 48.9 mV (schm_bicmos_window). The sizing cases, before and after, are in benches/study/schmitt_window.txt (run schmitt-window-877114b). The duty cycle at the two points 50 mV off VDD/2 stays outside 40 to 60% and is open as brief:case:schmitt-window-duty.
+     - Both cells toggle at every window point at tt and ss (schm_bicmos_refin_toggles). Hysteresis 84.9 and 87.9 mV by the triangle, offset at most 48.9 mV (schm_bicmos_window). The sizing cases, before and after, are in benches/study/schmitt_window.txt (run schmitt-window-877114b). The duty cycle at the two points 50 mV off VDD/2 stays outside 40 to 60% and is open as brief:case:schmitt-window-duty.
    * - SQ2
      - The collector current and the node voltages were printed and judged by no check, and the bench offered 5 pF.
      - Rows schm_bicmos_ic and the mos_v rows are judged at tt and ss, the benches rate every MOS device of the cells under test with jetsam.ratings, and no bench offers more than the 1 pF max_capacitance (jetsam.schmitt.MAX_CAPACITANCE_F, which the benches' cmax must equal). Q1 and Q2 have four emitters each, so ICMAX holds at ff into 1 pF. ``make corners`` judges ff, sf and fs.
-     - schm_bicmos_ic 1.112 mA at tt and 0.491 mA at ss. At ff, benches/study/schmitt_icmax.txt (run schmitt-icmax-20261221-877114b) gives 2.82 mA per emitter into 1 pF with four emitters, against 4.89 mA with two, and the collector current read through 0 V sources in series with the collectors agrees with the device's own within 0.91%. The MOS rows miss (1.526 V at tt), because a 30 ps input edge pulls the inner nodes N3 and N4 past the rails, open as jetsam:spec:schm_bicmos_mos_v and schm_cmos_mos_v with benches/study/schmitt_inner_nodes.txt (run schmitt-inner-nodes-20261221-877114b). tests/test_schmitt_benches.py holds the benches' loads to the max_capacitance.
+     - schm_bicmos_ic 1.113 mA at tt and 0.492 mA at ss. At ff, benches/study/schmitt_icmax.txt (run schmitt-icmax-20261221-877114b) gives 2.82 mA per emitter into 1 pF with four emitters, against 4.89 mA with two, and the collector current read through 0 V sources in series with the collectors agrees with the device's own within 0.91%. The MOS rows miss (1.523 V at tt), because a 30 ps input edge pulls the inner nodes N3 and N4 past the rails, open as jetsam:spec:schm_bicmos_mos_v and schm_cmos_mos_v with benches/study/schmitt_inner_nodes.txt (run schmitt-inner-nodes-20261221-877114b). tests/test_schmitt_benches.py holds the benches' loads to the max_capacitance.
    * - SQ3
      - The benches switched the npn13G2 self-heating off on the strength of one unkept comparison.
      - The self-heating is on in every Schmitt bench and study. ngspice then stops with a timestep too small where the npn13G2 devices switch, and which setting gets through depends on the corner: with the trapezoidal rule 0.25 ns completes at tt and ss but stops at ff, and 0.1 ns stops at ss, and gear in steps of 0.25 ns stops at ss. Gear in steps of at most 0.1 ns completes at tt, ss and ff, and so does the design with the planted fault q1_base_to_vss at ss, whose slow circuit stopped in the first CI run with 0.25 ns. The triangle and the sine therefore run as a second circuit on their own (built again with fast = 0) with that setting, and the benches allow 500 iterations per time point for the first step of a transient.
-     - benches/study/schmitt_slow_step.txt (run schmitt-slow-step-20261221-877114b); runs check-jd_schm_bicmos-20261221-82be9fd and check-jd_schm_cmos-20261221-82be9fd. brief:case:schmitt-self-heating is closed for tt and ss.
+     - benches/study/schmitt_slow_step.txt (run schmitt-slow-step-20261221-c4bad4b); runs check-jd_schm_bicmos-20261221-c4bad4b and check-jd_schm_cmos-20261221-c4bad4b. brief:case:schmitt-self-heating is closed for tt and ss.
    * - SQ6
      - A 175 mV window row passed a trigger whose threshold the 300 mV window point never reaches, and near the hysteresis floor the sweep rate decided the verdict.
      - The benches sweep the triangle 5 µs in each direction and the window row is the specification's 100 mV. The hysteresis is held near 85 mV, above the 65 mV target by both methods.
-     - The 1 MHz sine reads 95.4 and 103.3 mV, 10.6 and 15.4 mV above the triangle, inside the cross-check's bound (runs check-jd_schm_bicmos-20261221-82be9fd and check-jd_schm_cmos-20261221-82be9fd).
+     - The 1 MHz sine reads 96.0 and 103.3 mV, 11.1 and 15.4 mV above the triangle, inside the cross-check's bound (runs check-jd_schm_bicmos-20261221-c4bad4b and check-jd_schm_cmos-20261221-c4bad4b).
    * - SQ8
      - At ff the supply equals the 1.32 V rating, so any node ringing past a rail fails the rating.
      - The rating stands as the kit gives it. ``make corners`` applies it at ff, and each miss stands in signoff/pending with its figure and run.
-     - Run corners-20261221-877114b of ``make corners``; the corners rows of signoff/pending.
+     - Runs corners-20261221-877114b (every bench) and corners-20261221-c4bad4b (the Schmitt benches after the slow circuit's new setting) of ``make corners``; the corners rows of signoff/pending. At ff every Schmitt row but the MOS rating is met; the collector current reads 3.496 mA per emitter over every transient, inside ICMAX by 0.1%.
 
 The refdiv slice
 ----------------
