@@ -73,6 +73,18 @@ WINDOW_FIGURES = [
         (f"win_{name}_duty_max", f"REFIN {WINDOW_WORDS[name]}: greatest duty cycle of Y", ""))]
 OPTIONAL_FIGURES = {name for name, _, _ in WINDOW_FIGURES if not name.endswith("_toggles")} | {"win_duty_min",
                                                                                                "win_duty_max"}
+
+
+def stuck_points(figures, name):
+    """Whether an optional window figure may be missing: its point, or for the duty extremes every point, printed
+    that it does not toggle"""
+    points = [point for point, _, _ in schmitt.WINDOW]
+    if name.startswith("win_") and name.split("_")[1] in points:
+        points = [name.split("_")[1]]
+    try:
+        return all(crosscheck.figure(figures, f"win_{point}_toggles") == 0 for point in points)
+    except crosscheck.CrossCheckError:
+        return False
 SCHMITT_FIGURES += WINDOW_FIGURES
 
 # figures of each bench that the table shows: name, meaning, unit
@@ -379,7 +391,7 @@ def bench_figures(folder, bench, corner):
         raise CheckError(str(error)) from None
     table = {}
     for name, _, _ in FIGURES[bench]:
-        if name in OPTIONAL_FIGURES and name not in figures:
+        if name in OPTIONAL_FIGURES and name not in figures and stuck_points(figures, name):
             continue
         try:
             table[name] = crosscheck.figure(figures, name)

@@ -13,7 +13,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jetsam.check import git_state
+from jetsam.check import git_state, limit_text
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/corners.toml"
@@ -61,15 +61,6 @@ def load_rows(path, benches):
 
 def applies(row, corner):
     return not row.get("corners") or corner in row["corners"]
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    return " and ".join(parts) or "none"
 
 
 def margin(row, value):

@@ -122,6 +122,13 @@ BASELINE_LOADS = (("block load", "_blk", None), ("0.5 pF", "", 0.5e-12),
                   (f"{MAX_CAPACITANCE_F * 1e12:g} pF, the max_capacitance", "_cmax", MAX_CAPACITANCE_F))
 REFIN_HZ = 156.25e6
 
+
+def mos_rating(bench):
+    """The lv rating row of a bench that prints mos_terminal_max_v"""
+    return (f"{bench}.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
+            "lv rating")
+
+
 # device limits of the architecture that a bench reads: cell, figure, quantity, limit, unit, source
 DEVICE_LIMITS = {
     "jd_schm_bicmos": [
@@ -133,26 +140,13 @@ DEVICE_LIMITS = {
         ("schm_bicmos.ic_edge_cmax_ma", "npn13G2 collector current per emitter, edges into the max_capacitance",
          3.5, "mA", "ICMAX"),
         ("schm_bicmos.ic_max_ma", "npn13G2 collector current per emitter, every transient", 3.5, "mA", "ICMAX"),
-        ("schm_bicmos.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
-         "lv rating"),
+        mos_rating("schm_bicmos"),
         ("schm_bicmos.node_max_v", "largest voltage on Y, B1 or B2", 1.32, "V", "lv rating at ff"),
     ],
-    "jd_schm_cmos": [
-        ("schm_cmos.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
-         "lv rating"),
-    ],
-    "jd_s2d": [
-        ("s2d.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
-         "lv rating"),
-    ],
-    "jd_cml_buf_x1": [
-        ("buf_x1.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
-         "lv rating"),
-    ],
-    "jd_cml2cmos": [
-        ("cml2cmos.mos_terminal_max_v", "largest voltage between two terminals of any MOS device", 1.32, "V",
-         "lv rating"),
-    ],
+    "jd_schm_cmos": [mos_rating("schm_cmos")],
+    "jd_s2d": [mos_rating("s2d")],
+    "jd_cml_buf_x1": [mos_rating("buf_x1")],
+    "jd_cml2cmos": [mos_rating("cml2cmos")],
 }
 
 

@@ -430,10 +430,11 @@ def test_budget_not_a_number_fails():
 
 # a window point that does not toggle prints no delay or duty cycle, and nothing else may go missing
 
-def schmitt_folder(tmp_path, leave_out):
+def schmitt_folder(tmp_path, leave_out, stuck=()):
     folder = tmp_path / "signoff" / "spec" / "schm_cmos" / "tt"
     folder.mkdir(parents=True)
-    lines = [f"{name} = 1.0" for name, _, _ in check.FIGURES["schm_cmos"] if name not in leave_out]
+    lines = [f"{name} = {0.0 if name in stuck else 1.0}" for name, _, _ in check.FIGURES["schm_cmos"]
+             if name not in leave_out]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     (folder / "post.log").write_text("")
     return tmp_path / "signoff"
@@ -441,12 +442,25 @@ def schmitt_folder(tmp_path, leave_out):
 
 def test_bench_figures_window_point_without_delays(tmp_path):
     missing = {"win_pp300_delay_rise_ps", "win_pp300_delay_fall_ps", "win_pp300_duty_min", "win_pp300_duty_max"}
-    table, _ = check.bench_figures(schmitt_folder(tmp_path, missing), "schm_cmos", "tt")
+    table, _ = check.bench_figures(schmitt_folder(tmp_path, missing, {"win_pp300_toggles"}), "schm_cmos", "tt")
     print(f"{len(table)} figures, none of {sorted(missing)}")
-    assert not missing & set(table) and table["win_pp300_toggles"] == 1.0
+    assert not missing & set(table) and table["win_pp300_toggles"] == 0.0
 
 
 @pytest.mark.parametrize("name", ["win_pp300_toggles", "refin_toggles", "mos_terminal_max_v"])
 def test_bench_figures_window_verdicts_are_needed(tmp_path, name):
     with pytest.raises(CheckError, match=f"no figure {name}"):
         check.bench_figures(schmitt_folder(tmp_path, {name}), "schm_cmos", "tt")
+
+
+@pytest.mark.parametrize("name", ["win_pp300_delay_rise_ps", "win_duty_min"])
+def test_bench_figures_toggling_window_needs_its_delays(tmp_path, name):
+    # pp300 toggles here, and so do the others, so nothing of the window may go missing
+    with pytest.raises(CheckError, match=f"no figure {name}"):
+        check.bench_figures(schmitt_folder(tmp_path, {name}), "schm_cmos", "tt")
+
+
+def test_bench_figures_duty_extremes_missing_only_when_no_point_toggles(tmp_path):
+    toggles = {f"win_{point}_toggles" for point, _, _ in check.schmitt.WINDOW}
+    table, _ = check.bench_figures(schmitt_folder(tmp_path, check.OPTIONAL_FIGURES, toggles), "schm_cmos", "tt")
+    assert not check.OPTIONAL_FIGURES & set(table)

@@ -2,11 +2,8 @@
 
 import argparse
 import concurrent.futures
-import os
 import subprocess
 import sys
-import tempfile
-import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -15,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import schmitt_window  # noqa: E402
-from jetsam.check import git_state  # noqa: E402
 from jetsam.measure import MeasureError, read_table  # noqa: E402
 
 RUNS = ROOT / "build" / "study" / "schmitt_icmax"
@@ -28,15 +24,6 @@ EDGE = 30e-12
 
 def say(text):
     print(f"schmitt_icmax: {text}", flush=True)
-
-
-def draw(nx, folder):
-    with tempfile.TemporaryDirectory(prefix="jetsam-study-") as temporary:
-        env = dict(os.environ, TMPDIR=temporary)
-        command = [sys.executable, "-m", "jetsam.cell", "jd_schm_bicmos", "--nx", nx, "--build", str(folder)]
-        with open(folder / "draw.log", "w") as handle:
-            subprocess.run(command, cwd=ROOT, env=env, stdout=handle, stderr=subprocess.STDOUT, check=True)
-    schmitt_window.extract(folder, ("jd_schm_bicmos",))
 
 
 def sensed(folder):
@@ -82,7 +69,7 @@ def deck(folder):
 def simulate(nx):
     folder = RUNS / f"nx{nx}"
     folder.mkdir(parents=True, exist_ok=True)
-    draw(nx, folder)
+    schmitt_window.drawn("jd_schm_bicmos", folder, "--nx", nx)
     (folder / ".spiceinit").write_text(schmitt_window.SPICEINIT)
     (folder / "run.sp").write_text(deck(folder))
     with open(folder / "run.log", "w") as handle:
@@ -101,8 +88,7 @@ def simulate(nx):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="benches/study/schmitt_icmax.py").parse_args(argv)
-    commit, dirty = git_state()
-    run_name = f"schmitt-icmax-{time.strftime('%Y%m%d')}-{commit}{'-dirty' if dirty else ''}"
+    run_name = schmitt_window.run_name("schmitt-icmax")
     say(f"run {run_name}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(EMITTERS)) as pool:
         results = list(pool.map(simulate, EMITTERS))

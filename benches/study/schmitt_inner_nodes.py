@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -13,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import schmitt_window  # noqa: E402
-from jetsam.check import git_state  # noqa: E402
 
 RUNS = ROOT / "build" / "study" / "schmitt_inner_nodes"
 OUTPUT = HERE / "schmitt_inner_nodes.txt"
@@ -81,15 +79,9 @@ def simulate(job):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="benches/study/schmitt_inner_nodes.py").parse_args(argv)
-    commit, dirty = git_state()
-    run_name = f"schmitt-inner-nodes-{time.strftime('%Y%m%d')}-{commit}{'-dirty' if dirty else ''}"
+    run_name = schmitt_window.run_name("schmitt-inner-nodes")
     say(f"run {run_name}")
-    loads = RUNS / "cell"
-    loads.mkdir(parents=True, exist_ok=True)
-    subprocess.run([sys.executable, "-m", "jetsam.cell", "jd_schm_cmos", "--build", str(loads)], cwd=ROOT,
-                   check=True, stdout=subprocess.DEVNULL)
-    schmitt_window.extract(loads, ("jd_schm_cmos",))
-    extracted = loads / "extracted" / "jd_schm_cmos.spice"
+    extracted = schmitt_window.drawn("jd_schm_cmos", RUNS / "cell")
     jobs = [(case, corner, extracted) for case in CASES for corner in ("tt", "ss")]
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(simulate, jobs))

@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import schmitt_window  # noqa: E402
-from jetsam.check import git_state  # noqa: E402
 
 RUNS = ROOT / "build" / "study" / "schmitt_slow_step"
 OUTPUT = HERE / "schmitt_slow_step.txt"
@@ -62,15 +61,9 @@ def simulate(job):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="benches/study/schmitt_slow_step.py").parse_args(argv)
-    commit, dirty = git_state()
-    run_name = f"schmitt-slow-step-{time.strftime('%Y%m%d')}-{commit}{'-dirty' if dirty else ''}"
+    run_name = schmitt_window.run_name("schmitt-slow-step")
     say(f"run {run_name}")
-    cell = RUNS / "cell"
-    cell.mkdir(parents=True, exist_ok=True)
-    subprocess.run([sys.executable, "-m", "jetsam.cell", "jd_schm_bicmos", "--build", str(cell)], cwd=ROOT,
-                   check=True, stdout=subprocess.DEVNULL)
-    schmitt_window.extract(cell, ("jd_schm_bicmos",))
-    netlist = cell / "extracted" / "jd_schm_bicmos.spice"
+    netlist = schmitt_window.drawn("jd_schm_bicmos", RUNS / "cell")
     jobs = [(name, step, option, corner, netlist) for name, step, option in CASES for corner in CORNERS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(simulate, jobs))
