@@ -446,6 +446,10 @@ jd_schm_bicmos and jd_schm_cmos were sized on schematic netlists, drawn, signed 
      - The kit draws a finger narrower than 0.3 µm off the 10 nm grid without contacts, and some output widths split into such fingers.
      - wp is taken in steps of 0.1 µm, and every finger of the Schmitt cells is at least 0.3 µm.
      - tests/test_schmitt_cells.py splits every legal wp of both cells.
+   * - ST8
+     - With MOS ss at 1.08 V and 25 °C or colder, the squarer misses points of REFIN's window and the block stops dividing.
+     - The README's Corners section states these cases as failing.
+     - No project run covers them.
 
 The squarer re-sized for REFIN's window
 ---------------------------------------

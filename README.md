@@ -279,6 +279,8 @@ The cross-checks compare the swing with itail x rload from the same run, the tai
 
 ### Corners
 
+The library and the refdiv slice are measured at five corners only, and no supply or temperature between them is claimed. CI measures tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C, MOS ss, the HBT, resistors and capacitors wcs), and `make corners` measures ff, sf and fs. With MOS ss and the HBT, resistors and capacitors wcs at 1.08 V and 25 °C or colder, jd_schm_bicmos does not toggle at some points of REFIN's window at 625 MHz, and the block does not divide at those points. At 25 °C the point about VDD/2 + 50 mV fails, and at -40 °C so do the 300 mV point and the point about VDD/2 - 50 mV. A 400 mV REFIN about VDD/2 still divides at both temperatures. No bench of the project runs these conditions.
+
 `make corners` runs the Schmitt and chain-cell benches at the architecture's other corners, ff (1.32 V, -40 °C, MOS ff, the HBT, resistors and capacitors bcs), sf and fs (1.2 V, 25 °C), on the netlists that `signoff extract` writes. signoff/corners.toml includes signoff/jetsam.toml and adds those corners. `python -m jetsam.corners` runs each bench with `signoff sim`, two at a time, applies every specification row whose figure the benches print (window, toggling, hysteresis, VCE, VEB, collector current, MOS terminal voltages and the rest), prints a table by row and corner, and writes build/corners/report.json with its run name. It exits 1 on a miss and 2 when a run fails or a row's figure is not printed. It is not part of CI, so each miss stands in signoff/pending as corners:CORNER:ROW with its figure and run.
 
 ### Studies
